@@ -1,0 +1,39 @@
+# nandu-notch build and checks
+
+CELLS := nandu_input nandu_bank nandu_gyrator nandu_fdac nandu_qdac nandu_buffer nandu_bias
+NETLIST := build/netlist
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists trim test headroom spread map clean
+# xschem runs started together can fail, so netlists are made one at a time
+.NOTPARALLEL:
+
+all: netlists
+
+netlists: $(CELLS:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+trim: netlists
+	$(PYTHON) -m nandu.trim_bench --corner tt
+
+headroom: netlists
+	$(PYTHON) -m nandu.headroom
+
+spread: netlists
+	$(PYTHON) -m nandu.spread
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+* nandu-notch supply ramp at the highest Q code
+.include ../spice/nandu_core.spice
+.include ../spice/nandu_notch.spice
+.param vdd=1.8 fcode=0 coarse=0
+
+* supply, reference and quiet input
+vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+iref vdd iref 10u
+rref vdd iref 1meg
+rsrc rfin 0 50
+xdut vdd 0 rfin out iref coarse0 coarse1 fcode0 fcode1 fcode2 fcode3 fcode4 qcode0 qcode1 qcode2 qcode3 nandu_notch
+rload out 0 1k
+cload out 0 250f
+
+* code pins follow the supply
+ecoarse0 coarse0 0 vdd 0 {coarse % 2}
+ecoarse1 coarse1 0 vdd 0 {floor(coarse / 2) % 2}
+efcode0 fcode0 0 vdd 0 {fcode % 2}
+efcode1 fcode1 0 vdd 0 {floor(fcode / 2) % 2}
+efcode2 fcode2 0 vdd 0 {floor(fcode / 4) % 2}
+efcode3 fcode3 0 vdd 0 {floor(fcode / 8) % 2}
+efcode4 fcode4 0 vdd 0 {floor(fcode / 16) % 2}
+eqcode0 qcode0 0 vdd 0 1
+eqcode1 qcode1 0 vdd 0 1
+eqcode2 qcode2 0 vdd 0 1
+eqcode3 qcode3 0 vdd 0 1
+
+.control
+set num_threads=1
+save v(out) v(xdut.xcore.xgyrator.n3) v(xdut.xcore.xgyrator.n4) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref)
+
+* operating point at the full supply
+op
+let n3_op = v(xdut.xcore.xgyrator.n3)
+let n4_op = v(xdut.xcore.xgyrator.n4)
+let vbias3_op = v(xdut.vbias3)
+let vbias4_op = v(xdut.vbias4)
+let rref_op = v(xdut.xbias.rref)
+
+* ramp and settle
+tran 0.2n 1u 0 0.2n
+meas tran n3_end find v(xdut.xcore.xgyrator.n3) at=900n
+meas tran n4_end find v(xdut.xcore.xgyrator.n4) at=900n
+meas tran vbias3_end find v(xdut.vbias3) at=900n
+meas tran vbias4_end find v(xdut.vbias4) at=900n
+meas tran rref_end find v(xdut.xbias.rref) at=1u
+meas tran swing_last pp v(out) from=900n to=1u
+meas tran swing_before pp v(out) from=800n to=900n
+
+* start-up of the R-referenced generator
+let start_pct = 100 * rref_end / rref_op
+print start_pct
+
+* oscillation, judged only once the loop has settled at its operating point
+let settled = abs(n3_end - n3_op) < 0.02 & abs(n4_end - n4_op) < 0.02 & abs(vbias3_end - vbias3_op) < 0.02 & abs(vbias4_end - vbias4_op) < 0.02
+let calm = swing_last <= swing_before
+if settled & calm
+  let osc_mv = 1000 * swing_last
+  print osc_mv
+else
+  echo "not settled at 900 ns or still growing, so osc_mv is withheld"
+  print n3_end n3_op n4_end n4_op vbias3_end vbias3_op vbias4_end vbias4_op swing_last swing_before
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""nandu-notch measurement and trim package"""

@@ -1,0 +1,276 @@
+"""Filter testbenches run by signoff"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("spice/nandu_core.spice", "spice/nandu_notch.spice")
+CODE_SOURCES = ["vcoarse0", "vcoarse1", *(f"vfcode{bit}" for bit in range(5)), *(f"vqcode{bit}" for bit in range(4))]
+CODE_NODES = ["coarse0", "coarse1", *(f"fcode{bit}" for bit in range(5)), *(f"qcode{bit}" for bit in range(4))]
+TONE_DBM = -40.0
+SOURCE_OHMS = 50.0
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"bench needs {', '.join(missing)}; run it through signoff")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def code_bits(coarse, fcode, qcode):
+    return [coarse & 1, coarse >> 1 & 1, *(fcode >> bit & 1 for bit in range(5)), *(qcode >> bit & 1 for bit in range(4))]
+
+
+def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -> str:
+    """The filter with its bench loads, driven from source between src and 0."""
+    bits = code_bits(*codes)
+    lines = [f"* nandu-notch {corner.name}",
+             f'.include "{corner.header}"',
+             f'.include "{corner.netlist}"',
+             *(f'.include "{ROOT / level}"' for level in LEVELS),
+             f"vdd vdd 0 {corner.vdd}",
+             "iref vdd iref 10u",
+             "rref vdd iref 1meg",
+             source,
+             f"rsrc src rfin {SOURCE_OHMS:g}",
+             "xdut vdd 0 rfin out iref " + " ".join(CODE_NODES) + " nandu_notch",
+             "rload out 0 1k",
+             "cload out 0 250f"]
+    lines += [f"{name} {node} 0 dc {corner.vdd * bit:g}" for name, node, bit in zip(CODE_SOURCES, CODE_NODES, bits)]
+    return "\n".join(lines) + "\n" + extra + ".end\n"
+
+
+class Filter:
+    """One loaded ngspice holding the filter, for AC and noise runs at any codes."""
+
+    def __init__(self, corner: Corner):
+        self.corner = corner
+        deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1")
+        self.session = spice.Session(deck, corner.folder, name="filter")
+        self.bits = None
+        self.runs = 0
+
+    def set_codes(self, coarse, fcode, qcode):
+        bits = code_bits(coarse, fcode, qcode)
+        for index, bit in enumerate(bits):
+            if self.bits is None or self.bits[index] != bit:
+                self.session.command(f"alter {CODE_SOURCES[index]} dc={self.corner.vdd * bit:g}")
+        self.bits = bits
+
+    def plant(self, coarse, fcode, qcode, start, stop, points):
+        self.set_codes(coarse, fcode, qcode)
+        self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
+        self.runs += 1
+        freq = np.real(self.session.vector("frequency"))
+        gain = self.session.vector("v(out)") / self.session.vector("v(rfin)")
+        return freq, 20 * np.log10(np.abs(gain))
+
+    def noise(self, coarse, fcode, qcode, frequency=measure.PASSBAND_HZ):
+        """Noise figure at frequency and the output noise (V^2/Hz) of each device, largest first."""
+        self.set_codes(coarse, fcode, qcode)
+        self.session.command(f"noise v(out) vsrc lin 3 {frequency - 1e6:.6g} {frequency + 1e6:.6g} 1")
+        self.session.command("setplot noise1")
+        names = [line.split(":")[0].strip() for line in self.session.command("display").splitlines() if ": voltage-density" in line]
+        devices = {}
+        for name in names:
+            instance = device_of(name)
+            if instance:
+                devices[instance] = devices.get(instance, 0.0) + float(self.session.vector(name)[1]) ** 2
+        if "rsrc" not in devices or "onoise_spectrum" not in names:
+            raise spice.SpiceError("noise run gave no output spectrum or no source contribution")
+        total = float(self.session.vector("onoise_spectrum")[1]) ** 2
+        figure = measure.noise_figure_db(total, devices["rsrc"], self.corner.temp + 273.15)
+        ranked = sorted(devices.items(), key=lambda item: -item[1])
+        return figure, ranked
+
+    def close(self):
+        self.session.close()
+
+
+NOISE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs",
+               "_1overf", "_thermal")
+
+
+def device_of(vector):
+    """The instance whose noise a noise1 vector holds, or None for a part of one or a sum."""
+    if vector.endswith(NOISE_PARTS) or vector in ("onoise_spectrum", "inoise_spectrum"):
+        return None
+    for prefix in ("onoise.m.", "onoise_r.", "onoise_"):
+        if vector.startswith(prefix):
+            path = vector[len(prefix):].split(".")
+            # Kit devices are subcircuits, so drop their inner element name
+            return ".".join(path[:-1]) if len(path) > 1 else path[0]
+    return None
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def trimmed(corner: Corner):
+    """Trim at this corner and sample; returns the loaded filter and the result."""
+    plant = Filter(corner)
+    try:
+        result = trim.trim(plant.plant, log=lambda text: print(text, flush=True))
+    except BaseException:
+        plant.close()
+        raise
+    print(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
+          f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs", flush=True)
+    return plant, result
+
+
+def bench_trim(corner: Corner):
+    plant, result = trimmed(corner)
+    try:
+        figure, ranked = plant.noise(result.coarse, result.fcode, result.qcode)
+    finally:
+        plant.close()
+    total = sum(value for _, value in ranked)
+    for name, value in ranked[:3]:
+        print(f"noise contributor {name}: {100 * value / total:.1f} % of the output noise", flush=True)
+    report(rejection_db=result.rejection_db, gain_db=result.gain_db, nf_db=figure, depth_db=result.depth_db,
+           notch_mhz=result.centre_hz / 1e6, coarse_code=result.coarse, fcode_code=result.fcode,
+           qcode_code=result.qcode)
+
+
+def bench_tune(corner: Corner):
+    plant = Filter(corner)
+    centres = {}
+    try:
+        for coarse in trim.COARSE_CODES:
+            for fcode in range(trim.FCODE_MAX + 1):
+                freq, gain = plant.plant(coarse, fcode, 8, *trim.WIDE_SWEEP)
+                try:
+                    centres[coarse, fcode] = measure.notch_centre(freq, gain)
+                except measure.NoNotch:
+                    print(f"coarse {coarse} fcode {fcode}: no notch", flush=True)
+            reached = [centres[coarse, f] / 1e6 for f in range(trim.FCODE_MAX + 1) if (coarse, f) in centres]
+            if reached:
+                print(f"coarse {coarse}: {min(reached):.1f} to {max(reached):.1f} MHz", flush=True)
+    finally:
+        plant.close()
+    if not centres:
+        raise SystemExit("no code gives a notch")
+    report(**tuning_figures(centres))
+
+
+def tuning_figures(centres, low=1040e6, high=1140e6):
+    """Range, largest FCODE step and largest gap inside low..high, in MHz, from {(coarse, fcode): centre}."""
+    steps = [abs(centres[coarse, fcode + 1] - centres[coarse, fcode])
+             for coarse, fcode in centres if (coarse, fcode + 1) in centres]
+    # A missing neighbour is unreachable, so its step counts as the whole gap to the next reached code
+    for coarse, fcode in centres:
+        if fcode < trim.FCODE_MAX and (coarse, fcode + 1) not in centres:
+            later = [f for c, f in centres if c == coarse and f > fcode]
+            if later:
+                steps.append(abs(centres[coarse, min(later)] - centres[coarse, fcode]))
+    points = sorted(centres.values())
+    inside = [f for f in points if low <= f <= high]
+    below = [f for f in points if f < low]
+    above = [f for f in points if f > high]
+    edges = [max(below) if below else low, *inside, min(above) if above else high]
+    gaps = np.diff(edges)
+    return {"low_mhz": points[0] / 1e6, "high_mhz": points[-1] / 1e6,
+            "step_mhz": max(steps) / 1e6 if steps else float("nan"), "gap_mhz": float(gaps.max()) / 1e6}
+
+
+def tone_source(tones, stop):
+    """A sum of sine sources of the given (frequency, available power in dBm), in series from src to 0."""
+    lines, node = [], "src"
+    for index, (frequency, power) in enumerate(tones):
+        amplitude = measure.dbm_to_peak_volts(power, SOURCE_OHMS)
+        below = "0" if index == len(tones) - 1 else f"tone{index + 1}"
+        lines.append(f"vtone{index} {node} {below} dc 0 sin(0 {amplitude:.6g} {frequency:.6g})")
+        node = below
+    return "\n".join(lines)
+
+
+def transient(corner: Corner, codes, source, stop, name, save=("out",)):
+    """Run one transient at the codes with tmax 3 ps and reltol 1e-4; returns (time, v(out))."""
+    control = (".options reltol=1e-4\n"
+               ".control\n"
+               f"save {' '.join(f'v({node})' for node in save)}\n"
+               f"tran 1p {stop:.6g} 0 3p\n"
+               "set wr_vecnames\nset wr_singlescale\n"
+               f"wrdata {name}.txt v(out)\n"
+               ".endc\n")
+    deck = filter_deck(corner, source, codes, control)
+    spice.run(deck, corner.folder, name=name)
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(out)"])
+    return table["time"], table["v(out)"]
+
+
+def bench_twotone(corner: Corner):
+    plant, result = trimmed(corner)
+    plant.close()
+    tones = [(measure.PASSBAND_HZ, TONE_DBM), (trim.TARGET_HZ, TONE_DBM)]
+    stop = 300e-9
+    time, out = transient(corner, (result.coarse, result.fcode, result.qcode), tone_source(tones, stop), stop, "twotone")
+    channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
+    print(f"channel {1e3 * channel:.4f} mV, image {1e3 * image:.5f} mV at the output", flush=True)
+    report(image_db=20 * math.log10(channel / image))
+
+
+def bench_linearity(corner: Corner):
+    plant, result = trimmed(corner)
+    plant.close()
+    powers = np.arange(-42.0, -17.0, 1.0)
+    dwell, ramp, settle = 20e-9, 0.5e-9, 10e-9
+    points = ["0 0"]
+    for index, power in enumerate(powers):
+        amplitude = measure.dbm_to_peak_volts(power, SOURCE_OHMS)
+        points += [f"{index * dwell + ramp:.6g} {amplitude:.6g}", f"{(index + 1) * dwell:.6g} {amplitude:.6g}"]
+    stop = len(powers) * dwell
+    source = (f"vlevel level 0 pwl({' '.join(points)})\n"
+              f"bsrc src 0 v=v(level)*sin(2*pi*{measure.PASSBAND_HZ:.6g}*time)\n"
+              "rlevel level 0 1meg")
+    time, out = transient(corner, (result.coarse, result.fcode, result.qcode), source, stop, "linearity")
+    output = []
+    for index, power in enumerate(powers):
+        end = (index + 1) * dwell
+        (amplitude,) = measure.tone_amplitudes(time, out, [measure.PASSBAND_HZ], end - settle, end)
+        output.append(20 * math.log10(amplitude))
+        print(f"{power:.0f} dBm in: {output[-1] - power:.2f} dB", flush=True)
+    report(p1db_dbm=measure.p1db_dbm(powers, np.array(output)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="nandu-notch benches")
+    parser.add_argument("bench", choices=["trim", "tune", "twotone", "linearity"])
+    arguments = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    print(f"{arguments.bench} at {corner.name}", flush=True)
+    BENCHES[arguments.bench](corner)
+    return 0
+
+
+BENCHES = {"trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,257 @@
+"""Trim search for the notch codes"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Callable
+
+import numpy as np
+
+from .measure import PASSBAND_HZ, NoNotch, gain_at, notch, rejection_db
+
+COARSE_CODES = range(4)
+FCODE_MAX = 31
+QCODE_MAX = 15
+QCODE_START = 8
+TARGET_HZ = 1089e6
+PROFILE_QCODES = (0, 4, 8, 12, 15)
+AMBIGUITY = 0.2
+
+# Sweeps as (start, stop, points)
+WIDE_SWEEP = (850e6, 1350e6, 501)
+FINE_SPAN = 25e6
+FINE_POINTS = 201
+WINDOW_STEP = 0.1e6
+WINDOW_HALF = 0.1e6
+
+Plant = Callable[[int, int, int, float, float, int], tuple[np.ndarray, np.ndarray]]
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    coarse: int
+    fcode: int
+    qcode: int
+    centre_hz: float
+    rejection_db: float
+    gain_db: float
+    depth_db: float
+    calls: int
+
+
+class _Probe:
+    """Cached plant sweeps and the figures taken from them."""
+
+    def __init__(self, plant: Plant, target: float):
+        self.plant = plant
+        self.target = target
+        self.cache = {}
+        self.calls = 0
+        low = min(PASSBAND_HZ, target - WINDOW_HALF)
+        high = max(PASSBAND_HZ, target + WINDOW_HALF)
+        points = int(round((high - low) / WINDOW_STEP)) + 1
+        self.window_sweep = (low, low + (points - 1) * WINDOW_STEP, points)
+
+    def sweep(self, coarse, fcode, qcode, start, stop, points):
+        key = (coarse, fcode, qcode, round(start), round(stop), points)
+        if key not in self.cache:
+            self.calls += 1
+            freq, gain = self.plant(coarse, fcode, qcode, start, stop, points)
+            self.cache[key] = (np.asarray(freq, dtype=float), np.asarray(gain, dtype=float))
+        return self.cache[key]
+
+    def centre(self, coarse, fcode, qcode):
+        """Notch centre from the wide sweep, or None when there is no notch."""
+        try:
+            return notch(*self.sweep(coarse, fcode, qcode, *WIDE_SWEEP))[0]
+        except NoNotch:
+            return None
+
+    def fine(self, coarse, fcode, qcode):
+        """(centre, least gain) from a sweep of +-FINE_SPAN around the wide-sweep centre."""
+        rough = self.centre(coarse, fcode, qcode)
+        if rough is None:
+            raise TrimError(f"no notch at coarse {coarse} fcode {fcode} qcode {qcode}")
+        middle = round(rough / 0.25e6) * 0.25e6
+        return notch(*self.sweep(coarse, fcode, qcode, middle - FINE_SPAN, middle + FINE_SPAN, FINE_POINTS))
+
+    def rejection(self, coarse, fcode, qcode):
+        freq, gain = self.sweep(coarse, fcode, qcode, *self.window_sweep)
+        window = (self.target - WINDOW_HALF, self.target + WINDOW_HALF)
+        return rejection_db(freq, gain, window=window)
+
+    def passband_gain(self, coarse, fcode, qcode):
+        return gain_at(*self.sweep(coarse, fcode, qcode, *self.window_sweep), PASSBAND_HZ)
+
+
+def _nearest_fcode(probe: _Probe, coarse, qcode, guess, log):
+    """FCODE whose notch lies nearest the target, by bracketing from guess and bisecting.
+
+    The notch rises with FCODE. The bracket grows 1, 2, 4... codes from the
+    guess, which costs fewer sweeps than a full bisection when the guess is close.
+    """
+    def centre(fcode):
+        value = probe.centre(coarse, fcode, qcode)
+        if value is None:
+            raise TrimError(f"no notch at coarse {coarse} fcode {fcode} qcode {qcode}")
+        return value
+
+    guess = int(np.clip(guess, 0, FCODE_MAX))
+    centres = {guess: centre(guess)}
+    direction = 1 if centres[guess] < probe.target else -1
+    low = high = guess
+    step = 1
+
+    # Grow the bracket until the target is inside or a code end is reached
+    while True:
+        edge = int(np.clip((high if direction > 0 else low) + direction * step, 0, FCODE_MAX))
+        if edge in centres:
+            break
+        centres[edge] = centre(edge)
+        if direction > 0:
+            low, high = high, edge
+            if centres[edge] >= probe.target:
+                break
+        else:
+            low, high = edge, low
+            if centres[edge] < probe.target:
+                break
+        step *= 2
+
+    # Bisect inside the bracket
+    if centres[low] < probe.target <= centres[high]:
+        while high - low > 1:
+            middle = (low + high) // 2
+            centres[middle] = centre(middle)
+            if centres[middle] < probe.target:
+                low = middle
+            else:
+                high = middle
+
+    best = min((low, high), key=lambda code: abs(centres[code] - probe.target))
+    log(f"  fcode {best} at qcode {qcode}: notch {centres[best] / 1e6:.2f} MHz")
+    step = (centres[high] - centres[low]) / (high - low) if high > low else None
+    return best, step
+
+
+def _qcode_profile(probe: _Probe, coarse, fcode, qcodes):
+    """Notch shift against QCODE at a fixed FCODE, as (qcodes, shifts) to interpolate."""
+    points = [(q, probe.centre(coarse, fcode, q)) for q in qcodes]
+    points = [(q, centre) for q, centre in points if centre is not None]
+    if len(points) < 2:
+        return np.array([0.0, QCODE_MAX]), np.zeros(2)
+    qcodes, centres = map(np.array, zip(*points))
+    return qcodes, centres - centres[0]
+
+
+def _shift(profile, qcode):
+    """Profile value at qcode, extended linearly past its ends."""
+    qcodes, shifts = profile
+    k = int(np.clip(np.searchsorted(qcodes, qcode) - 1, 0, len(qcodes) - 2))
+    slope = (shifts[k + 1] - shifts[k]) / (qcodes[k + 1] - qcodes[k])
+    return shifts[k] + slope * (qcode - qcodes[k])
+
+
+def _best_qcode(probe: _Probe, coarse, fcode, qcode, qcodes, fcode_step, profile, log,
+                ambiguity=AMBIGUITY):
+    """(fcode, qcode) of the largest rejection among qcodes.
+
+    Each QCODE is tried at the FCODE that brings its notch back to the target,
+    predicted from the notch at (fcode, qcode). Without this the notch shift
+    would dominate the rejection and the scan would keep the QCODE it started
+    at. A prediction that falls near the middle between two FCODEs tries both.
+    """
+    here = probe.centre(coarse, fcode, qcode)
+    rejections = {}
+    for candidate in qcodes:
+        moved = here + _shift(profile, candidate) - _shift(profile, qcode)
+        exact = fcode + (probe.target - moved) / fcode_step
+        shifts = {round(exact)}
+        if abs(exact - np.floor(exact) - 0.5) < ambiguity:
+            shifts |= {int(np.floor(exact)), int(np.ceil(exact))}
+        for shifted in sorted({int(np.clip(shift, 0, FCODE_MAX)) for shift in shifts}):
+            rejections[(shifted, candidate)] = probe.rejection(coarse, shifted, candidate)
+    best = max(rejections, key=rejections.get)
+    listing = " ".join(f"{q}/{f}:{value:.1f}" for (f, q), value in rejections.items())
+    log(f"  rejection in dB by qcode/fcode: {listing}")
+    log(f"  best qcode {best[1]} at fcode {best[0]}")
+    return best
+
+
+def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = print,
+         rounds: int = 4) -> TrimResult:
+    """Search COARSE, FCODE and QCODE for the largest rejection at target.
+
+    plant(coarse, fcode, qcode, start_hz, stop_hz, points) returns (freq, gain_db)
+    of a linear AC sweep. Three sweeps are asked for: a wide one (850 to 1350 MHz)
+    to find the notch, a fine one (+-25 MHz at 0.25 MHz) around it for the final
+    centre, and one from 947 MHz to target + 0.1 MHz at 0.1 MHz steps that holds
+    both the passband gain and the image window in a single call. rounds bounds
+    the FCODE and QCODE refinements after the first QCODE scan (0 gives a
+    single pass).
+    """
+    probe = _Probe(plant, target)
+
+    # Pick the coarse code holding the target with most margin
+    margins = {}
+    for coarse in COARSE_CODES:
+        low = probe.centre(coarse, 0, QCODE_START)
+        high = probe.centre(coarse, FCODE_MAX, QCODE_START)
+        if low is None or high is None:
+            margins[coarse] = -np.inf
+            log(f"coarse {coarse}: no notch at an fcode end")
+            continue
+        margins[coarse] = min(target - low, high - target)
+        log(f"coarse {coarse}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, margin {margins[coarse] / 1e6:.1f} MHz")
+    coarse = max(margins, key=margins.get)
+    if margins[coarse] == -np.inf:
+        raise TrimError("no coarse code shows a notch")
+    if margins[coarse] < 0:
+        log(f"coarse {coarse}: target lies outside every span, fcode will sit at an end")
+    log(f"coarse {coarse} chosen")
+
+    # Centre FCODE at the start QCODE, guessing from the span ends
+    low = probe.centre(coarse, 0, QCODE_START)
+    high = probe.centre(coarse, FCODE_MAX, QCODE_START)
+    fcode_step = (high - low) / FCODE_MAX
+    if fcode_step <= 0:
+        raise TrimError(f"notch does not rise with fcode at coarse {coarse}")
+    fcode, _ = _nearest_fcode(probe, coarse, QCODE_START, round((target - low) / fcode_step), log)
+
+    # Scan every QCODE
+    profile = _qcode_profile(probe, coarse, fcode, PROFILE_QCODES)
+    shifts = " ".join(f"{q}:{shift / 1e6:+.1f}" for q, shift in zip(*profile))
+    log(f"  notch moves {fcode_step / 1e6:.2f} MHz per fcode, by qcode (MHz) {shifts}")
+    fcode, qcode = _best_qcode(probe, coarse, fcode, QCODE_START, range(QCODE_MAX + 1),
+                               fcode_step, profile, log)
+
+    # Re-centre FCODE and rescan nearby QCODEs until both settle
+    for round_index in range(rounds):
+        log(f"round {round_index + 1}")
+        centred, local_step = _nearest_fcode(probe, coarse, qcode, fcode, log)
+        nearby = range(max(0, qcode - 2), min(QCODE_MAX, qcode + 2) + 1)
+        # The QCODE shift can depend on FCODE, so measure it again here
+        local = _qcode_profile(probe, coarse, centred, sorted({nearby[0], qcode, nearby[-1]}))
+        step = local_step if local_step and local_step > 0 else fcode_step
+        best = _best_qcode(probe, coarse, centred, qcode, nearby, step, local, log)
+        settled = best == (centred, qcode)
+        fcode, qcode = best
+        if settled:
+            break
+    else:
+        if rounds:
+            log(f"codes still moving after {rounds} rounds")
+
+    # Report the chosen codes
+    centre, least = probe.fine(coarse, fcode, qcode)
+    passband = probe.passband_gain(coarse, fcode, qcode)
+    result = TrimResult(coarse=coarse, fcode=fcode, qcode=qcode, centre_hz=centre,
+                        rejection_db=probe.rejection(coarse, fcode, qcode), gain_db=passband,
+                        depth_db=passband - least, calls=probe.calls)
+    log(f"trim: coarse {coarse} fcode {fcode} qcode {qcode}, notch {centre / 1e6:.3f} MHz, "
+        f"rejection {result.rejection_db:.1f} dB, {probe.calls} sweeps")
+    return result

@@ -1,0 +1,88 @@
+"""Trim search on synthetic plants"""
+
+import numpy as np
+import pytest
+
+from conftest import biquad_db
+from nandu import trim as trimming
+from nandu.measure import rejection_db
+
+BEST_QCODE = 12
+
+
+def make_plant(qcode_shift=3e6, coupling=0.02, best_qcode=BEST_QCODE, offset=0.2e6):
+    """Biquad notch whose centre moves 1.5 FCODE steps per QCODE step (a little more
+    at high FCODE) and whose depth peaks at best_qcode."""
+    calls = []
+
+    def centre(coarse, fcode, qcode):
+        q_steps = qcode - best_qcode
+        return (1089e6 + offset + 2e6 * (fcode - 20) - 50e6 * (coarse - 1)
+                + qcode_shift * q_steps * (1 + coupling * (fcode - 20)))
+
+    def plant(coarse, fcode, qcode, start, stop, points):
+        calls.append((coarse, fcode, qcode, start, stop, points))
+        freq = np.linspace(start, stop, points)
+        depth = 60 - 4 * abs(qcode - best_qcode)
+        q_pole = 4.0
+        return freq, biquad_db(freq, centre(coarse, fcode, qcode), q_pole * 10 ** (depth / 20), q_pole, 2.0)
+
+    return plant, calls, centre
+
+
+def exhaustive(plant):
+    freq = np.concatenate([np.linspace(946e6, 948e6, 3), np.linspace(1088.9e6, 1089.1e6, 5)])
+    table = {}
+    for coarse in range(4):
+        for fcode in range(32):
+            for qcode in range(16):
+                gain = np.concatenate([plant(coarse, fcode, qcode, 946e6, 948e6, 3)[1],
+                                       plant(coarse, fcode, qcode, 1088.9e6, 1089.1e6, 5)[1]])
+                table[(coarse, fcode, qcode)] = rejection_db(freq, gain, max_gap=1e9)
+    return table
+
+
+def test_trim_reaches_best_qcode():
+    plant, calls, centre = make_plant()
+    table = exhaustive(plant)
+    ranked = sorted(table, key=table.get, reverse=True)
+    print(f"exhaustive best {ranked[0]} at {table[ranked[0]]:.2f} dB, next {ranked[1]} at {table[ranked[1]]:.2f} dB")
+    assert ranked[0][2] == BEST_QCODE and table[ranked[0]] - table[ranked[1]] > 0.5
+
+    calls.clear()
+    result = trimming.trim(plant)
+    print(f"trim: {result}")
+    assert (result.coarse, result.fcode, result.qcode) == ranked[0]
+    assert abs(result.centre_hz - 1089e6) < 0.5e6
+    assert abs(result.centre_hz - centre(result.coarse, result.fcode, result.qcode)) < 0.05e6
+    assert result.rejection_db == pytest.approx(table[ranked[0]], abs=0.1)
+    assert result.calls == len(calls) == len(set(calls))
+    assert result.calls <= 60
+
+    # Without the refinement rounds the same plant ends elsewhere
+    single = trimming.trim(plant, rounds=0, log=lambda text: None)
+    print(f"single pass: coarse {single.coarse} fcode {single.fcode} qcode {single.qcode}, "
+          f"{single.centre_hz / 1e6:.2f} MHz, {single.rejection_db:.1f} dB")
+    assert single.qcode != BEST_QCODE
+    assert single.rejection_db < result.rejection_db - 1
+
+
+def test_trim_without_qcode_shift():
+    print("notch that ignores QCODE: nearest FCODE and the depth peak")
+    plant, calls, centre = make_plant(qcode_shift=0.0, best_qcode=5, offset=-0.7e6)
+    result = trimming.trim(plant, log=lambda text: None)
+    print(f"  {result}")
+    assert (result.coarse, result.fcode, result.qcode) == (1, 20, 5)
+    assert result.centre_hz == pytest.approx(1088.3e6, abs=0.05e6)
+    assert result.calls <= 60
+
+
+def test_trim_without_notch():
+    print("a flat plant has no notch and must raise")
+
+    def flat(coarse, fcode, qcode, start, stop, points):
+        freq = np.linspace(start, stop, points)
+        return freq, np.full(points, 6.0)
+
+    with pytest.raises(trimming.TrimError):
+        trimming.trim(flat, log=lambda text: None)

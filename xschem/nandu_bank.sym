@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 100 {}
+T {nandu_bank} -90 -40 0 0 0.25 0.25 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=FILT dir=inout}
+L 4 -120 0 -100 0 {}
+T {FILT} -95 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=N1 dir=inout}
+L 4 -120 20 -100 20 {}
+T {N1} -95 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=COARSE0 dir=in}
+L 4 -120 40 -100 40 {}
+T {COARSE0} -95 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=COARSE1 dir=in}
+L 4 -120 60 -100 60 {}
+T {COARSE1} -95 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout}
+L 4 -120 80 -100 80 {}
+T {VSS} -95 74 0 0 0.15 0.15 {}
