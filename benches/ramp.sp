@@ -36,6 +36,11 @@ let n4_op = v(xdut.xcore.xgyrator.n4)
 let vbias3_op = v(xdut.vbias3)
 let vbias4_op = v(xdut.vbias4)
 let rref_op = v(xdut.xbias.rref)
+set n3_op = $&n3_op
+set n4_op = $&n4_op
+set vbias3_op = $&vbias3_op
+set vbias4_op = $&vbias4_op
+set rref_op = $&rref_op
 
 * ramp and settle
 tran 0.2n 1u 0 0.2n
@@ -48,18 +53,24 @@ meas tran swing_last pp v(out) from=900n to=1u
 meas tran swing_before pp v(out) from=800n to=900n
 
 * start-up of the R-referenced generator
-let start_pct = 100 * rref_end / rref_op
+let start_pct = 100 * rref_end / $rref_op
 print start_pct
 
 * oscillation, judged only once the loop has settled at its operating point
-let settled = abs(n3_end - n3_op) < 0.02 & abs(n4_end - n4_op) < 0.02 & abs(vbias3_end - vbias3_op) < 0.02 & abs(vbias4_end - vbias4_op) < 0.02
-let calm = swing_last <= swing_before
-if settled & calm
-  let osc_mv = 1000 * swing_last
-  print osc_mv
+let drift = abs(n3_end - $n3_op)
+let drift = max(drift, abs(n4_end - $n4_op))
+let drift = max(drift, abs(vbias3_end - $vbias3_op))
+let drift = max(drift, abs(vbias4_end - $vbias4_op))
+print drift swing_last swing_before
+if drift < 0.02
+  if swing_last <= swing_before
+    let osc_mv = 1000 * swing_last
+    print osc_mv
+  else
+    echo "output swing still growing, so osc_mv is withheld"
+  end
 else
-  echo "not settled at 900 ns or still growing, so osc_mv is withheld"
-  print n3_end n3_op n4_end n4_op vbias3_end vbias3_op vbias4_end vbias4_op swing_last swing_before
+  echo "loop not back at its operating point by 900 ns, so osc_mv is withheld"
 end
 .endc
 .end

@@ -58,11 +58,11 @@ C {lab_pin.sym} 780 0 0 0 {name=l8G lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l8S lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l8B lab=VSS}
 T {takes the 20 uA reference} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 960 0 0 {name=RG W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 960 0 0 {name=RG W=0.35 L=19.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 930 0 1 {name=l9P lab=g}
 C {lab_pin.sym} 800 990 0 1 {name=l9M lab=gr}
 C {lab_pin.sym} 780 960 0 0 {name=l9B lab=VSS}
-T {60 kohm feeds the replica level to the gate, far above the source impedance} 860 950 0 0 0.2 0.2 {}
+T {20 kohm feeds the replica level to the gate, 20 ns with CC so it settles soon after power-up} 860 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MR
 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -85,11 +85,11 @@ C {lab_pin.sym} 2060 -630 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 2020 -600 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 2060 -600 0 1 {name=l20 lab=VDD}
 T {3 master fingers: 30 uA for the cascode bias} 2110 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 -350 0 0 {name=RG W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 -350 0 0 {name=RG W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 -380 0 0 {name=l21 lab=VB1}
 C {lab_pin.sym} 1020 -320 0 0 {name=l22 lab=G1}
 C {lab_pin.sym} 1000 -350 0 0 {name=l23 lab=VSS}
-T {about 15 kohm gate feed: isolates the replica noise, 1 MHz corner with CIN} 1050 -360 0 0 0.2 0.2 {}
+T {about 5 kohm gate feed: 54 ns with CIN, so the gate settles well inside a supply ramp bench} 1050 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 100 0 0 {name=M1R
 W=10 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
