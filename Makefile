@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim test headroom spread map clean
+.PHONY: all netlists trim test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -22,16 +22,10 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	grep -q '^\.subckt $* ' $@
 
 trim: netlists
-	$(PYTHON) -m nandu.trim_bench --corner tt
-
-headroom: netlists
-	$(PYTHON) -m nandu.headroom
-
-spread: netlists
-	$(PYTHON) -m nandu.spread
+	signoff sim signoff/nandu_notch.toml trim --corner tt
 
 test: netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

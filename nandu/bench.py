@@ -191,11 +191,8 @@ def tuning_figures(centres, low=1040e6, high=1140e6):
             if later:
                 steps.append(abs(centres[coarse, min(later)] - centres[coarse, fcode]))
     points = sorted(centres.values())
-    inside = [f for f in points if low <= f <= high]
-    below = [f for f in points if f < low]
-    above = [f for f in points if f > high]
-    edges = [max(below) if below else low, *inside, min(above) if above else high]
-    gaps = np.diff(edges)
+    # Spacing is taken inside the band, so its edges close the first and last gaps
+    gaps = np.diff([low, *(f for f in points if low <= f <= high), high])
     return {"low_mhz": points[0] / 1e6, "high_mhz": points[-1] / 1e6,
             "step_mhz": max(steps) / 1e6 if steps else float("nan"), "gap_mhz": float(gaps.max()) / 1e6}
 
