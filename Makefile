@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim test clean
+.PHONY: all netlists trim headroom spread test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -23,6 +23,12 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 
 trim: netlists
 	signoff sim signoff/nandu_notch.toml trim --corner tt
+
+headroom: netlists
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/nandu_notch.toml headroom --corner $$corner || exit 1; \
+		grep "Vds - Vdsat" build/signoff/nandu_notch.sim.headroom/spec/headroom/$$corner/command.log; \
+	done
 
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -259,7 +260,7 @@ def bench_linearity(corner: Corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="nandu-notch benches")
-    parser.add_argument("bench", choices=["trim", "tune", "twotone", "linearity"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     corner = Corner.from_environment()
     print(f"{arguments.bench} at {corner.name}", flush=True)
@@ -267,7 +268,67 @@ def main(argv=None):
     return 0
 
 
-BENCHES = {"trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
+SWITCH = re.compile(r"\.xms\w*\.m")
+
+
+def transistors(texts, top="nandu_notch", prefix="xdut"):
+    """Full ngspice names of every kit MOS device under one instance of top, from netlist texts."""
+    subcircuits, current = {}, None
+    for text in texts:
+        for line in text.replace("\n+", " ").splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = subcircuits.setdefault(words[1].lower(), [])
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current is not None and words[0][0] in "xX":
+                # The model or subcircuit is the last word before the first parameter
+                plain = [word for word in words[:next((k for k, w in enumerate(words) if "=" in w), len(words))]]
+                current.append((words[0].lower(), plain[-1].lower()))
+    if top not in subcircuits:
+        raise spice.SpiceError(f"no subcircuit {top} in the netlist")
+    found, pending = [], [(prefix, top)]
+    while pending:
+        path, name = pending.pop()
+        for instance, model in subcircuits.get(name, []):
+            if re.match(r"sky130_fd_pr__[np]fet_", model):
+                found.append(f"m.{path}.{instance}.m{model}")
+            elif model in subcircuits:
+                pending.append((f"{path}.{instance}", model))
+    return sorted(found)
+
+
+def bench_headroom(corner: Corner):
+    texts = [corner.netlist.read_text(), *((ROOT / level).read_text() for level in LEVELS)]
+    devices = [name for name in transistors(texts) if not SWITCH.search(name)]
+    plant = Filter(corner)
+    margins = {}
+    try:
+        for fcode in (0, trim.FCODE_MAX):
+            for qcode in (0, trim.QCODE_MAX):
+                plant.set_codes(0, fcode, qcode)
+                plant.session.command("op")
+                for name in devices:
+                    keys = [f"@{name}[{key}]" for key in ("vds", "vdsat", "id")]
+                    printed = spice.values(plant.session.command("print " + " ".join(keys)), names=keys)
+                    vds, vdsat, current = (abs(printed[key]) for key in keys)
+                    # Idle DAC units carry no current and are not meant to be saturated
+                    if current < 1e-6:
+                        continue
+                    margin = vds - vdsat
+                    if name not in margins or margin < margins[name][0]:
+                        margins[name] = (margin, fcode, qcode)
+    finally:
+        plant.close()
+    ranked = sorted(margins.items(), key=lambda item: item[1][0])
+    for name, (margin, fcode, qcode) in ranked[:8]:
+        print(f"{name}: Vds - Vdsat = {1000 * margin:.0f} mV at fcode {fcode} qcode {qcode}", flush=True)
+    report(headroom_mv=1000 * ranked[0][1][0])
+
+
+BENCHES = {"headroom": bench_headroom, "trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
 
 if __name__ == "__main__":
     sys.exit(main())
