@@ -268,7 +268,7 @@ def main(argv=None):
     return 0
 
 
-SWITCH = re.compile(r"\.xms\w*\.m")
+SWITCH = re.compile(r"\.xms(\d+|m)\.m")
 
 
 def transistors(texts, top="nandu_notch", prefix="xdut"):

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers with no part in it, who
+worked failing cases through it by hand. A second review of the plan and the
+specification followed. Each finding is listed with the failing case, its
+severity, the fix and the test or run that covers it here, with its status after
+the runs named in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-1
+     - With a constant bias, gm of M6 and M7 moves enough over temperature to
+       shift the notch by +10 to +24 % at ss_cold and -5 to -12 % at ff_hot.
+     - high
+     - The bias blends a constant IREF share with a constant-gm share, half
+       each at every output for now.
+     - tune rows at every corner. Open: with this blend L at 1089 MHz is
+       60 nH at tt and 32 nH at ff_hot, and at ss_cold the stack is short, so
+       no notch is found at either extreme.
+   * - DR-2
+     - At ss_cold n3 leaves too little room for M9 and M10.
+     - high
+     - M6 and M7 are LVT, M6 has its body on its source.
+     - ``make headroom``. Open: M9 is 49 mV into triode at tt and 196 mV at
+       ss_cold, M5 is 2 mV short at ff_hot with FCODE 31.
+   * - DR-3
+     - M7 compresses well before -32 dBm.
+     - high
+     - LVT M7 degenerated with res_high_po, I6 about 1 mA.
+     - linearity row, met at tt (-29.2 dBm). The two-tone run shows the
+       same effect as a detuned notch (see the second review, case 3).
+   * - DR-4
+     - The rejection budget omitted (1 + c_1/c_n) and added its terms wrongly.
+     - high
+     - Budget of Z/50 for the residual, c_L from n3 to n1.
+     - rejection rows. Met at tt (38.8 dB), open at the other corners and in
+       mismatch.
+   * - DR-5
+     - A notch outside the sweep was read as the sweep's last point.
+     - medium
+     - A centre is an interior minimum 10 dB below the gain 20 MHz to each side.
+     - unit tests with a notch outside the sweep and one too shallow; pass.
+   * - DR-6
+     - QCODE moves the notch, so one pass of the trim leaves it off centre.
+     - medium
+     - The search re-centres FCODE and rescans QCODE until both settle.
+     - unit test on a plant whose notch moves with QCODE; passes.
+   * - DR-7
+     - The ramp bench passed a quiet but dead or growing loop.
+     - medium
+     - osc_mv is printed only when the loop is back at its operating point and
+       the output swing is not growing; a startup row holds the bias generator.
+     - stability and startup rows. startup is met at every corner. stability
+       is met at tt and ff_hot and open at ss_cold, where the swing still grows.
+   * - DR-8
+     - Noise at n1 is weighted by the magnification of the branch.
+     - medium
+     - Gm of 24 mS, degenerated M5, decoupled Vbias3.
+     - noise row, met at tt (11.0 dB); the trim bench prints the three largest
+       contributors (M6, M7 and the source at tt).
+   * - DR-9
+     - A coarse transient step shifts the notch.
+     - medium
+     - tmax 3 ps and reltol 1e-4, a DC term in the tone fit.
+     - function rows use these settings. The recorded check of half the step
+       has not been run yet and is on the pending list.
+   * - DR-10
+     - The coarse and fine spans did not add up, and equal units give unequal
+       steps.
+     - medium
+     - Graded bank units, FDAC LSB sized for the lowest current.
+     - tuning rows. At tt the range is 958.6 to 1194.8 MHz, the largest step
+       3.68 MHz near FCODE 0 and the largest gap 3.39 MHz, both above 3 MHz.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R2-1
+     - A slow part at 85 C or a fast part at -40 C may have no code that
+       reaches 1089 MHz.
+     - high
+     - Hold f_z over temperature at fixed process with the blend, widen the
+       spans for process.
+     - Not built: ``make spread`` is on the pending list. The three locked
+       corners already show no notch at the extremes.
+   * - R2-2
+     - A 200 ns supply ramp can kick a weak start-up circuit into life, which a
+       slow real supply would not.
+     - medium
+     - Ramp the bias block with its real loads over 1 ms.
+     - own row startup_slow: 100 % at tt, ss_cold and ff_hot.
+   * - R2-3
+     - -40 dBm tones detune the notch by more than the rejection allows.
+     - high
+     - The suggested fix was to test at a lower level; here the level of the
+       locked rows stays at -40 dBm and the gyrator must become more linear.
+     - function rows. Held: -1.8 dB at -40 dBm against 36.9 dB at -60 dBm at
+       tt. Open.

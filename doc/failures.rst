@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Open entries say so.
+
+Frequency and Q DAC switches never closed
+-----------------------------------------
+The first DACs steered PMOS unit currents through NMOS switches into the DAC
+output. That output sits at Vbias3 or Vbias4 (1.1 to 1.6 V), so a switch gate at
+VDD had about 0.6 V of drive less a raised threshold, and every bit stayed open.
+Each DAC now switches NMOS units in their sources, where the gate sees the full
+supply, and folds the summed sink into a 1:1 PMOS mirror.
+
+pfet_01v8 needs about 1 V of gate drive at L = 0.5 um
+------------------------------------------------------
+Mirrors drawn with pfet_01v8 at 0.5 um or longer needed 1.2 V of source-gate
+voltage at a few microamperes, which left no room for a cascode at 1.62 V. The
+bias block, the gyrator's PMOS source and the DACs use pfet_01v8_lvt.
+
+M9 in triode, so I7 fell short of its mirror
+--------------------------------------------
+In the first gyrator n3 sat at 1.45 V, which is Vgs7 plus Vgs6 with the body
+effect of M6, and M9 went into triode. M7 then ran at 77 uA instead of 200 uA.
+M6 now has its body on its source (isolated p-well in deep n-well), which saves
+about 0.15 V, M7 is wider and the M9 cascode bias was lowered. The stack is
+still short: `make headroom` shows M9 about 50 mV into triode at tt and about
+200 mV at ss_cold. This entry is open.
+
+Q trim too weak for the spread of c_q
+-------------------------------------
+The loss at 1089 MHz moves by about 7 ohm per femtofarad of c_q, while the whole
+Q DAC range moves it by about 20 ohm. A 1.6 fF change of c_q moved the loss null
+from one end of the Q DAC range to the other, and c_q was set to 94.6 fF to
+centre it at tt. At ss_cold and ff_hot the loss lies far outside the range, so
+no coarse code shows a notch at QCODE 8 and the trim search fails there. This
+entry is open.
+
+Output still settling 900 ns after the supply ramp
+--------------------------------------------------
+The ramp bench read 3.4 mV peak-to-peak at the output in its last window. The
+output was not oscillating but settling, because the gate feed of M1 (15 kohm
+with the 10.8 pF Cin) and of the buffer follower (60 kohm with 1 pF) had time
+constants of 162 ns and 60 ns. The feeds are now 5 kohm and 20 kohm, and the
+window reads 0.14 mV at tt.
+
+Buffer gate biased at 1.73 V
+----------------------------
+The buffer replica ran 20 uA through a device and a resistor that were scaled for
+a seventh of the follower current, so its gate level came out 0.3 V high. The
+replica device is now at the follower's current density (0.42 um at 20 uA) and
+its resistor carries the output level at that current.
+
+Input stage gain moved 7 dB over corners
+----------------------------------------
+The load device M4 carries the small difference between the M1 current and the
+M3 source, so a fixed M3 mirror let the M4 current move from 0.05 mA to 1 mA over
+corners. A servo now holds filt at the level of a replica of M4, which fixes the
+M4 current at 21 times its 20 uA reference. A source resistor on M3 halves its
+noise current.
+
+Notch collapses with -40 dBm tones
+----------------------------------
+After trim the small-signal rejection at tt is 38.8 dB, but with two -40 dBm
+tones the image comes out 1.8 dB above the channel. A transient at that level
+shows n1 swinging 206 mV peak-to-peak and the M7 current swinging from 30 uA to
+288 uA around its 160 uA bias, so the gyrator's transconductances, and with them
+L and the loss, move with the signal. The image ratio is 21.8 dB at -50 dBm and
+36.9 dB at -60 dBm. This entry is open.
+
+Ramp bench lost its operating-point values
+------------------------------------------
+Vectors made with let after the operating point belong to that plot, so the
+transient could not read them. The bench now keeps them as control variables.
+
+Headroom walk skipped the buffer sink
+-------------------------------------
+The pattern that leaves DAC and bank switches out of the headroom list also
+matched the buffer's current sink MSK. Its unit test caught this, and the pattern
+now takes only numbered switches and the always-on copy.
