@@ -30,6 +30,17 @@ headroom: netlists
 		grep "Vds - Vdsat" build/signoff/nandu_notch.sim.headroom/spec/headroom/$$corner/command.log; \
 	done
 
+# Off-diagonal corners are recorded for the datasheet and gate nothing
+spread: netlists
+	mkdir -p runs
+	{ echo "# Written by make spread: tune and trim at ss with 85 C and ff with -40 C"; \
+	  for point in ss_cold:temp=85 ff_hot:temp=-40; do \
+		for bench in tune trim; do \
+			signoff sim signoff/nandu_notch.toml $$bench --corner $${point%%:*} --at $${point#*:} --samples 0 2>&1 | grep "^$$bench " || true; \
+		done; \
+	  done; } > runs/spread.txt
+	cat runs/spread.txt
+
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
