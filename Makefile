@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim headroom spread test clean
+.PHONY: all netlists trim headroom spread tmax levels test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -40,6 +40,20 @@ spread: netlists
 		done; \
 	  done; } > runs/spread.txt
 	cat runs/spread.txt
+
+# The two-tone run at half the largest step, recorded for the datasheet
+tmax: netlists
+	mkdir -p runs
+	{ echo "# Written by make tmax: two-tone image ratio at tmax 3 ps and 1.5 ps, tt"; \
+	  signoff sim signoff/nandu_notch.toml tmax --corner tt --samples 0 2>&1 | grep "^tmax " || true; } > runs/tmax.txt
+	cat runs/tmax.txt
+
+# The image ratio against tone level at tt, recorded for the datasheet
+levels: netlists
+	mkdir -p runs
+	{ echo "# Written by make levels: two-tone image ratio against the level of each tone, tt"; \
+	  signoff sim signoff/nandu_notch.toml levels --corner tt --samples 0 2>&1 | grep "^levels " || true; } > runs/levels.txt
+	cat runs/levels.txt
 
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

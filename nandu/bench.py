@@ -209,12 +209,12 @@ def tone_source(tones, stop):
     return "\n".join(lines)
 
 
-def transient(corner: Corner, codes, source, stop, name, save=("out",)):
-    """Run one transient at the codes with tmax 3 ps and reltol 1e-4; returns (time, v(out))."""
+def transient(corner: Corner, codes, source, stop, name, save=("out",), tmax=3e-12):
+    """Run one transient at the codes with reltol 1e-4 and a largest step of tmax; returns (time, v(out))."""
     control = (".options reltol=1e-4\n"
                ".control\n"
                f"save {' '.join(f'v({node})' for node in save)}\n"
-               f"tran 1p {stop:.6g} 0 3p\n"
+               f"tran 1p {stop:.6g} 0 {tmax:.6g}\n"
                "set wr_vecnames\nset wr_singlescale\n"
                f"wrdata {name}.txt v(out)\n"
                ".endc\n")
@@ -224,15 +224,40 @@ def transient(corner: Corner, codes, source, stop, name, save=("out",)):
     return table["time"], table["v(out)"]
 
 
+def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone"):
+    """Channel over image tone at the output in dB, two equal tones of level dBm, last 100 ns of 300 ns."""
+    tones = [(measure.PASSBAND_HZ, level), (trim.TARGET_HZ, level)]
+    stop = 300e-9
+    time, out = transient(corner, codes, tone_source(tones, stop), stop, name, tmax=tmax)
+    channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
+    print(f"{level:g} dBm tones, tmax {tmax * 1e12:g} ps: channel {1e3 * channel:.4f} mV, "
+          f"image {1e3 * image:.5f} mV at the output", flush=True)
+    return 20 * math.log10(channel / image)
+
+
 def bench_twotone(corner: Corner):
     plant, result = trimmed(corner)
     plant.close()
-    tones = [(measure.PASSBAND_HZ, TONE_DBM), (trim.TARGET_HZ, TONE_DBM)]
-    stop = 300e-9
-    time, out = transient(corner, (result.coarse, result.fcode, result.qcode), tone_source(tones, stop), stop, "twotone")
-    channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
-    print(f"channel {1e3 * channel:.4f} mV, image {1e3 * image:.5f} mV at the output", flush=True)
-    report(image_db=20 * math.log10(channel / image))
+    report(image_db=image_ratio(corner, (result.coarse, result.fcode, result.qcode)))
+
+
+def bench_tmax(corner: Corner):
+    plant, result = trimmed(corner)
+    plant.close()
+    codes = (result.coarse, result.fcode, result.qcode)
+    full = image_ratio(corner, codes)
+    half = image_ratio(corner, codes, tmax=1.5e-12, name="twotone_half")
+    report(image_db=full, image_half_step_db=half, step_shift_db=abs(full - half))
+
+
+def bench_levels(corner: Corner):
+    plant, result = trimmed(corner)
+    plant.close()
+    codes = (result.coarse, result.fcode, result.qcode)
+    figures = {}
+    for level in (-60, -55, -50, -45, -40):
+        figures[f"image_{-level}dbm_db"] = image_ratio(corner, codes, level=level, name=f"twotone_{-level}")
+    report(**figures)
 
 
 def bench_linearity(corner: Corner):
@@ -328,7 +353,7 @@ def bench_headroom(corner: Corner):
     report(headroom_mv=1000 * ranked[0][1][0])
 
 
-BENCHES = {"headroom": bench_headroom, "trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
+BENCHES = {"headroom": bench_headroom, "levels": bench_levels, "tmax": bench_tmax, "trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
 
 if __name__ == "__main__":
     sys.exit(main())
