@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim headroom spread tmax levels test clean
+.PHONY: all netlists trim headroom spread tmax levels plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -54,6 +54,13 @@ levels: netlists
 	{ echo "# Written by make levels: two-tone image ratio against the level of each tone, tt"; \
 	  signoff sim signoff/nandu_notch.toml levels --corner tt --samples 0 2>&1 | grep "^levels " || true; } > runs/levels.txt
 	cat runs/levels.txt
+
+# Datasheet curves at tt; the PNG files under doc/ are written here. A missed row
+# still leaves its data, and a crashed run leaves none, which stops the plot script.
+plots: netlists
+	-signoff sim signoff/nandu_notch.toml trim --corner tt --samples 0
+	-signoff sim signoff/nandu_notch.toml tune --corner tt
+	$(PYTHON) scripts/plots.py
 
 test: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

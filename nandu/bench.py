@@ -128,6 +128,12 @@ def device_of(vector):
     return None
 
 
+def write_columns(path, names, columns):
+    """A plain CSV for the datasheet plots."""
+    rows = [",".join(names)] + [",".join(f"{value:.9g}" for value in row) for row in zip(*columns)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def report(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -150,8 +156,10 @@ def bench_trim(corner: Corner):
     plant, result = trimmed(corner)
     try:
         figure, ranked = plant.noise(result.coarse, result.fcode, result.qcode)
+        freq, gain = plant.plant(result.coarse, result.fcode, result.qcode, 800e6, 1300e6, 1001)
     finally:
         plant.close()
+    write_columns(corner.folder / "response.csv", ["frequency_hz", "gain_db"], [freq, gain])
     total = sum(value for _, value in ranked)
     for name, value in ranked[:3]:
         print(f"noise contributor {name}: {100 * value / total:.1f} % of the output noise", flush=True)
@@ -178,6 +186,9 @@ def bench_tune(corner: Corner):
         plant.close()
     if not centres:
         raise SystemExit("no code gives a notch")
+    keys = sorted(centres)
+    write_columns(corner.folder / "centres.csv", ["coarse", "fcode", "centre_hz"],
+                  [[key[0] for key in keys], [key[1] for key in keys], [centres[key] for key in keys]])
     report(**tuning_figures(centres))
 
 
