@@ -1,0 +1,80 @@
+# nandu-notch
+
+nandu-notch is an inductorless, tunable image-reject notch filter for the SKY130 receive path. It sits between the LNA and the mixer, passes the 947 MHz channel with gain, and after trim places a notch on the 1089 MHz image (71 MHz IF, high-side LO). The notch is a series resonance between a notch capacitor and a gyrator active inductor (the M5 to M10 topology of *A CMOS Monolithic Image-Reject Filter*, section 2.2), so the filter needs no spiral and is retuned at every corner through pins.
+
+```
+RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffer ---> OUT
+ (50 ohm)     M1 + Re, M2 cascode,  |                                 (source follower)    (1 kohm || 250 fF)
+              M3 source || M4 load  nandu_bank: CN + 2 units <- COARSE[1:0]
+                                    |
+                                    n1
+                                    |
+                                    nandu_gyrator: M5..M10, CQ (n1 to n4), CL (n3 to n1)
+                                    M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
+                                    M8 gate    <- Vbias4 <- nandu_qdac <- QCODE[3:0]
+
+IREF (10 uA) -> nandu_bias: IREF share + constant-gm share (with start-up) -> every block
+```
+
+The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice`). The whole filter with bias, DACs and buffer is `spice/nandu_notch.spice`. Every leaf cell is an xschem schematic under `xschem/`, with the reason for each device size written beside it.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| RFIN | input | From the LNA through 50 ohm, AC-coupled inside |
+| OUT | output | To the mixer input (1 kohm in parallel with 250 fF), DC-coupled |
+| IREF | input | 10 uA into the pin, constant over temperature |
+| COARSE[1:0] | input | Notch capacitor bank, 0 gives the highest span |
+| FCODE[4:0] | input | Frequency DAC, 0 gives the lowest notch |
+| QCODE[3:0] | input | Q trim, 15 gives the highest Q |
+
+Codes are static CMOS levels. There is no logic, clock or enable.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), after the trim search at that corner. "Run" names the command that made the figure on this commit.
+
+| Figure | Condition | Value | Limit | Status | Run |
+|---|---|---|---|---|---|
+| Rejection after trim, 1089 +/- 0.1 MHz | tt | 38.8 dB | at least 30 dB | met | `signoff run` |
+| Rejection after trim | ss_cold, ff_hot | no notch at QCODE 8 | at least 30 dB | pending | `signoff run` |
+| Rejection after trim | 10 mismatch samples, tt | 8 of 10 find no notch | at least 30 dB | pending | `signoff run` |
+| Image tone below channel tone, two -40 dBm tones | tt | -1.8 dB | at least 30 dB | pending | `signoff run` |
+| Gain at 947 MHz, RFIN to OUT | tt | 4.1 dB | at least 2 dB | met at tt | `signoff run` |
+| Noise figure at 947 MHz | tt | 11.0 dB | at most 14 dB | met at tt | `signoff run` |
+| Tuning range, all codes, QCODE 8 | tt | 958.6 to 1194.8 MHz | 1040 to 1140 MHz | met at tt | `signoff run` |
+| Largest FCODE step | tt | 3.68 MHz | at most 3 MHz | pending | `signoff run` |
+| Largest gap inside 1040 to 1140 MHz | tt | 3.02 MHz | at most 3 MHz | pending | `signoff run` |
+| Input 1 dB compression at 947 MHz | tt | -29.2 dBm | at least -32 dBm | met | `signoff run` |
+| Output swing after the supply ramp, QCODE 15 | tt, ff_hot | 0.14 mV | at most 1 mV | pending at ss_cold | `signoff run` |
+| Bias start-up after the 200 ns ramp | every corner | 100 % | 95 to 105 % | met | `signoff run` |
+| Bias start-up after a 1 ms ramp | every corner | 100 % | 95 to 105 % | met | `signoff run` |
+| Power, every code bit set | tt, 1.8 V | 12.9 mW | at most 20 mW | met | `signoff run` |
+| Notch depth (stretch) | tt | 42.8 dB | at least 45 dB | missed | `signoff run` |
+| Noise figure (stretch) | tt | 11.0 dB | at most 10 dB | missed | `signoff run` |
+
+The curves below are written by `make plots`.
+
+![Trimmed response at tt](doc/response_tt.png)
+![Tuning at tt](doc/tuning_tt.png)
+
+## Using it
+
+You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared library), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make trim` | Netlists the cells, then trims the filter at tt and prints the codes, rejection, gain and noise figure |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (ss at 85 C and ff at -40 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+
+## How the trim works
+
+The trim search runs in one ngspice session per corner or mismatch sample. It picks the coarse code whose span holds 1089 MHz with the most margin, searches FCODE for the notch nearest 1089 MHz, tries every QCODE at the FCODE predicted for it, and then re-centres FCODE and rescans QCODE within two steps until neither changes. A notch centre is an interior gain minimum at least 10 dB below the gain 20 MHz to each side. The search takes about 40 AC runs at tt.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet. At this commit the filter works at tt in small signal, but the gyrator detunes with -40 dBm tones, and at ss_cold and ff_hot the loss lies outside the Q DAC range, so the trim finds no notch there. `doc/failures.rst` gives the cause of each, and `doc/design_review.rst` maps every review finding to its test or run.
