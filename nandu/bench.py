@@ -19,6 +19,7 @@ LEVELS = ("spice/nandu_core.spice", "spice/nandu_notch.spice")
 CODE_SOURCES = ["vcoarse0", "vcoarse1", *(f"vfcode{bit}" for bit in range(5)), *(f"vqcode{bit}" for bit in range(4))]
 CODE_NODES = ["coarse0", "coarse1", *(f"fcode{bit}" for bit in range(5)), *(f"qcode{bit}" for bit in range(4))]
 TONE_DBM = -40.0
+SMALL_TONE_DBM = -55.0
 SOURCE_OHMS = 50.0
 
 
@@ -249,7 +250,9 @@ def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone
 def bench_twotone(corner: Corner):
     plant, result = trimmed(corner)
     plant.close()
-    report(image_db=image_ratio(corner, (result.coarse, result.fcode, result.qcode)))
+    codes = (result.coarse, result.fcode, result.qcode)
+    report(image_db=image_ratio(corner, codes),
+           image_55dbm_db=image_ratio(corner, codes, level=SMALL_TONE_DBM, name="twotone_small"))
 
 
 def bench_tmax(corner: Corner):

@@ -9,16 +9,16 @@ C {iopin.sym} -300 -370 0 0 {name=p1 lab=N1}
 C {ipin.sym} -300 -340 0 0 {name=p2 lab=COARSE0}
 C {ipin.sym} -300 -310 0 0 {name=p3 lab=COARSE1}
 C {iopin.sym} -300 -280 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CN model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CN model=cap_mim_m3_1 W=13.36 L=13.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l5c0 lab=N1}
 C {lab_pin.sym} 0 30 0 1 {name=l5c1 lab=FILT}
-T {0.27 pF notch capacitor, top plate on n1 keeps the plate parasitic on filt} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CU0 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {0.365 pF notch capacitor puts 1089 MHz mid-span at COARSE 1, top plate on n1} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CU0 model=cap_mim_m3_1 W=5.04 L=5.04 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 610 0 1 {name=l6c0 lab=u0}
 C {lab_pin.sym} 0 670 0 1 {name=l6c1 lab=FILT}
-T {50 fF unit, one coarse step of about 50 MHz} 60 630 0 0 0.2 0.2 {}
+T {54 fF unit, one coarse step of about 58 MHz} 60 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS0
-W=10 L=0.15 nf=2 mult=1
+W=12.7 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -37,12 +37,12 @@ C {lab_pin.sym} 400 930 0 1 {name=l8P lab=u0}
 C {lab_pin.sym} 400 990 0 1 {name=l8M lab=N1}
 C {lab_pin.sym} 380 960 0 0 {name=l8B lab=VSS}
 T {50 kohm holds the open unit at the n1 level} 460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CU1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CU1 model=cap_mim_m3_1 W=7.41 L=7.41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l9c0 lab=u1}
 C {lab_pin.sym} 800 510 0 1 {name=l9c1 lab=FILT}
-T {0.1 pF unit, two coarse steps} 860 470 0 0 0.2 0.2 {}
+T {0.114 pF unit, two coarse steps} 860 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1120 0 0 {name=MS1
-W=20 L=0.15 nf=4 mult=1
+W=25.3 L=0.15 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l10S lab=VSS}
 C {lab_pin.sym} 20 960 0 1 {name=l10B lab=VSS}
 T {always-on copy of the unit switches} 60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=MNB
-W=38 L=1 nf=8 mult=1
+W=40.7 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -57,9 +57,9 @@ C {lab_pin.sym} 420 610 0 1 {name=l11D lab=sum}
 C {lab_pin.sym} 380 640 0 0 {name=l11G lab=IB}
 C {lab_pin.sym} 420 670 0 1 {name=l11S lab=VSS}
 C {lab_pin.sym} 420 640 0 1 {name=l11B lab=VSS}
-T {76 uA base, the lowest I6 sets the bottom of the span} 460 630 0 0 0.2 0.2 {}
+T {81 uA base, the lowest I6 sets the bottom of the span} 460 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MN0
-W=0.7 L=1 nf=1 mult=1
+W=0.525 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -72,9 +72,9 @@ C {lab_pin.sym} 820 290 0 1 {name=l12D lab=sum}
 C {lab_pin.sym} 780 320 0 0 {name=l12G lab=IB}
 C {lab_pin.sym} 820 350 0 1 {name=l12S lab=s0}
 C {lab_pin.sym} 820 320 0 1 {name=l12B lab=VSS}
-T {LSB 1.4 uA, about 2 MHz of notch} 860 310 0 0 0.2 0.2 {}
+T {LSB 1.05 uA, under 3 MHz of notch at the lowest current} 860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN1
-W=1.4 L=1 nf=1 mult=1
+W=1.05 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l13S lab=s1}
 C {lab_pin.sym} 1220 0 0 1 {name=l13B lab=VSS}
 T {2 LSB} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MN2
-W=2.8 L=1 nf=1 mult=1
+W=2.1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1220 990 0 1 {name=l14S lab=s2}
 C {lab_pin.sym} 1220 960 0 1 {name=l14B lab=VSS}
 T {4 LSB} 1260 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MN3
-W=5.6 L=1 nf=1 mult=1
+W=4.2 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1620 670 0 1 {name=l15S lab=s3}
 C {lab_pin.sym} 1620 640 0 1 {name=l15B lab=VSS}
 T {8 LSB} 1660 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MN4
-W=11.2 L=1 nf=2 mult=1
+W=8.4 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ C {lab_pin.sym} 3620 -30 0 1 {name=l21D lab=s4}
 C {lab_pin.sym} 3580 0 0 0 {name=l21G lab=FCODE4}
 C {lab_pin.sym} 3620 30 0 1 {name=l21S lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l21B lab=VSS}
-T {source switch, wider for the 22 uA bit} 3660 -10 0 0 0.2 0.2 {}
+T {source switch, wider for the 17 uA bit} 3660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 960 0 0 {name=MPD
 W=20 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -84,7 +84,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l10D lab=vg10}
 C {lab_pin.sym} 1180 0 0 0 {name=l10G lab=vg10}
 C {lab_pin.sym} 1220 -30 0 1 {name=l10S lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l10B lab=VDD}
-T {master of M10, 1:4 gives I7 = 160 uA} 1260 -10 0 0 0.2 0.2 {}
+T {master of M10 at 1:4, I7 is 133 uA at tt with M9 at the triode edge} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 960 0 0 {name=M10
 W=80 L=0.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1620 670 0 1 {name=l12D lab=vb9}
 C {lab_pin.sym} 1580 640 0 0 {name=l12G lab=vb9}
 C {lab_pin.sym} 1620 610 0 1 {name=l12S lab=VDD}
 C {lab_pin.sym} 1620 640 0 1 {name=l12B lab=VDD}
-T {narrow diode sets Vb9 one Vdsat below M9's need} 1660 630 0 0 0.2 0.2 {}
+T {narrow diode sets Vb9, which leaves M9 at the triode edge at tt} 1660 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 320 0 0 {name=M9
 W=40 L=0.35 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,11 +160,11 @@ C {lab_pin.sym} 2380 960 0 0 {name=l15G lab=N1}
 C {lab_pin.sym} 2420 990 0 1 {name=l15S lab=s7}
 C {lab_pin.sym} 2420 960 0 1 {name=l15B lab=VSS}
 T {wide LVT keeps n1 low for the n3 stack} 2460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 640 0 0 {name=R7 W=2.85 L=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 640 0 0 {name=R7 W=2.2 L=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 610 0 1 {name=l16P lab=s7}
 C {lab_pin.sym} 2800 670 0 1 {name=l16M lab=VSS}
 C {lab_pin.sym} 2780 640 0 0 {name=l16B lab=VSS}
-T {300 ohm degeneration widens the n1 linear range} 2860 630 0 0 0.2 0.2 {}
+T {390 ohm degeneration widens the n1 linear range as far as the n3 stack allows} 2860 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 160 0 0 {name=M6
 W=60 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,14 +224,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 800 0 0 {name=C3 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 4400 770 0 1 {name=l22c0 lab=VBIAS3}
 C {lab_pin.sym} 4400 830 0 1 {name=l22c1 lab=VSS}
 T {1.8 pF decouples Vbias3 so the DAC noise stays off n1} 4460 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 160 0 0 {name=CQ model=cap_mim_m3_1 W=6.73 L=6.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 160 0 0 {name=CQ model=cap_mim_m3_1 W=6.191 L=6.191 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4800 130 0 1 {name=l23c0 lab=N1}
 C {lab_pin.sym} 4800 190 0 1 {name=l23c1 lab=n4}
-T {94.6 fF across M7 gate-drain cancels most of the loss} 4860 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 800 0 0 {name=CL model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {80 fF across M7 gate-drain cancels most of the loss, about 7 ohm per fF} 4860 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 800 0 0 {name=CL model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4800 770 0 1 {name=l24c0 lab=n3}
 C {lab_pin.sym} 4800 830 0 1 {name=l24c1 lab=N1}
-T {0.5 pF from n3 to n1 sets L = (c2 + c3)/(gm6 gm7)} 4860 790 0 0 0.2 0.2 {}
+T {0.38 pF from n3 to n1 sets L = (c2 + c3)/(gm6 gm7)} 4860 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5200 160 0 0 {name=R4 W=0.35 L=13.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5200 130 0 1 {name=l25P lab=VBIAS4}
 C {lab_pin.sym} 5200 190 0 1 {name=l25M lab=b4}
