@@ -13,6 +13,8 @@ COARSE_CODES = range(4)
 FCODE_MAX = 31
 QCODE_MAX = 15
 QCODE_START = 8
+# A loss far off the middle of the Q DAC hides the notch at QCODE 8, so the ends are tried next
+START_QCODES = (QCODE_START, QCODE_MAX, 0, 12, 4)
 TARGET_HZ = 1089e6
 PROFILE_QCODES = (0, 4, 8, 12, 15)
 AMBIGUITY = 0.2
@@ -182,6 +184,21 @@ def _best_qcode(probe: _Probe, coarse, fcode, qcode, qcodes, fcode_step, profile
     return best
 
 
+def _coarse_margins(probe: _Probe, qcode, log):
+    """Margin of the target inside each coarse span at qcode; minus infinity without a notch at an end."""
+    margins = {}
+    for coarse in COARSE_CODES:
+        low = probe.centre(coarse, 0, qcode)
+        high = probe.centre(coarse, FCODE_MAX, qcode)
+        if low is None or high is None:
+            margins[coarse] = -np.inf
+            log(f"coarse {coarse}: no notch at an fcode end")
+            continue
+        margins[coarse] = min(probe.target - low, high - probe.target)
+        log(f"coarse {coarse}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, margin {margins[coarse] / 1e6:.1f} MHz")
+    return margins
+
+
 def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = print,
          rounds: int = 4) -> TrimResult:
     """Search COARSE, FCODE and QCODE for the largest rejection at target.
@@ -196,37 +213,32 @@ def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = p
     """
     probe = _Probe(plant, target)
 
-    # Pick the coarse code holding the target with most margin
-    margins = {}
-    for coarse in COARSE_CODES:
-        low = probe.centre(coarse, 0, QCODE_START)
-        high = probe.centre(coarse, FCODE_MAX, QCODE_START)
-        if low is None or high is None:
-            margins[coarse] = -np.inf
-            log(f"coarse {coarse}: no notch at an fcode end")
-            continue
-        margins[coarse] = min(target - low, high - target)
-        log(f"coarse {coarse}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, margin {margins[coarse] / 1e6:.1f} MHz")
-    coarse = max(margins, key=margins.get)
-    if margins[coarse] == -np.inf:
-        raise TrimError("no coarse code shows a notch")
+    # Pick the start QCODE and the coarse code holding the target with most margin
+    for start in START_QCODES:
+        margins = _coarse_margins(probe, start, log)
+        coarse = max(margins, key=margins.get)
+        if margins[coarse] > -np.inf:
+            break
+        log(f"qcode {start}: no coarse code shows a notch at both fcode ends")
+    else:
+        raise TrimError("no coarse code shows a notch at any start qcode")
     if margins[coarse] < 0:
         log(f"coarse {coarse}: target lies outside every span, fcode will sit at an end")
-    log(f"coarse {coarse} chosen")
+    log(f"coarse {coarse} chosen at qcode {start}")
 
     # Centre FCODE at the start QCODE, guessing from the span ends
-    low = probe.centre(coarse, 0, QCODE_START)
-    high = probe.centre(coarse, FCODE_MAX, QCODE_START)
+    low = probe.centre(coarse, 0, start)
+    high = probe.centre(coarse, FCODE_MAX, start)
     fcode_step = (high - low) / FCODE_MAX
     if fcode_step <= 0:
         raise TrimError(f"notch does not rise with fcode at coarse {coarse}")
-    fcode, _ = _nearest_fcode(probe, coarse, QCODE_START, round((target - low) / fcode_step), log)
+    fcode, _ = _nearest_fcode(probe, coarse, start, round((target - low) / fcode_step), log)
 
     # Scan every QCODE
     profile = _qcode_profile(probe, coarse, fcode, PROFILE_QCODES)
     shifts = " ".join(f"{q}:{shift / 1e6:+.1f}" for q, shift in zip(*profile))
     log(f"  notch moves {fcode_step / 1e6:.2f} MHz per fcode, by qcode (MHz) {shifts}")
-    fcode, qcode = _best_qcode(probe, coarse, fcode, QCODE_START, range(QCODE_MAX + 1),
+    fcode, qcode = _best_qcode(probe, coarse, fcode, start, range(QCODE_MAX + 1),
                                fcode_step, profile, log)
 
     # Re-centre FCODE and rescan nearby QCODEs until both settle

@@ -5,12 +5,12 @@ import pytest
 
 from conftest import biquad_db
 from nandu import trim as trimming
-from nandu.measure import rejection_db
+from nandu.measure import NoNotch, notch_centre, rejection_db
 
 BEST_QCODE = 12
 
 
-def make_plant(qcode_shift=3e6, coupling=0.02, best_qcode=BEST_QCODE, offset=0.2e6):
+def make_plant(qcode_shift=3e6, coupling=0.02, best_qcode=BEST_QCODE, offset=0.2e6, depth_slope=4):
     """Biquad notch whose centre moves 1.5 FCODE steps per QCODE step (a little more
     at high FCODE) and whose depth peaks at best_qcode."""
     calls = []
@@ -23,7 +23,7 @@ def make_plant(qcode_shift=3e6, coupling=0.02, best_qcode=BEST_QCODE, offset=0.2
     def plant(coarse, fcode, qcode, start, stop, points):
         calls.append((coarse, fcode, qcode, start, stop, points))
         freq = np.linspace(start, stop, points)
-        depth = 60 - 4 * abs(qcode - best_qcode)
+        depth = 60 - depth_slope * abs(qcode - best_qcode)
         q_pole = 4.0
         return freq, biquad_db(freq, centre(coarse, fcode, qcode), q_pole * 10 ** (depth / 20), q_pole, 2.0)
 
@@ -86,3 +86,23 @@ def test_trim_without_notch():
 
     with pytest.raises(trimming.TrimError):
         trimming.trim(flat, log=lambda text: None)
+
+
+def test_trim_starts_from_a_qcode_end_when_qcode_8_hides_the_notch():
+    print("notch 4 dB deep at QCODE 8 and 60 dB at QCODE 15")
+    plant, calls, centre = make_plant(best_qcode=15, depth_slope=8)
+    freq, gain = plant(1, 20, 8, *trimming.WIDE_SWEEP)
+    with pytest.raises(NoNotch):
+        notch_centre(freq, gain)
+    result = trimming.trim(plant)
+    print(f"trim: {result}")
+    assert result.qcode == 15
+    assert abs(result.centre_hz - 1089e6) < 0.5e6
+    assert result.rejection_db > 45
+
+
+def test_trim_fails_when_no_qcode_shows_a_notch():
+    print("notch too shallow at every QCODE")
+    plant, calls, centre = make_plant(best_qcode=40, depth_slope=2)
+    with pytest.raises(trimming.TrimError):
+        trimming.trim(plant)
