@@ -60,12 +60,33 @@ noise current.
 
 Notch collapses with -40 dBm tones
 ----------------------------------
-After trim the small-signal rejection at tt is 38.8 dB, but with two -40 dBm
-tones the image comes out 1.8 dB above the channel. A transient at that level
-shows n1 swinging 206 mV peak-to-peak and the M7 current swinging from 30 uA to
-288 uA around its 160 uA bias, so the gyrator's transconductances, and with them
-L and the loss, move with the signal. The image ratio is 21.8 dB at -50 dBm and
-36.9 dB at -60 dBm. This entry is open.
+After trim the small-signal rejection at tt was 38.8 dB, but with two -40 dBm
+tones the image came out 1.8 dB above the channel. A transient at that level
+showed n1 swinging 206 mV peak-to-peak and the M7 current swinging from 30 uA
+to 288 uA around its 160 uA bias, so the gyrator's transconductances, and with
+them L and the loss, move with the signal. The image tone alone does this: at
+the notch the whole input-stage current flows through the bank, so n1 swings by
+Gm v_in / (w C_bank). A larger bank lowers that swing but loads filt at 947 MHz
+by the same factor, so for a given passband gain the n1 swing stays near four
+times the filt swing, about 0.1 V at -40 dBm.
+
+Three attempts were recorded, all at tt with the trim search run first:
+
+1. The first cut: -1.8 dB at -40 dBm, 21.8 dB at -50 dBm.
+2. More current and wider devices in the gyrator (I7 314 uA with 440 ohm
+   degeneration, M6 and M7 wider, a larger bank): 12.6 dB at -40 dBm, with
+   rejection 36.7 dB, gain 3.0 dB and NF 13.1 dB. Three of the four coarse
+   spans lost their notch at one FCODE end, so it was not taken.
+3. A larger bank with more M7 degeneration (390 ohm) and a smaller CL:
+   7.3 dB at -40 dBm and 36.1 dB at -55 dBm, with rejection 33.8 dB, gain
+   3.1 dB and NF 12.5 dB. This one was taken, and the bank and FDAC were then
+   regraded for the tuning rows.
+
+Headroom caps M7's linear range (n3 = n1 + Vgs6 must stay about 0.3 V below
+VDD), and the bank is capped by the passband gain, so 30 dB at -40 dBm is out
+of reach for this topology at 1.8 V. The locked function rows stay open at
+-40 dBm, and the project's own row at -55 dBm (37.5 dB) is met. This entry is
+open.
 
 Ramp bench lost its operating-point values
 ------------------------------------------
