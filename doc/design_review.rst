@@ -25,26 +25,29 @@ First review
      - high
      - The bias blends a constant IREF share with a constant-gm share, half
        each at every output for now.
-     - tune rows at every corner. Open: with this blend L at 1089 MHz is
-       60 nH at tt and 32 nH at ff_hot, and at ss_cold the stack is short, so
-       no notch is found at either extreme.
+     - tune rows at every corner. Open: with the half-and-half blend the
+       inductance at 1089 MHz at ff_hot is 0.57 of tt, and 0.73 of tt with an
+       all-IREF gyrator, so the ff_hot notch lies near 1220 MHz. At ss_cold
+       the stack is short and no notch is found.
    * - DR-2
      - At ss_cold n3 leaves too little room for M9 and M10.
      - high
      - M6 and M7 are LVT, M6 has its body on its source.
-     - ``make headroom``. Open: M9 is 49 mV into triode at tt and 196 mV at
-       ss_cold, M5 is 2 mV short at ff_hot with FCODE 31.
+     - ``make headroom`` and the stretch row headroom_margin. Open: M9 is
+       61 mV into triode at tt and 200 mV at ss_cold. Sizes that clear the
+       stack at ss_cold were found on copies, but they made the loss
+       uncorrectable, and n3 of 1.30 V is out of reach there with LVT devices.
    * - DR-3
      - M7 compresses well before -32 dBm.
      - high
      - LVT M7 degenerated with res_high_po, I6 about 1 mA.
-     - linearity row, met at tt (-29.2 dBm). The two-tone run shows the
+     - linearity row, met at tt (-29.0 dBm). The two-tone run shows the
        same effect as a detuned notch (see the second review, case 3).
    * - DR-4
      - The rejection budget omitted (1 + c_1/c_n) and added its terms wrongly.
      - high
      - Budget of Z/50 for the residual, c_L from n3 to n1.
-     - rejection rows. Met at tt (38.8 dB), open at the other corners and in
+     - rejection rows. Met at tt (42.5 dB), open at the other corners and in
        mismatch.
    * - DR-5
      - A notch outside the sweep was read as the sweep's last point.
@@ -67,21 +70,22 @@ First review
      - Noise at n1 is weighted by the magnification of the branch.
      - medium
      - Gm of 24 mS, degenerated M5, decoupled Vbias3.
-     - noise row, met at tt (11.0 dB); the trim bench prints the three largest
-       contributors (M6, M7 and the source at tt).
+     - noise row, met at tt (12.8 dB); the trim bench prints the three largest
+       contributors.
    * - DR-9
      - A coarse transient step shifts the notch.
      - medium
      - tmax 3 ps and reltol 1e-4, a DC term in the tone fit.
-     - function rows use these settings. The recorded check of half the step
-       has not been run yet and is on the pending list.
+     - function rows use these settings. ``make tmax`` recorded image_db of
+       7.133 dB at 3 ps and 7.160 dB at 1.5 ps at tt, a shift of 0.03 dB.
    * - DR-10
      - The coarse and fine spans did not add up, and equal units give unequal
        steps.
      - medium
      - Graded bank units, FDAC LSB sized for the lowest current.
-     - tuning rows. At tt the range is 958.6 to 1194.8 MHz, the largest step
-       3.68 MHz near FCODE 0 and the largest gap 3.39 MHz, both above 3 MHz.
+     - tuning rows. Met at tt: 960.9 to 1184.8 MHz, largest step and gap
+       2.90 MHz, with bank units graded for overlapping spans. Open at the
+       other corners.
 
 Second review
 -------------
@@ -101,8 +105,8 @@ Second review
      - high
      - Hold f_z over temperature at fixed process with the blend, widen the
        spans for process.
-     - Not built: ``make spread`` is on the pending list. The three locked
-       corners already show no notch at the extremes.
+     - ``make spread`` records tune and trim there. Held: neither corner shows
+       a notch at any code yet. Still open, with the corner rows.
    * - R2-2
      - A 200 ns supply ramp can kick a weak start-up circuit into life, which a
        slow real supply would not.
@@ -114,5 +118,6 @@ Second review
      - high
      - The suggested fix was to test at a lower level; here the level of the
        locked rows stays at -40 dBm and the gyrator must become more linear.
-     - function rows. Held: -1.8 dB at -40 dBm against 36.9 dB at -60 dBm at
-       tt. Open.
+     - function rows and the project's own row function_small_tt at
+       -55 dBm. Held: 7.1 dB at -40 dBm after three recorded attempts, 37.5 dB
+       at -55 dBm at tt. The -40 dBm rows stay open.

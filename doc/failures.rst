@@ -26,14 +26,30 @@ about 0.15 V, M7 is wider and the M9 cascode bias was lowered. The stack is
 still short: `make headroom` shows M9 about 50 mV into triode at tt and about
 200 mV at ss_cold. This entry is open.
 
-Q trim too weak for the spread of c_q
+Q trim too weak for the spread of the loss
+------------------------------------------
+The loss at 1089 MHz moves by about 7 ohm per femtofarad of c_q, while the
+whole Q DAC range moves it by only about 6 ohm at tt. A 1.6 fF change of c_q
+moved the loss null from one end of the Q DAC range to the other, so c_q was
+centred at tt by simulation. Between corners the loss differs by 40 to 140 ohm,
+and in mismatch by tens of ohm, because I7 is set by M9 at the edge of triode.
+The trim search finds no notch at ss_cold and ff_hot, and none in 9 of 10
+mismatch samples, even when it starts from the Q DAC ends. This entry is open.
+
+Stack and notch spread at the corners
 -------------------------------------
-The loss at 1089 MHz moves by about 7 ohm per femtofarad of c_q, while the whole
-Q DAC range moves it by about 20 ohm. A 1.6 fF change of c_q moved the loss null
-from one end of the Q DAC range to the other, and c_q was set to 94.6 fF to
-centre it at tt. At ss_cold and ff_hot the loss lies far outside the range, so
-no coarse code shows a notch at QCODE 8 and the trim search fails there. This
-entry is open.
+An exploration on copies of the gyrator showed that the stack can be made to
+fit at ss_cold (M6 180 um, M7 80 um at 0.25 um, M9 320 um, M10 640 um at 1 um,
+R7 195 ohm, all-IREF bias for the gyrator and the FDAC), with every gyrator
+device 50 mV clear of triode at every corner. The loss at 1089 MHz then rose to
+about +250 ohm at tt, mostly from the drain capacitance of the wide M9, and no
+value of c_q cancelled it. The plan's budget of n3 at 1.30 V is not reachable
+at ss and -40 C, where M6 needs about 0.70 V of gate drive at 1 mA even at
+300 um. With all-IREF bias the inductance still falls to 0.73 of tt at ff_hot,
+and with the MIM 11.5 % low there the notch stays about 20 % high. These sizes
+were not taken. The corners need a retune of the gyrator itself (a smaller I6
+with a faster M6, a lower I7 with a small M9, a stronger Q DAC). This entry is
+open.
 
 Output still settling 900 ns after the supply ramp
 --------------------------------------------------
@@ -87,6 +103,16 @@ VDD), and the bank is capped by the passband gain, so 30 dB at -40 dBm is out
 of reach for this topology at 1.8 V. The locked function rows stay open at
 -40 dBm, and the project's own row at -55 dBm (37.5 dB) is met. This entry is
 open.
+
+Replica and DAC output mirrors near triode
+------------------------------------------
+``make headroom`` showed the buffer replica's PMOS source 52 mV into triode at
+tt, and the Q DAC output 83 mV into triode at ff_hot with QCODE 15. Both mirror
+pairs are wider now (16 um and 40 um), which leaves them 38 mV and 27 mV clear
+at tt. At ff_hot the Q DAC output is still 39 mV into triode at QCODE 15, and
+the cascode devices of the two bias masters (MPCC, MPG2C) are 164 mV and
+124 mV into triode, which costs output accuracy of the bias mirrors there. This
+entry is open.
 
 Ramp bench lost its operating-point values
 ------------------------------------------

@@ -99,7 +99,7 @@ C {lab_pin.sym} 1620 990 0 1 {name=l12S lab=VSS}
 C {lab_pin.sym} 1620 960 0 1 {name=l12B lab=VSS}
 T {20 uA for the PMOS mirror of the replica} 1660 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 640 0 0 {name=MPR
-W=4 L=0.5 nf=1 mult=1
+W=16 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -112,9 +112,9 @@ C {lab_pin.sym} 2020 670 0 1 {name=l13D lab=rr}
 C {lab_pin.sym} 1980 640 0 0 {name=l13G lab=rr}
 C {lab_pin.sym} 2020 610 0 1 {name=l13S lab=VDD}
 C {lab_pin.sym} 2020 640 0 1 {name=l13B lab=VDD}
-T {PMOS master} 2060 630 0 0 0.2 0.2 {}
+T {PMOS master, wide for 0.15 V Vdsat} 2060 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 320 0 0 {name=MPO
-W=4 L=0.5 nf=1 mult=1
+W=16 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2420 350 0 1 {name=l14D lab=gr}
 C {lab_pin.sym} 2380 320 0 0 {name=l14G lab=rr}
 C {lab_pin.sym} 2420 290 0 1 {name=l14S lab=VDD}
 C {lab_pin.sym} 2420 320 0 1 {name=l14B lab=VDD}
-T {20 uA into the replica} 2460 310 0 0 0.2 0.2 {}
+T {20 uA into the replica, saturated with the replica gate 0.3 V below VDD} 2460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 1 {name=l15c0 lab=gr}
 C {lab_pin.sym} 2800 30 0 1 {name=l15c1 lab=VSS}

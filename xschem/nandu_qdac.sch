@@ -178,7 +178,7 @@ C {lab_pin.sym} 2820 670 0 1 {name=l18S lab=VSS}
 C {lab_pin.sym} 2820 640 0 1 {name=l18B lab=VSS}
 T {source switch} 2860 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 320 0 0 {name=MPD
-W=20 L=0.5 nf=4 mult=1
+W=40 L=0.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -193,7 +193,7 @@ C {lab_pin.sym} 3220 290 0 1 {name=l19S lab=VDD}
 C {lab_pin.sym} 3220 320 0 1 {name=l19B lab=VDD}
 T {folds the summed sink into a source} 3260 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=MPO
-W=20 L=0.5 nf=4 mult=1
+W=40 L=0.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -206,4 +206,4 @@ C {lab_pin.sym} 3620 30 0 1 {name=l20D lab=IOUT}
 C {lab_pin.sym} 3580 0 0 0 {name=l20G lab=sum}
 C {lab_pin.sym} 3620 -30 0 1 {name=l20S lab=VDD}
 C {lab_pin.sym} 3620 0 0 1 {name=l20B lab=VDD}
-T {1:1 output, low Vdsat leaves room for a high Vbias4} 3660 -10 0 0 0.2 0.2 {}
+T {1:1 output, 40 um for a low Vdsat under the highest Vbias4} 3660 -10 0 0 0.2 0.2 {}
