@@ -30,6 +30,9 @@ headroom: netlists
 		grep "Vds - Vdsat" build/signoff/nandu_notch.sim.headroom/spec/headroom/$$corner/command.log; \
 	done
 
+# Recorded runs: each keeps the line signoff prints for every run, a failed run
+# too, and the target fails when nothing was recorded.
+
 # Off-diagonal corners are recorded for the datasheet and gate nothing
 spread: netlists
 	mkdir -p runs
@@ -40,6 +43,7 @@ spread: netlists
 		done; \
 	  done; } > runs/spread.txt
 	cat runs/spread.txt
+	grep -qv '^#' runs/spread.txt
 
 # The two-tone run at half the largest step, recorded for the datasheet
 tmax: netlists
@@ -47,6 +51,7 @@ tmax: netlists
 	{ echo "# Written by make tmax: two-tone image ratio at tmax 3 ps and 1.5 ps, tt"; \
 	  signoff sim signoff/nandu_notch.toml tmax --corner tt --samples 0 2>&1 | grep "^tmax " || true; } > runs/tmax.txt
 	cat runs/tmax.txt
+	grep -qv '^#' runs/tmax.txt
 
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists
@@ -54,6 +59,7 @@ levels: netlists
 	{ echo "# Written by make levels: two-tone image ratio against the level of each tone, tt"; \
 	  signoff sim signoff/nandu_notch.toml levels --corner tt --samples 0 2>&1 | grep "^levels " || true; } > runs/levels.txt
 	cat runs/levels.txt
+	grep -qv '^#' runs/levels.txt
 
 # Datasheet curves at tt; the PNG files under doc/ are written here. A missed row
 # still leaves its data, and a crashed run leaves none, which stops the plot script.

@@ -27,7 +27,7 @@ First review
        each at every output for now.
      - tune rows at every corner. Open: with the half-and-half blend the
        inductance at 1089 MHz at ff_hot is 0.57 of tt, and 0.73 of tt with an
-       all-IREF gyrator, so the ff_hot notch lies near 1220 MHz. At ss_cold
+       all-IREF gyrator, so the ff_hot notch lies 20 % or more above tt. At ss_cold
        the stack is short and no notch is found.
    * - DR-2
      - At ss_cold n3 leaves too little room for M9 and M10.
@@ -47,7 +47,7 @@ First review
      - The rejection budget omitted (1 + c_1/c_n) and added its terms wrongly.
      - high
      - Budget of Z/50 for the residual, c_L from n3 to n1.
-     - rejection rows. Met at tt (42.5 dB), open at the other corners and in
+     - rejection rows. Met at tt (43.0 dB), open at the other corners and in
        mismatch.
    * - DR-5
      - A notch outside the sweep was read as the sweep's last point.
@@ -77,7 +77,7 @@ First review
      - medium
      - tmax 3 ps and reltol 1e-4, a DC term in the tone fit.
      - function rows use these settings. ``make tmax`` recorded image_db of
-       7.133 dB at 3 ps and 7.160 dB at 1.5 ps at tt, a shift of 0.03 dB.
+       7.157 dB at 3 ps and 7.184 dB at 1.5 ps at tt, a shift of 0.03 dB.
    * - DR-10
      - The coarse and fine spans did not add up, and equal units give unequal
        steps.
@@ -119,5 +119,5 @@ Second review
      - The suggested fix was to test at a lower level; here the level of the
        locked rows stays at -40 dBm and the gyrator must become more linear.
      - function rows and the project's own row function_small_tt at
-       -55 dBm. Held: 7.1 dB at -40 dBm after three recorded attempts, 37.5 dB
+       -55 dBm. Held: 7.2 dB at -40 dBm after three recorded attempts, 36.6 dB
        at -55 dBm at tt. The -40 dBm rows stay open.

@@ -101,7 +101,7 @@ Three attempts were recorded, all at tt with the trim search run first:
 Headroom caps M7's linear range (n3 = n1 + Vgs6 must stay about 0.3 V below
 VDD), and the bank is capped by the passband gain, so 30 dB at -40 dBm is out
 of reach for this topology at 1.8 V. The locked function rows stay open at
--40 dBm, and the project's own row at -55 dBm (37.5 dB) is met. This entry is
+-40 dBm, and the project's own row at -55 dBm (36.6 dB) is met. This entry is
 open.
 
 Replica and DAC output mirrors near triode

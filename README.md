@@ -34,27 +34,27 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), after the trim search at that corner. "Run" names the command that made the figure on this commit.
+Every figure below comes from the schematic (no layout is drawn yet), after the trim search at that corner. "Run" names the command that made the figure: `make test` is the CI run of this commit on a clean clone, and `make headroom` was run on the same netlists.
 
 | Figure | Condition | Value | Limit | Status | Run |
 |---|---|---|---|---|---|
-| Rejection after trim, 1089 +/- 0.1 MHz | tt | 42.5 dB | at least 30 dB | met at tt | `make test` |
+| Rejection after trim, 1089 +/- 0.1 MHz | tt | 43.0 dB | at least 30 dB | met at tt | `make test` |
 | Rejection after trim | ss_cold, ff_hot | no notch found | at least 30 dB | pending | `make test` |
 | Rejection after trim | 10 mismatch samples at tt | 9 of 10 find no notch | at least 30 dB | pending | `make test` |
-| Image tone below channel tone, two -40 dBm tones | tt | 7.1 dB | at least 30 dB | pending | `make test` |
-| Image tone below channel tone, two -55 dBm tones | tt | 37.5 dB | at least 30 dB (own row) | met | `make test` |
+| Image tone below channel tone, two -40 dBm tones | tt | 7.2 dB | at least 30 dB | pending | `make test` |
+| Image tone below channel tone, two -55 dBm tones | tt | 36.6 dB | at least 30 dB (own row) | met | `make test` |
 | Gain at 947 MHz, RFIN to OUT | tt | 3.0 dB | at least 2 dB | met at tt | `make test` |
 | Noise figure at 947 MHz | tt | 12.8 dB | at most 14 dB | met at tt | `make test` |
-| Tuning range, all codes, QCODE 8 | tt | 960.9 to 1184.8 MHz | 1040 to 1140 MHz | met at tt | `make test` |
+| Tuning range, all codes, QCODE 8 | tt | 960.9 to 1184.9 MHz | 1040 to 1140 MHz | met at tt | `make test` |
 | Largest FCODE step, largest gap | tt | 2.90 MHz, 2.90 MHz | at most 3 MHz | met at tt | `make test` |
 | Input 1 dB compression at 947 MHz | tt | -29.0 dBm | at least -32 dBm | met | `make test` |
-| Output swing after the supply ramp, QCODE 15 | tt, ff_hot | 0.14 mV, 0.012 mV | at most 1 mV | pending at ss_cold | `make test` |
+| Output swing after the supply ramp, QCODE 15 | tt, ff_hot | 0.15 mV, 0.011 mV | at most 1 mV | pending at ss_cold | `make test` |
 | Bias start-up after the 200 ns ramp | every corner | 100 % | 95 to 105 % | met | `make test` |
 | Bias start-up after a 1 ms ramp | every corner | 100 % | 95 to 105 % (own row) | met | `make test` |
-| Power, every code bit set | tt, 1.8 V | 12.8 mW | at most 20 mW | met | `make test` |
-| Notch depth (stretch) | tt | 47.7 dB | at least 45 dB | met | `make test` |
+| Power, every code bit set | tt, 1.8 V | 12.9 mW | at most 20 mW | met | `make test` |
+| Notch depth (stretch) | tt | 64.0 dB | at least 45 dB | met | `make test` |
 | Noise figure (stretch) | tt | 12.8 dB | at most 10 dB | missed | `make test` |
-| Least Vds - Vdsat (plan budget, stretch) | tt / ss_cold / ff_hot | -61 / -200 / -164 mV | at least 50 mV | missed | `make headroom` |
+| Least Vds - Vdsat (plan budget, stretch) | tt / ss_cold / ff_hot | -60 / -200 / -164 mV | at least 50 mV | missed | `make headroom` |
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints. The ss_cold and ff_hot corners do not trim yet: at ss_cold the gyrator's PMOS cascode is pushed into triode, and at ff_hot the notch sits near 1220 MHz.
 
@@ -80,4 +80,4 @@ The trim search runs in one ngspice session per corner or mismatch sample. It pi
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet. At this commit the filter works at tt, but the gyrator detunes with -40 dBm tones (it holds 37.5 dB at -55 dBm), and at ss_cold and ff_hot the trim finds no notch. `doc/failures.rst` gives the cause of each, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet. At this commit the filter works at tt, but the gyrator detunes with -40 dBm tones (it holds 36.6 dB at -55 dBm), and at ss_cold and ff_hot the trim finds no notch. `doc/failures.rst` gives the cause of each, and `doc/design_review.rst` maps every review finding to its test or run.
