@@ -58,6 +58,14 @@ Every figure below comes from the schematic (no layout is drawn yet), after the 
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints. The ss_cold and ff_hot corners do not trim yet: at ss_cold the gyrator's PMOS cascode is pushed into triode, and at ff_hot the notch sits near 1220 MHz.
 
+The image ratio falls with the tone level, because the image current swings the gyrator's input and moves its transconductances. `make levels` recorded it at tt, with two equal tones after trim:
+
+| Level of each tone | -60 dBm | -55 dBm | -50 dBm | -45 dBm | -40 dBm |
+|---|---|---|---|---|---|
+| Image below channel | 40.6 dB | 36.6 dB | 29.5 dB | 19.9 dB | 7.2 dB |
+
+`make tmax` recorded that halving the largest transient step moves the -40 dBm figure by 0.03 dB.
+
 The curves below are written by `make plots`.
 
 ![Trimmed response at tt](doc/response_tt.png)
