@@ -45,21 +45,24 @@ spread: netlists
 	cat runs/spread.txt
 	grep -qv '^#' runs/spread.txt
 
+comma := ,
+
+# One recorded bench at tt: $(1) is the bench, $(2) the title of its record
+define record_tt
+	mkdir -p runs
+	{ echo "# Written by make $(1): $(2)"; \
+	  signoff sim signoff/nandu_notch.toml $(1) --corner tt --samples 0 2>&1 | grep "^$(1) " || true; } > runs/$(1).txt
+	cat runs/$(1).txt
+	grep -qv '^#' runs/$(1).txt
+endef
+
 # The two-tone run at half the largest step, recorded for the datasheet
 tmax: netlists
-	mkdir -p runs
-	{ echo "# Written by make tmax: two-tone image ratio at tmax 3 ps and 1.5 ps, tt"; \
-	  signoff sim signoff/nandu_notch.toml tmax --corner tt --samples 0 2>&1 | grep "^tmax " || true; } > runs/tmax.txt
-	cat runs/tmax.txt
-	grep -qv '^#' runs/tmax.txt
+	$(call record_tt,tmax,two-tone image ratio at tmax 3 ps and 1.5 ps$(comma) tt)
 
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists
-	mkdir -p runs
-	{ echo "# Written by make levels: two-tone image ratio against the level of each tone, tt"; \
-	  signoff sim signoff/nandu_notch.toml levels --corner tt --samples 0 2>&1 | grep "^levels " || true; } > runs/levels.txt
-	cat runs/levels.txt
-	grep -qv '^#' runs/levels.txt
+	$(call record_tt,levels,two-tone image ratio against the level of each tone$(comma) tt)
 
 # Datasheet curves at tt; the PNG files under doc/ are written here. A missed row
 # still leaves its data, and a crashed run leaves none, which stops the plot script.
