@@ -153,6 +153,13 @@ def trimmed(corner: Corner):
     return plant, result
 
 
+def trimmed_codes(corner: Corner):
+    """(coarse, fcode, qcode) after trim, for the benches that go on to a transient."""
+    plant, result = trimmed(corner)
+    plant.close()
+    return result.coarse, result.fcode, result.qcode
+
+
 def bench_trim(corner: Corner):
     plant, result = trimmed(corner)
     try:
@@ -175,7 +182,7 @@ def bench_tune(corner: Corner):
     try:
         for coarse in trim.COARSE_CODES:
             for fcode in range(trim.FCODE_MAX + 1):
-                freq, gain = plant.plant(coarse, fcode, 8, *trim.WIDE_SWEEP)
+                freq, gain = plant.plant(coarse, fcode, trim.QCODE_START, *trim.WIDE_SWEEP)
                 try:
                     centres[coarse, fcode] = measure.notch_centre(freq, gain)
                 except measure.NoNotch:
@@ -210,7 +217,7 @@ def tuning_figures(centres, low=1040e6, high=1140e6):
             "step_mhz": max(steps) / 1e6 if steps else float("nan"), "gap_mhz": float(gaps.max()) / 1e6}
 
 
-def tone_source(tones, stop):
+def tone_source(tones):
     """A sum of sine sources of the given (frequency, available power in dBm), in series from src to 0."""
     lines, node = [], "src"
     for index, (frequency, power) in enumerate(tones):
@@ -221,11 +228,11 @@ def tone_source(tones, stop):
     return "\n".join(lines)
 
 
-def transient(corner: Corner, codes, source, stop, name, save=("out",), tmax=3e-12):
+def transient(corner: Corner, codes, source, stop, name, tmax=3e-12):
     """Run one transient at the codes with reltol 1e-4 and a largest step of tmax; returns (time, v(out))."""
     control = (".options reltol=1e-4\n"
                ".control\n"
-               f"save {' '.join(f'v({node})' for node in save)}\n"
+               "save v(out)\n"
                f"tran 1p {stop:.6g} 0 {tmax:.6g}\n"
                "set wr_vecnames\nset wr_singlescale\n"
                f"wrdata {name}.txt v(out)\n"
@@ -240,7 +247,7 @@ def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone
     """Channel over image tone at the output in dB, two equal tones of level dBm, last 100 ns of 300 ns."""
     tones = [(measure.PASSBAND_HZ, level), (trim.TARGET_HZ, level)]
     stop = 300e-9
-    time, out = transient(corner, codes, tone_source(tones, stop), stop, name, tmax=tmax)
+    time, out = transient(corner, codes, tone_source(tones), stop, name, tmax=tmax)
     channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
     print(f"{level:g} dBm tones, tmax {tmax * 1e12:g} ps: channel {1e3 * channel:.4f} mV, "
           f"image {1e3 * image:.5f} mV at the output", flush=True)
@@ -248,26 +255,20 @@ def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone
 
 
 def bench_twotone(corner: Corner):
-    plant, result = trimmed(corner)
-    plant.close()
-    codes = (result.coarse, result.fcode, result.qcode)
+    codes = trimmed_codes(corner)
     report(image_db=image_ratio(corner, codes),
            image_55dbm_db=image_ratio(corner, codes, level=SMALL_TONE_DBM, name="twotone_small"))
 
 
 def bench_tmax(corner: Corner):
-    plant, result = trimmed(corner)
-    plant.close()
-    codes = (result.coarse, result.fcode, result.qcode)
+    codes = trimmed_codes(corner)
     full = image_ratio(corner, codes)
     half = image_ratio(corner, codes, tmax=1.5e-12, name="twotone_half")
     report(image_db=full, image_half_step_db=half, step_shift_db=abs(full - half))
 
 
 def bench_levels(corner: Corner):
-    plant, result = trimmed(corner)
-    plant.close()
-    codes = (result.coarse, result.fcode, result.qcode)
+    codes = trimmed_codes(corner)
     figures = {}
     for level in (-60, -55, -50, -45, -40):
         figures[f"image_{-level}dbm_db"] = image_ratio(corner, codes, level=level, name=f"twotone_{-level}")
@@ -275,8 +276,7 @@ def bench_levels(corner: Corner):
 
 
 def bench_linearity(corner: Corner):
-    plant, result = trimmed(corner)
-    plant.close()
+    codes = trimmed_codes(corner)
     powers = np.arange(-42.0, -17.0, 1.0)
     dwell, ramp, settle = 20e-9, 0.5e-9, 10e-9
     points = ["0 0"]
@@ -285,9 +285,8 @@ def bench_linearity(corner: Corner):
         points += [f"{index * dwell + ramp:.6g} {amplitude:.6g}", f"{(index + 1) * dwell:.6g} {amplitude:.6g}"]
     stop = len(powers) * dwell
     source = (f"vlevel level 0 pwl({' '.join(points)})\n"
-              f"bsrc src 0 v=v(level)*sin(2*pi*{measure.PASSBAND_HZ:.6g}*time)\n"
-              "rlevel level 0 1meg")
-    time, out = transient(corner, (result.coarse, result.fcode, result.qcode), source, stop, "linearity")
+              f"bsrc src 0 v=v(level)*sin(2*pi*{measure.PASSBAND_HZ:.6g}*time)")
+    time, out = transient(corner, codes, source, stop, "linearity")
     output = []
     for index, power in enumerate(powers):
         end = (index + 1) * dwell
