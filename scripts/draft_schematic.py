@@ -3,8 +3,8 @@
 
 Turns a short device list into a first xschem schematic and symbol, with every
 terminal tied to a net label and the size reason as text beside each device.
-The schematics under xschem/ were drafted this way once and are kept as sources
-since; rerun it only to start a new leaf cell.
+The gyrator, bank, DAC and buffer schematics under xschem/ were drafted this way
+once and have been edited as sources since; rerun it only to start a new leaf cell.
 
 Device list lines:
     port NAME in|out|inout
