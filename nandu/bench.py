@@ -296,16 +296,6 @@ def bench_linearity(corner: Corner):
     report(p1db_dbm=measure.p1db_dbm(powers, np.array(output)))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="nandu-notch benches")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    arguments = parser.parse_args(argv)
-    corner = Corner.from_environment()
-    print(f"{arguments.bench} at {corner.name}", flush=True)
-    BENCHES[arguments.bench](corner)
-    return 0
-
-
 SWITCH = re.compile(r"\.xms(\d+|m)\.m")
 
 
@@ -323,7 +313,7 @@ def transistors(texts, top="nandu_notch", prefix="xdut"):
                 current = None
             elif current is not None and words[0][0] in "xX":
                 # The model or subcircuit is the last word before the first parameter
-                plain = [word for word in words[:next((k for k, w in enumerate(words) if "=" in w), len(words))]]
+                plain = words[:next((k for k, w in enumerate(words) if "=" in w), len(words))]
                 current.append((words[0].lower(), plain[-1].lower()))
     if top not in subcircuits:
         raise spice.SpiceError(f"no subcircuit {top} in the netlist")
@@ -360,10 +350,22 @@ def bench_headroom(corner: Corner):
                         margins[name] = (margin, fcode, qcode)
     finally:
         plant.close()
+    if not margins:
+        raise spice.SpiceError("no saturated transistor was found in the netlist")
     ranked = sorted(margins.items(), key=lambda item: item[1][0])
     for name, (margin, fcode, qcode) in ranked[:8]:
         print(f"{name}: Vds - Vdsat = {1000 * margin:.0f} mV at fcode {fcode} qcode {qcode}", flush=True)
     report(headroom_mv=1000 * ranked[0][1][0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="nandu-notch benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    print(f"{arguments.bench} at {corner.name}", flush=True)
+    BENCHES[arguments.bench](corner)
+    return 0
 
 
 BENCHES = {"headroom": bench_headroom, "levels": bench_levels, "tmax": bench_tmax, "trim": bench_trim, "tune": bench_tune, "twotone": bench_twotone, "linearity": bench_linearity}
