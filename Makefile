@@ -10,6 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all netlists trim headroom spread tmax levels plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
+# A failed netlist run must not leave a target that looks up to date
+.DELETE_ON_ERROR:
 
 all: netlists
 
