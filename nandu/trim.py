@@ -18,6 +18,9 @@ START_QCODES = (QCODE_START, QCODE_MAX, 0, 12, 4)
 TARGET_HZ = 1089e6
 PROFILE_QCODES = (0, 4, 8, 12, 15)
 AMBIGUITY = 0.2
+# A shallow notch still shows where the centre lies, so the search locates with
+# a smaller depth than the notch definition; the chosen codes must meet the full one
+LOCATE_DEPTH = 3.0
 
 # Sweeps as (start, stop, points)
 WIDE_SWEEP = (850e6, 1350e6, 501)
@@ -67,9 +70,9 @@ class _Probe:
         return self.cache[key]
 
     def centre(self, coarse, fcode, qcode):
-        """Notch centre from the wide sweep, or None when there is no notch."""
+        """Notch centre from the wide sweep, or None when not even a shallow notch shows."""
         try:
-            return notch(*self.sweep(coarse, fcode, qcode, *WIDE_SWEEP))[0]
+            return notch(*self.sweep(coarse, fcode, qcode, *WIDE_SWEEP), depth=LOCATE_DEPTH)[0]
         except NoNotch:
             return None
 
@@ -199,32 +202,9 @@ def _coarse_margins(probe: _Probe, qcode, log):
     return margins
 
 
-def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = print,
-         rounds: int = 4) -> TrimResult:
-    """Search COARSE, FCODE and QCODE for the largest rejection at target.
-
-    plant(coarse, fcode, qcode, start_hz, stop_hz, points) returns (freq, gain_db)
-    of a linear AC sweep. Three sweeps are asked for: a wide one (850 to 1350 MHz)
-    to find the notch, a fine one (+-25 MHz at 0.25 MHz) around it for the final
-    centre, and one from 947 MHz to target + 0.1 MHz at 0.1 MHz steps that holds
-    both the passband gain and the image window in a single call. rounds bounds
-    the FCODE and QCODE refinements after the first QCODE scan (0 gives a
-    single pass).
-    """
-    probe = _Probe(plant, target)
-
-    # Pick the start QCODE and the coarse code holding the target with most margin
-    for start in START_QCODES:
-        margins = _coarse_margins(probe, start, log)
-        coarse = max(margins, key=margins.get)
-        if margins[coarse] > -np.inf:
-            break
-        log(f"qcode {start}: no coarse code shows a notch at both fcode ends")
-    else:
-        raise TrimError("no coarse code shows a notch at any start qcode")
-    if margins[coarse] < 0:
-        log(f"coarse {coarse}: target lies outside every span, fcode will sit at an end")
-    log(f"coarse {coarse} chosen at qcode {start}")
+def _search_coarse(probe: _Probe, coarse, start, log, rounds):
+    """(fcode, qcode) of the best rejection at one coarse code, starting at QCODE start."""
+    target = probe.target
 
     # Centre FCODE at the start QCODE, guessing from the span ends
     low = probe.centre(coarse, 0, start)
@@ -257,12 +237,63 @@ def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = p
     else:
         if rounds:
             log(f"codes still moving after {rounds} rounds")
+    return fcode, qcode
 
-    # Report the chosen codes
-    centre, least = probe.fine(coarse, fcode, qcode)
+
+def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = print,
+         rounds: int = 4) -> TrimResult:
+    """Search COARSE, FCODE and QCODE for the largest rejection at target.
+
+    plant(coarse, fcode, qcode, start_hz, stop_hz, points) returns (freq, gain_db)
+    of a linear AC sweep. Three sweeps are asked for: a wide one (850 to 1350 MHz)
+    to find the notch, a fine one (+-25 MHz at 0.25 MHz) around it for the final
+    centre, and one from 947 MHz to target + 0.1 MHz at 0.1 MHz steps that holds
+    both the passband gain and the image window in a single call. Every coarse
+    code whose span holds the target is searched, because the loss left after
+    the Q trim differs between them; without one, the code with the least
+    shortfall is. rounds bounds the FCODE and QCODE refinements after the first
+    QCODE scan (0 gives a single pass).
+    """
+    probe = _Probe(plant, target)
+
+    # Pick the start QCODE and the coarse codes holding the target
+    for start in START_QCODES:
+        margins = _coarse_margins(probe, start, log)
+        if max(margins.values()) > -np.inf:
+            break
+        log(f"qcode {start}: no coarse code shows a notch at both fcode ends")
+    else:
+        raise TrimError("no coarse code shows a notch at any start qcode")
+    holding = [coarse for coarse in COARSE_CODES if margins[coarse] >= 0]
+    if not holding:
+        holding = [max(margins, key=margins.get)]
+        log(f"coarse {holding[0]}: target lies outside every span, fcode will sit at an end")
+
+    # Search each, keep the best rejection
+    found = {}
+    for coarse in holding:
+        log(f"coarse {coarse} searched from qcode {start}")
+        # A span can lose its notch at codes far from the target, so one coarse
+        # code failing leaves the others to decide
+        try:
+            fcode, qcode = _search_coarse(probe, coarse, start, log, rounds)
+        except TrimError as error:
+            log(f"coarse {coarse}: search failed, {error}")
+            continue
+        found[(coarse, fcode, qcode)] = probe.rejection(coarse, fcode, qcode)
+        log(f"coarse {coarse}: fcode {fcode} qcode {qcode}, rejection {found[(coarse, fcode, qcode)]:.1f} dB")
+    if not found:
+        raise TrimError(f"the search failed at every coarse code holding the target ({holding})")
+    coarse, fcode, qcode = max(found, key=found.get)
+
+    # Report the chosen codes, whose notch must meet the full definition
+    try:
+        centre, least = probe.fine(coarse, fcode, qcode)
+    except NoNotch:
+        raise TrimError(f"no notch of full depth at coarse {coarse} fcode {fcode} qcode {qcode}") from None
     passband = probe.passband_gain(coarse, fcode, qcode)
     result = TrimResult(coarse=coarse, fcode=fcode, qcode=qcode, centre_hz=centre,
-                        rejection_db=probe.rejection(coarse, fcode, qcode), gain_db=passband,
+                        rejection_db=found[(coarse, fcode, qcode)], gain_db=passband,
                         depth_db=passband - least, calls=probe.calls)
     log(f"trim: coarse {coarse} fcode {fcode} qcode {qcode}, notch {centre / 1e6:.3f} MHz, "
         f"rejection {result.rejection_db:.1f} dB, {probe.calls} sweeps")
