@@ -4,21 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -400 0 0 {name=p0 lab=FILT}
-C {iopin.sym} -300 -370 0 0 {name=p1 lab=N1}
-C {ipin.sym} -300 -340 0 0 {name=p2 lab=COARSE0}
-C {ipin.sym} -300 -310 0 0 {name=p3 lab=COARSE1}
-C {iopin.sym} -300 -280 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CN model=cap_mim_m3_1 W=13.36 L=13.36 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l5c0 lab=N1}
-C {lab_pin.sym} 0 30 0 1 {name=l5c1 lab=FILT}
-T {0.365 pF notch capacitor puts 1089 MHz mid-span at COARSE 1, top plate on n1} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CU0 model=cap_mim_m3_1 W=5.04 L=5.04 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l6c0 lab=u0}
-C {lab_pin.sym} 0 670 0 1 {name=l6c1 lab=FILT}
-T {54 fF unit, one coarse step of about 58 MHz} 60 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS0
-W=12.7 L=0.15 nf=3 mult=1
+T {nandu_bank} -100 -340 0 0 0.6 0.6 {}
+T {units switched on the n1 side, so the switch sees n1's small swing} -100 -280 0 0 0.25 0.25 {}
+C {iopin.sym} -100 -200 0 1 {name=p0 lab=FILT}
+C {iopin.sym} -100 200 0 1 {name=p1 lab=N1}
+C {iopin.sym} -100 300 0 1 {name=p4 lab=VSS}
+N -100 -200 0 -200 {lab=FILT}
+N 0 -200 300 -200 {lab=FILT}
+N 300 -200 600 -200 {lab=FILT}
+N -100 200 0 200 {lab=N1}
+N 0 200 300 200 {lab=N1}
+N 300 200 400 200 {lab=N1}
+N 400 200 600 200 {lab=N1}
+N 600 200 700 200 {lab=N1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 2 0 {name=CN model=cap_mim_m3_1 W=15.81 L=15.81 MF=1 spiceprefix=X}
+T {0.51 pF notch capacitor, top plate on n1; large for a small branch reactance} 20 -20 0 0 0.2 0.2 {}
+T {and so a small loss to trim} 20 0 0 0 0.2 0.2 {}
+N 0 -200 0 -30 {lab=FILT}
+N 0 30 0 200 {lab=N1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 2 0 {name=CU0 model=cap_mim_m3_1 W=5.96 L=5.96 MF=1 spiceprefix=X}
+T {71 fF, one span down} 320 -100 0 0 0.2 0.2 {}
+N 300 -200 300 -110 {lab=FILT}
+N 300 -50 300 -20 {lab=u0}
+N 300 -20 300 30 {lab=u0}
+C {sky130_fd_pr/nfet_01v8.sym} 280 60 0 0 {name=MS0
+W=18 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -27,22 +37,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l7D lab=u0}
-C {lab_pin.sym} 380 0 0 0 {name=l7G lab=COARSE0}
-C {lab_pin.sym} 420 30 0 1 {name=l7S lab=N1}
-C {lab_pin.sym} 420 0 0 1 {name=l7B lab=VSS}
-T {switch on the n1 side, 100 ohm on is small beside the unit} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 960 0 0 {name=RU0 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 930 0 1 {name=l8P lab=u0}
-C {lab_pin.sym} 400 990 0 1 {name=l8M lab=N1}
-C {lab_pin.sym} 380 960 0 0 {name=l8B lab=VSS}
-T {50 kohm holds the open unit at the n1 level} 460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 480 0 0 {name=CU1 model=cap_mim_m3_1 W=7.41 L=7.41 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 450 0 1 {name=l9c0 lab=u1}
-C {lab_pin.sym} 800 510 0 1 {name=l9c1 lab=FILT}
-T {0.114 pF unit, two coarse steps} 860 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1120 0 0 {name=MS1
-W=25.3 L=0.15 nf=5 mult=1
+C {lab_pin.sym} 300 60 0 1 {name=l1 lab=VSS}
+T {switch, on-resistance well under the unit's reactance} 320 80 0 0 0.2 0.2 {}
+C {ipin.sym} 200 60 0 0 {name=p2 lab=COARSE0}
+N 200 60 260 60 {lab=COARSE0}
+N 300 90 300 200 {lab=N1}
+C {sky130_fd_pr/res_high_po.sym} 400 40 0 0 {name=RU0 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 380 40 0 0 {name=l2 lab=VSS}
+T {holds u0 at n1's level while the switch is off} 420 30 0 0 0.2 0.2 {}
+N 300 -20 400 -20 {lab=u0}
+N 400 -20 400 10 {lab=u0}
+N 400 70 400 200 {lab=N1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -80 2 0 {name=CU1 model=cap_mim_m3_1 W=8.77 L=8.77 MF=1 spiceprefix=X}
+T {0.16 pF, two spans down} 620 -100 0 0 0.2 0.2 {}
+N 600 -200 600 -110 {lab=FILT}
+N 600 -50 600 -20 {lab=u1}
+N 600 -20 600 30 {lab=u1}
+C {sky130_fd_pr/nfet_01v8.sym} 580 60 0 0 {name=MS1
+W=36 L=0.15 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -51,13 +63,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 820 1090 0 1 {name=l10D lab=u1}
-C {lab_pin.sym} 780 1120 0 0 {name=l10G lab=COARSE1}
-C {lab_pin.sym} 820 1150 0 1 {name=l10S lab=N1}
-C {lab_pin.sym} 820 1120 0 1 {name=l10B lab=VSS}
-T {twice the bit-0 switch for the same loss} 860 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=RU1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 770 0 1 {name=l11P lab=u1}
-C {lab_pin.sym} 1200 830 0 1 {name=l11M lab=N1}
-C {lab_pin.sym} 1180 800 0 0 {name=l11B lab=VSS}
-T {50 kohm holds the open unit at the n1 level} 1260 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 60 0 1 {name=l3 lab=VSS}
+T {switch, twice MS0 for the twice larger unit} 620 80 0 0 0.2 0.2 {}
+C {ipin.sym} 500 60 0 0 {name=p3 lab=COARSE1}
+N 500 60 560 60 {lab=COARSE1}
+N 600 90 600 200 {lab=N1}
+C {sky130_fd_pr/res_high_po.sym} 700 40 0 0 {name=RU1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 40 0 0 {name=l4 lab=VSS}
+N 600 -20 700 -20 {lab=u1}
+N 700 -20 700 10 {lab=u1}
+N 700 70 700 200 {lab=N1}
+C {lab_wire.sym} 300 0 0 0 {name=l5 lab=u0}
+C {lab_wire.sym} 600 0 0 0 {name=l6 lab=u1}
