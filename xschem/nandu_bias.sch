@@ -13,9 +13,45 @@ C {opin.sym} -600 -1050 0 0 {name=p6 lab=IB_GYR}
 C {opin.sym} -600 -1020 0 0 {name=p7 lab=IB_FDAC}
 C {opin.sym} -600 -990 0 0 {name=p8 lab=IB_QDAC}
 T {nandu_bias} -600 -1480 0 0 0.6 0.6 {}
-T {Output K: units 1 to K of each output take gate pc (IREF share), the others take pr (R share). Default K=2.} -600 -1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=MNREF1
-W=1 L=4 nf=1 mult=1
+T {IB_IN, IB_GYR, IB_FDAC and IB_QDAC take all four units from pc (IREF). IB_BUF takes two from pc and two from pr (R share).} -600 -1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=MPD
+W=0.42 L=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 20 -1230 0 1 {name=l228 lab=VDD}
+C {lab_pin.sym} -20 -1200 0 0 {name=l229 lab=pg}
+C {lab_pin.sym} 20 -1170 0 1 {name=l230 lab=pg}
+C {lab_pin.sym} 20 -1200 0 1 {name=l231 lab=VDD}
+T {sets the pin drop: narrow and
+long, 0.5 V more Vsg than MPI
+at 1.1 uA (0.44 to 0.56 V over
+the corners, 0.22 V at W=1 L=4)} -20 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1200 0 0 {name=MPI
+W=16 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 320 -1230 0 1 {name=l232 lab=IREF}
+C {lab_pin.sym} 280 -1200 0 0 {name=l233 lab=pg}
+C {lab_pin.sym} 320 -1170 0 1 {name=l234 lab=nref}
+C {lab_pin.sym} 320 -1200 0 1 {name=l235 lab=VDD}
+T {pin cascode, IREF sits at pg
+plus its Vsg. Wide for Vsg
+near Vt at 10.5 uA, 0.44 V
+Vds left at ss_cold} 280 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MND
+W=1 L=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -24,15 +60,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -1230 0 1 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 -1200 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 -1170 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -1200 0 1 {name=l4 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} -20 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1200 0 0 {name=MNREF2
-W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 620 -1230 0 1 {name=l236 lab=pg}
+C {lab_pin.sym} 580 -1200 0 0 {name=l237 lab=nref}
+C {lab_pin.sym} 620 -1170 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 620 -1200 0 1 {name=l239 lab=VSS}
+T {2 units, 1.1 uA of the pin
+current into MPD} 580 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1200 0 0 {name=MNREFC
+W=1 L=1 nf=1 mult=19
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -41,15 +76,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 -1230 0 1 {name=l5 lab=IREF}
-C {lab_pin.sym} 280 -1200 0 0 {name=l6 lab=IREF}
-C {lab_pin.sym} 320 -1170 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 -1200 0 1 {name=l8 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 280 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNREF3
-W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 920 -1230 0 1 {name=l240 lab=nref}
+C {lab_pin.sym} 880 -1200 0 0 {name=l241 lab=ncas}
+C {lab_pin.sym} 920 -1170 0 1 {name=l242 lab=nrefs}
+C {lab_pin.sym} 920 -1200 0 1 {name=l243 lab=VSS}
+T {19 units, cascode of the
+diode at MNCC density, so
+MNREF and MNC share a Vds} 880 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1200 0 0 {name=MNREF
+W=1 L=4 nf=1 mult=19
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -58,49 +93,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 620 -1230 0 1 {name=l9 lab=IREF}
-C {lab_pin.sym} 580 -1200 0 0 {name=l10 lab=IREF}
-C {lab_pin.sym} 620 -1170 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 -1200 0 1 {name=l12 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 580 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -1200 0 0 {name=MNREF4
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 920 -1230 0 1 {name=l13 lab=IREF}
-C {lab_pin.sym} 880 -1200 0 0 {name=l14 lab=IREF}
-C {lab_pin.sym} 920 -1170 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 920 -1200 0 1 {name=l16 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 880 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -1200 0 0 {name=MNREF5
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1220 -1230 0 1 {name=l17 lab=IREF}
-C {lab_pin.sym} 1180 -1200 0 0 {name=l18 lab=IREF}
-C {lab_pin.sym} 1220 -1170 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 -1200 0 1 {name=l20 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
+C {lab_pin.sym} 1220 -1230 0 1 {name=l244 lab=nrefs}
+C {lab_pin.sym} 1180 -1200 0 0 {name=l245 lab=nref}
+C {lab_pin.sym} 1220 -1170 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 1220 -1200 0 1 {name=l247 lab=VSS}
+T {IREF diode, 19 units at
+0.55 uA, L=4 for mirror
 accuracy} 1180 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MNREF6
-W=1 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MNCC
+W=1 L=1 nf=1 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -109,15 +110,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1520 -1230 0 1 {name=l21 lab=IREF}
-C {lab_pin.sym} 1480 -1200 0 0 {name=l22 lab=IREF}
-C {lab_pin.sym} 1520 -1170 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1520 -1200 0 1 {name=l24 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 1480 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1200 0 0 {name=MNREF7
-W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 1520 -1230 0 1 {name=l248 lab=pc}
+C {lab_pin.sym} 1480 -1200 0 0 {name=l249 lab=ncas}
+C {lab_pin.sym} 1520 -1170 0 1 {name=l250 lab=pcn}
+C {lab_pin.sym} 1520 -1200 0 1 {name=l251 lab=VSS}
+T {9 units, holds MNC off the
+supply: 43 ppm/mV of pc
+current without it} 1480 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1200 0 0 {name=MNC
+W=1 L=4 nf=1 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,15 +127,32 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1820 -1230 0 1 {name=l25 lab=IREF}
-C {lab_pin.sym} 1780 -1200 0 0 {name=l26 lab=IREF}
-C {lab_pin.sym} 1820 -1170 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1820 -1200 0 1 {name=l28 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 1780 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -1200 0 0 {name=MNREF8
-W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 1820 -1230 0 1 {name=l252 lab=pcn}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l253 lab=nref}
+C {lab_pin.sym} 1820 -1170 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 1820 -1200 0 1 {name=l255 lab=VSS}
+T {9 units, 9:19 of the 10.5 uA
+pin current (10 uA plus 0.5 V
+on the source 1 Mohm) gives
+5 uA into pc} 1780 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -1200 0 0 {name=MPN
+W=0.42 L=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2120 -1230 0 1 {name=l256 lab=VDD}
+C {lab_pin.sym} 2080 -1200 0 0 {name=l257 lab=pg}
+C {lab_pin.sym} 2120 -1170 0 1 {name=l258 lab=ncas}
+C {lab_pin.sym} 2120 -1200 0 1 {name=l259 lab=VDD}
+T {copy of MPD, 1.1 uA
+into MNCD} 2080 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -1200 0 0 {name=MNCD
+W=0.42 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -143,15 +161,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2120 -1230 0 1 {name=l29 lab=IREF}
-C {lab_pin.sym} 2080 -1200 0 0 {name=l30 lab=IREF}
-C {lab_pin.sym} 2120 -1170 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 2120 -1200 0 1 {name=l32 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 2080 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -1200 0 0 {name=MNREF9
-W=1 L=4 nf=1 mult=1
+C {lab_pin.sym} 2420 -1230 0 1 {name=l260 lab=ncas}
+C {lab_pin.sym} 2380 -1200 0 0 {name=l261 lab=ncas}
+C {lab_pin.sym} 2420 -1170 0 1 {name=l262 lab=VSS}
+C {lab_pin.sym} 2420 -1200 0 1 {name=l263 lab=VSS}
+T {ncas near 1 V: 0.27 to 0.34 V
+on MNREF and MNC, 0.31 to
+0.47 V on their cascodes
+(L=4 leaves 0.18 V on MNREF)} 2380 -1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -1200 0 0 {name=MNBC
+W=1 L=4 nf=1 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -160,117 +179,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2420 -1230 0 1 {name=l33 lab=IREF}
-C {lab_pin.sym} 2380 -1200 0 0 {name=l34 lab=IREF}
-C {lab_pin.sym} 2420 -1170 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 2420 -1200 0 1 {name=l36 lab=VSS}
-T {IREF diode, 1 of 9 units
-at 1.2 uA, L=4 for mirror
-accuracy} 2380 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -1200 0 0 {name=MNC1
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2720 -1230 0 1 {name=l37 lab=pc}
-C {lab_pin.sym} 2680 -1200 0 0 {name=l38 lab=IREF}
-C {lab_pin.sym} 2720 -1170 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 2720 -1200 0 1 {name=l40 lab=VSS}
-T {1 of 4 units, 9:4 of the
-11 uA pin current (10 uA
-plus the source 1 Mohm)
-gives 5 uA into pc} 2680 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -1200 0 0 {name=MNC2
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3020 -1230 0 1 {name=l41 lab=pc}
-C {lab_pin.sym} 2980 -1200 0 0 {name=l42 lab=IREF}
-C {lab_pin.sym} 3020 -1170 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 3020 -1200 0 1 {name=l44 lab=VSS}
-T {1 of 4 units, 9:4 of the
-11 uA pin current (10 uA
-plus the source 1 Mohm)
-gives 5 uA into pc} 2980 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -1200 0 0 {name=MNC3
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3320 -1230 0 1 {name=l45 lab=pc}
-C {lab_pin.sym} 3280 -1200 0 0 {name=l46 lab=IREF}
-C {lab_pin.sym} 3320 -1170 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 3320 -1200 0 1 {name=l48 lab=VSS}
-T {1 of 4 units, 9:4 of the
-11 uA pin current (10 uA
-plus the source 1 Mohm)
-gives 5 uA into pc} 3280 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -1200 0 0 {name=MNC4
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3620 -1230 0 1 {name=l49 lab=pc}
-C {lab_pin.sym} 3580 -1200 0 0 {name=l50 lab=IREF}
-C {lab_pin.sym} 3620 -1170 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 3620 -1200 0 1 {name=l52 lab=VSS}
-T {1 of 4 units, 9:4 of the
-11 uA pin current (10 uA
-plus the source 1 Mohm)
-gives 5 uA into pc} 3580 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -1200 0 0 {name=MNBC1
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3920 -1230 0 1 {name=l53 lab=pcas}
-C {lab_pin.sym} 3880 -1200 0 0 {name=l54 lab=IREF}
-C {lab_pin.sym} 3920 -1170 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 3920 -1200 0 1 {name=l56 lab=VSS}
-T {1 of 2 units, IREF half of
-the 5 uA pcas current} 3880 -1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -1200 0 0 {name=MNBC2
-W=1 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 4220 -1230 0 1 {name=l57 lab=pcas}
-C {lab_pin.sym} 4180 -1200 0 0 {name=l58 lab=IREF}
-C {lab_pin.sym} 4220 -1170 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 4220 -1200 0 1 {name=l60 lab=VSS}
-T {1 of 2 units, IREF half of
-the 5 uA pcas current} 4180 -1155 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 -1230 0 1 {name=l264 lab=pcas}
+C {lab_pin.sym} 2680 -1200 0 0 {name=l265 lab=nref}
+C {lab_pin.sym} 2720 -1170 0 1 {name=l266 lab=VSS}
+C {lab_pin.sym} 2720 -1200 0 1 {name=l267 lab=VSS}
+T {9 units, 5 uA pcas current
+from IREF alone, so the unit
+Vds does not follow RREF} 2680 -1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -1200 0 0 {name=MPC
 W=8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -511,8 +426,23 @@ C {lab_pin.sym} 620 -400 0 1 {name=l119 lab=VSS}
 T {kick, pulls pr down and
 lifts nr while start is
 high} 580 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MNBR
-W=1 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MSI1
+W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2120 -430 0 1 {name=l268 lab=VDD}
+C {lab_pin.sym} 2080 -400 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 2120 -370 0 1 {name=l270 lab=starti}
+C {lab_pin.sym} 2120 -400 0 1 {name=l271 lab=VDD}
+T {pin loop start-up, as MSU1} 2080 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MSI2
+W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -521,14 +451,32 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 1 {name=l120 lab=pcas}
-C {lab_pin.sym} 1180 -400 0 0 {name=l121 lab=nr}
-C {lab_pin.sym} 1220 -370 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 1220 -400 0 1 {name=l123 lab=VSS}
-T {half of MNG1, R half of
-the 5 uA pcas current} 1180 -355 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -430 0 1 {name=l272 lab=starti}
+C {lab_pin.sym} 2380 -400 0 0 {name=l273 lab=nref}
+C {lab_pin.sym} 2420 -370 0 1 {name=l274 lab=VSS}
+C {lab_pin.sym} 2420 -400 0 1 {name=l275 lab=VSS}
+T {sinks the pull-up once
+the pin current flows} 2380 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -400 0 0 {name=MSI3
+W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2720 -430 0 1 {name=l276 lab=pg}
+C {lab_pin.sym} 2680 -400 0 0 {name=l277 lab=starti}
+C {lab_pin.sym} 2720 -370 0 1 {name=l278 lab=VSS}
+C {lab_pin.sym} 2720 -400 0 1 {name=l279 lab=VSS}
+T {kick, pulls pg down while
+starti is high. A reference
+that cannot lift IREF above
+VDD leaves MPI off without it} 2680 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MPB
-W=1.2 L=2 nf=1 mult=1
+W=1.6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -541,9 +489,11 @@ C {lab_pin.sym} 1520 -430 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 1480 -400 0 0 {name=l125 lab=pcas}
 C {lab_pin.sym} 1520 -370 0 1 {name=l126 lab=pcas}
 C {lab_pin.sym} 1520 -400 0 1 {name=l127 lab=VDD}
-T {W=1.2 L=2 leaves 0.32 V
-across the units at tt,
-0.24 V at ss_cold} 1480 -355 0 0 0.2 0.2 {}
+T {W=1.6 L=2 leaves 0.23 to 0.33 V
+across the units and 0.14 V
+on MPCC at ff_hot (W=1.2:
+0.10 V, W=2.4: 20 ppm/mV at
+ss_cold)} 1480 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MUIN1
 W=8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,7 +539,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l136 lab=VDD}
-C {lab_pin.sym} -20 300 0 0 {name=l137 lab=pr}
+C {lab_pin.sym} -20 300 0 0 {name=l137 lab=pc}
 C {lab_pin.sym} 20 330 0 1 {name=l138 lab=mid_in}
 C {lab_pin.sym} 20 300 0 1 {name=l139 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -606,7 +556,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l140 lab=VDD}
-C {lab_pin.sym} 280 300 0 0 {name=l141 lab=pr}
+C {lab_pin.sym} 280 300 0 0 {name=l141 lab=pc}
 C {lab_pin.sym} 320 330 0 1 {name=l142 lab=mid_in}
 C {lab_pin.sym} 320 300 0 1 {name=l143 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -759,7 +709,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l176 lab=VDD}
-C {lab_pin.sym} 2980 300 0 0 {name=l177 lab=pr}
+C {lab_pin.sym} 2980 300 0 0 {name=l177 lab=pc}
 C {lab_pin.sym} 3020 330 0 1 {name=l178 lab=mid_gyr}
 C {lab_pin.sym} 3020 300 0 1 {name=l179 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -776,7 +726,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 3320 270 0 1 {name=l180 lab=VDD}
-C {lab_pin.sym} 3280 300 0 0 {name=l181 lab=pr}
+C {lab_pin.sym} 3280 300 0 0 {name=l181 lab=pc}
 C {lab_pin.sym} 3320 330 0 1 {name=l182 lab=mid_gyr}
 C {lab_pin.sym} 3320 300 0 1 {name=l183 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -844,7 +794,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 4520 270 0 1 {name=l196 lab=VDD}
-C {lab_pin.sym} 4480 300 0 0 {name=l197 lab=pr}
+C {lab_pin.sym} 4480 300 0 0 {name=l197 lab=pc}
 C {lab_pin.sym} 4520 330 0 1 {name=l198 lab=mid_fdac}
 C {lab_pin.sym} 4520 300 0 1 {name=l199 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -861,7 +811,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 4820 270 0 1 {name=l200 lab=VDD}
-C {lab_pin.sym} 4780 300 0 0 {name=l201 lab=pr}
+C {lab_pin.sym} 4780 300 0 0 {name=l201 lab=pc}
 C {lab_pin.sym} 4820 330 0 1 {name=l202 lab=mid_fdac}
 C {lab_pin.sym} 4820 300 0 1 {name=l203 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -929,7 +879,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 6020 270 0 1 {name=l216 lab=VDD}
-C {lab_pin.sym} 5980 300 0 0 {name=l217 lab=pr}
+C {lab_pin.sym} 5980 300 0 0 {name=l217 lab=pc}
 C {lab_pin.sym} 6020 330 0 1 {name=l218 lab=mid_qdac}
 C {lab_pin.sym} 6020 300 0 1 {name=l219 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
@@ -946,7 +896,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 6320 270 0 1 {name=l220 lab=VDD}
-C {lab_pin.sym} 6280 300 0 0 {name=l221 lab=pr}
+C {lab_pin.sym} 6280 300 0 0 {name=l221 lab=pc}
 C {lab_pin.sym} 6320 330 0 1 {name=l222 lab=mid_qdac}
 C {lab_pin.sym} 6320 300 0 1 {name=l223 lab=VDD}
 T {5 uA unit, W=8 L=1 keeps
