@@ -27,7 +27,7 @@ eqcode3 qcode3 0 vdd 0 1
 
 .control
 set num_threads=1
-save v(out) v(xdut.xcore.xgyrator.n3) v(xdut.xcore.xgyrator.n4) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref)
+save v(out) v(xdut.xcore.xgyrator.n3) v(xdut.xcore.xgyrator.n4) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref) @r.xdut.xbias.xrref.rbody[i]
 
 * operating point at the full supply
 op
@@ -49,12 +49,15 @@ meas tran n4_end find v(xdut.xcore.xgyrator.n4) at=900n
 meas tran vbias3_end find v(xdut.vbias3) at=900n
 meas tran vbias4_end find v(xdut.vbias4) at=900n
 meas tran rref_end find v(xdut.xbias.rref) at=1u
+meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=1u
 meas tran swing_last pp v(out) from=900n to=1u
 meas tran swing_before pp v(out) from=800n to=900n
 
-* start-up of the R-referenced generator
+* start-up of the R-referenced generator, with its current, because an operating point
+* in the zero-current state would also read 100 %
 let start_pct = 100 * rref_end / $rref_op
-print start_pct
+let bias_ua = 1e6 * abs(rref_i_end)
+print start_pct bias_ua
 
 * oscillation, judged only once the loop has settled at its operating point
 let drift = abs(n3_end - $n3_op)
