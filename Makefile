@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim headroom spread tmax levels plots test clean
+.PHONY: all netlists trim headroom spread tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -63,6 +63,15 @@ tmax: netlists
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists
 	$(call record_tt,levels,two-tone image ratio against the level of each tone$(comma) tt)
+
+# The IREF drop and the bias currents at three supplies and every corner, with the
+# bias block alone driving copies of its masters
+bias-supply: netlists
+	mkdir -p runs
+	{ echo "# Written by make bias-supply: bias_ramp at VDD 1.62$(comma) 1.8 and 1.98 V$(comma) tt$(comma) ss_cold and ff_hot"; \
+	  signoff sim signoff/nandu_notch.toml bias_ramp --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --samples 0 -j 2 2>&1 | grep "^bias_ramp " || true; } > runs/bias_supply.txt
+	cat runs/bias_supply.txt
+	grep -qv '^#' runs/bias_supply.txt
 
 # Datasheet curves at tt; the PNG files under doc/ are written here. A missed row
 # still leaves its data, and a crashed run leaves none, which stops the plot script.

@@ -13,7 +13,7 @@ RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffe
                                     M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
                                     M8 gate    <- Vbias4 <- nandu_qdac <- QCODE[3:0]
 
-IREF (10 uA) -> nandu_bias: IREF share + constant-gm share (with start-up) -> every block
+IREF (10 uA) -> nandu_bias: IREF mirror -> input stage, gyrator, both DACs; IREF + constant-gm share -> buffer
 ```
 
 The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice`). The whole filter with bias, DACs and buffer is `spice/nandu_notch.spice`. Every leaf cell is an xschem schematic under `xschem/`, with the reason for each device size written beside it.
@@ -25,7 +25,7 @@ The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | RFIN | input | From the LNA through 50 ohm, AC-coupled inside |
 | OUT | output | To the mixer input (1 kohm in parallel with 250 fF), DC-coupled |
-| IREF | input | 10 uA into the pin, constant over temperature |
+| IREF | input | 10 uA into the pin, constant over temperature. The pin sits 0.44 to 0.56 V below VDD at every supply |
 | COARSE[1:0] | input | Notch capacitor bank, 0 gives the highest span |
 | FCODE[4:0] | input | Frequency DAC, 0 gives the lowest notch |
 | QCODE[3:0] | input | Q trim, 15 gives the highest Q |
@@ -80,7 +80,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make trim` | Netlists the cells, then trims the filter at tt and prints the codes, rejection, gain and noise figure |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (ss at 85 C and ff at -40 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (ss at 85 C and ff at -40 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## How the trim works
 
