@@ -110,9 +110,39 @@ Replica and DAC output mirrors near triode
 tt, and the Q DAC output 83 mV into triode at ff_hot with QCODE 15. Both mirror
 pairs are wider now (16 um and 40 um), which leaves them 38 mV and 27 mV clear
 at tt. At ff_hot the Q DAC output is still 39 mV into triode at QCODE 15, and
-the cascode devices of the two bias masters (MPCC, MPG2C) are 164 mV and
-124 mV into triode, which costs output accuracy of the bias mirrors there. This
-entry is open.
+the cascode devices of the two bias masters (MPCC, MPG2C) are 62 mV and
+17 mV into triode (164 mV and 124 mV before the pcas current came from IREF
+alone). A wider MPB clears MPCC only by taking the output units below 50 mV at
+ff_hot. This entry is open.
+
+IREF loop stayed off with a PMOS reference
+------------------------------------------
+The IREF pin is the source of the cascode MPI, whose gate comes from the diode
+MPD, and MPD is fed from the pin current through MND. The bench's ideal source
+forces its current through MPI at any pin voltage, so every ramp started. A
+PMOS current source in its place cannot lift the pin above VDD, and after a
+200 ns ramp the block stayed off at every corner, the constant-gm generator
+too, because its cascode bias pcas now comes from IREF. A start-up like the
+generator's (MSI1 to MSI3) now pulls pg down until the pin current flows. The
+bias_ramp deck runs a second block from a PMOS reference and prints
+pin_start_pct, which read 1.1e-5 % without the kick.
+
+Pin cascode alone left the IREF mirror on the supply
+----------------------------------------------------
+With the pin held 0.5 V below VDD the pin current moved 1.9 ppm per mV, but
+IB_GYR still moved 48 ppm per mV at tt, because the drain of the 9-unit mirror
+into pc follows VDD. Units of L = 8 only brought it to 33 ppm per mV. The
+mirror and its diode now sit under a wide-swing NMOS cascode (MNREFC, MNCC,
+ncas from MPN into MNCD), and IB_GYR moves 8.0 ppm per mV at tt.
+
+Fingered devices mirror off ratio at the corners
+------------------------------------------------
+A mirror drawn as one W = 19 nf = 19 device against W = 1 units gave 19.00 at
+tt, 20.43 at ss_cold and 18.31 at ff_hot. The kit scales the corner threshold
+shift with the total width of the instance, not the finger width, so devices of
+different total width move apart at the corners. Ratioed groups in the bias
+block are now units of one geometry with mult (MNREF, MNC, MNBC, MND and their
+cascodes).
 
 Ramp bench lost its operating-point values
 ------------------------------------------
