@@ -74,6 +74,35 @@ corners. A servo now holds filt at the level of a replica of M4, which fixes the
 M4 current at 21 times its 20 uA reference. A source resistor on M3 halves its
 noise current.
 
+Response peaks at 14 MHz
+------------------------
+From RFIN to OUT the filter peaked at 14 MHz, 5.1 dB above its 947 MHz gain at
+tt (6.8 dB at ss_cold, 3.4 dB at ff_hot), and a 10 mV input step overshot by
+6.7 mV at tt. The servo bench (``signoff sim signoff/nandu_notch.toml servo``,
+COARSE 0, FCODE 16, QCODE 8) showed that the servo loop itself was stable, with
+70 to 73 degrees of phase margin at the three corners. Two poles inside the
+loop sat only three to five times above the 5 MHz crossing: RFB with CFB and
+the pair's gate at FLP, and the 16/4 mirror. At 18 MHz the loop gain was still
+-12.6 dB with -148 degrees of phase, so the closed servo lifted a disturbance at
+FILT by up to 2.1 dB (largest |1/(1+T)|).
+
+The pair is now 40/1 and the mirror 8/2, and CFB is gone, so both poles lie near
+70 and 100 MHz. The phase margin is 85 to 87 degrees and |1/(1+T)| peaks at
+0.45 to 0.62 dB. The crossing, the slew rate and CF are unchanged. A narrower
+pair (20/1) did better still, but it raised the tail node so far that MT was left
+9 mV clear of triode at ff_hot, against 67 mV at 40/1. A larger CF would slow the
+slew that pulls the M3 gate down after the supply ramp.
+
+The rest of the peak belongs to the filter, not to the servo. With the M3 gate
+held at AC ground the largest gain between 1 and 500 MHz still lies 3.4 dB (tt),
+5.4 dB (ss_cold) and 1.7 dB (ff_hot) above the 947 MHz gain, because the bank
+and gyrator load FILT more and more as the frequency nears the notch. The peak
+is now 3.9, 5.7 and 2.3 dB at those corners, and the step overshoot at tt is
+4.8 mV. The overshoot remains because the input coupling (CIN with RG) and the
+servo form two high-pass sections in cascade. Meeting no peak above the
+947 MHz gain needs a load on FILT that rises toward 947 MHz, which is a change
+of the filter, not of the servo. This entry is open.
+
 Notch collapses with -40 dBm tones
 ----------------------------------
 After trim the small-signal rejection at tt was 38.8 dB, but with two -40 dBm
