@@ -215,16 +215,16 @@ N 480 200 640 200 {lab=N1}
 N 640 200 1020 200 {lab=N1}
 N 640 200 640 100 {lab=N1}
 N 640 100 680 100 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -300 0 0 {name=CL model=cap_mim_m3_1 W=4.81 L=4.81 MF=1 spiceprefix=X}
-T {46 fF beside Cgs6 sets C_n3 for 1089 MHz mid-span} 890 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -300 0 0 {name=CL model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
+T {33 fF beside Cgs6 sets C_n3 for 1089 MHz mid-span} 890 -310 0 0 0.2 0.2 {}
 N 870 -400 870 -330 {lab=n3}
 N 870 -270 1020 -270 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
-T {c_q, 39 fF centres the loss null at QCODE 8 at tt} 890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
+T {c_q, 36 fF centres the loss null at QCODE 8 at tt} 890 -10 0 0 0.2 0.2 {}
 N 870 -30 1020 -30 {lab=N1}
 N 870 30 720 30 {lab=n4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=M6
-W=240 L=0.25 nf=24 mult=1
+W=200 L=0.25 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
