@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim headroom spread tmax levels plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread tmax levels plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 
@@ -20,6 +20,25 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# The drawn core and its schematic: the three cell netlists under nandu_core.spice.
+# The drawn wires replace the estimated ones, so the cwire lines are left out.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/nandu_core.gds $(NETLIST)/nandu_core.spice
+
+build/layout/nandu_core.gds: layout/nandu_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nandu_core.tcl </dev/null
+	test -s $@
+
+$(NETLIST)/nandu_core.spice: $(NETLIST)/nandu_input.spice $(NETLIST)/nandu_bank.spice $(NETLIST)/nandu_gyrator.spice spice/nandu_core.spice
+	{ for cell in nandu_input nandu_bank nandu_gyrator; do grep -v '^\.end$$' $(NETLIST)/$$cell.spice; done; \
+	  grep -v '^cwire_' spice/nandu_core.spice; } > $@
+
+layout-png: build/layout/nandu_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/nandu_core.png
 
 trim: netlists
 	signoff sim signoff/nandu_notch.toml trim --corner tt
