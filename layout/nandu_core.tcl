@@ -35,16 +35,16 @@ set devices {
     CFB    mim       10     10     1    {FLP VSS}                cbias
     C3     mim       30     30     1    {VBIAS3 VSS}             array
     CU0    mim       5.04   5.04   1    {u0 FILT}                array
+    CU1    mim       7.41   7.41   1    {u1 FILT}                array
     CN     mim       13.36  13.36  1    {N1 FILT}                array
     CQ     mim       6.191  6.191  1    {N1 n4}                  array
     CL     mim       13.6   13.6   1    {n3 N1}                  array
-    CU1    mim       7.41   7.41   1    {u1 FILT}                array
     C4     mim       30     30     1    {VBIAS4 VSS}             array
     MS0    nfet      12.7   0.15   3    {u0 COARSE0 N1 VSS}      bank
     MS1    nfet      25.3   0.15   5    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
     RU1    res       0.35   50     1    {N1 u1 VSS}              ru
-    R4     res       0.35   13.27  1    {b4 VBIAS4 VSS}          ru
+    R4     res       0.35   13.27  1    {b4 VBIAS4 VSS}          rgyr
     M5     nfet      30     0.25   10   {N1 VBIAS3 s5 VSS}       m5
     M5R    nfet      3      0.25   1    {VBIAS3 VBIAS3 s5r VSS}  m5
     M6     nfet_lvt  60     0.15   12   {VDD n3 N1 N1}           m6
@@ -69,21 +69,22 @@ set devices {
 #   flip: drains on the odd diffusion columns; rows: parallel resistors stacked;
 #   seg: longest series segment of a resistor; array: the MIM array with its dummy ring
 set floorplan {
-    {{cin up {}}}
+    {{cin up {}} {rs3 up {rows 2}}}
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
-     {m1r down {}} {m1 down {}} {re down {rows 2}} {rs3 down {rows 2}}}
-    {{m4r up {}} {m4 up {flip 1}} {m2 up {flip 1}} {m2r up {}} {m3 up {flip 1}} {rfb up {seg 10}}
-     {servo up {fpu 2 dummy 1}} {load up {fpu 1 dummy 1}}}
-    {{array down {array 1}} {bank down {}} {ru down {seg 10}} {m5 down {fpu 1 dummy 1}}
-     {m6 down {dummy 1}} {m7 down {dummy 1}} {m8 down {}} {m9 down {}}}
-    {{nmirror down {fpu 1 dummy 1}} {pmirror down {fpu 2 dummy 1}} {m9b down {}} {m4b down {}}
-     {rgyr down {}} {cbias down {}}}
+     {m1r down {}} {m1 down {}} {re down {rows 2}}}
+    {{m4r up {}} {m4 up {flip 1}} {m2 up {flip 1}} {m2r up {}} {m3 up {flip 1}}
+     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {m7 up {dummy 1}} {m8 up {}}}
+    {{rgyr down {}} {m4b down {}} {rfb down {seg 10}} {array down {array 1}} {m9 down {}}}
+    {{servo down {fpu 2 dummy 1}} {load down {fpu 1 dummy 1}} {nmirror down {fpu 1 dummy 1}}
+     {pmirror down {fpu 2 dummy 1}} {m9b down {}} {cbias down {}}}
 }
 
 set ports {VDD VSS RFIN FILT N1 COARSE0 COARSE1 IB_IN IB_GYR VBIAS3 VBIAS4}
 # Wide wires for the supplies, extra risers on the nets that carry the stage currents
 set wide {VDD 1.2 VSS 1.2}
 set heavy {VDD VSS S1 X S3}
+# The notch nets keep their distance from other tracks, because their capacitance sets f_z
+set quiet {FILT N1}
 
 # Rules used below (um)
 set pitch 0.8        ;# riser and track pitch for 0.44 um wires
@@ -196,17 +197,34 @@ proc mos_group {group opts ox oy} {
     set body [lindex $dev([lindex $names 0],nets) 3]
     if {[opt $opts dummy 0]} { set seq [list dummy {*}$seq dummy] }
 
+    # Nets of the even and odd diffusion columns. Where they fit, each parity gets metal 1
+    # on its own half of the finger only, so drain and source stripes never run side by side.
+    set even {}
+    set odd {}
+    set wmin 1e9
+    foreach n $names {
+        lassign $dev($n,nets) d gate s
+        if {[set e [expr {$flip ? $s : $d}]] ni $even} { lappend even $e }
+        if {[set o [expr {$flip ? $d : $s}]] ni $odd} { lappend odd $o }
+        set wmin [expr {min($wmin, round(100.0 * $dev($n,w) / $dev($n,count)) / 100.0)}]
+    }
+    if {"dummy" in $seq && $body ni [concat $even $odd]} {
+        if {[llength $even] <= [llength $odd]} { lappend even $body } else { lappend odd $body }
+    }
+    set half [expr {0.45 * ($wmin - 0.12) - 0.15}]
+    set split [expr {$half / [llength $even] >= 0.44 && $half / [llength $odd] >= 0.44}]
+    set cover [expr {$split ? "viadrn -45 viasrc +45" : ""}]
+
     # Place the units
     set x $ox
     set units {}
-    set wmin 1e9
     foreach n $seq {
         set ref $n
         if {$n eq "dummy"} { set ref [lindex $seq [expr {[llength $units] == 0 ? 1 : [llength $units] - 1}]] }
         set wf [expr {round(100.0 * $dev($ref,w) / $dev($ref,count)) / 100.0}]
         set l $dev($ref,l)
         set nfu [expr {$n eq "dummy" ? 1 : $dev($n,count) / [lindex $counts [lsearch $names $n]]}]
-        set cell [kitcell $dev($ref,kind) w $wf l $l nf $nfu guard 0 topc 1 botc 1]
+        set cell [kitcell $dev($ref,kind) w $wf l $l nf $nfu guard 0 topc 1 botc 1 {*}$cover]
         lassign [lindex $cell 1] bx0 by0 bx1 by1
         set cx [expr {$x - $bx0}]
         place $cell $cx $oy
@@ -218,14 +236,12 @@ proc mos_group {group opts ox oy} {
         lappend units [dict create name $n cx $cx w $wf l $l nf $nfu dx $dx g2pc $g2pc \
             intc [expr {$nfu > 1 && $l < 0.26}] \
             nets [expr {$n eq "dummy" ? [list $body $body $body] : [lrange $dev($n,nets) 0 2]}]]
-        set wmin [expr {min($wmin, $wf)}]
     }
     set left $ox
     set right [expr {$x - $unitgap}]
 
-    # Column nets; a dummy is one plate of metal 1 on its own net
+    # Columns as {x parity net}; a dummy is one plate of metal 1 on its own net
     set cols {}
-    set strapnets {}
     foreach u $units {
         dict with u {
             lassign $nets d gnet s
@@ -233,25 +249,37 @@ proc mos_group {group opts ox oy} {
                 set h [expr {$w / 2.0 + $g2pc + 0.115}]
                 rect m1 [expr {$cx - $nf * $dx / 2.0 - 0.12}] [expr {$oy - $h}] \
                     [expr {$cx + $nf * $dx / 2.0 + 0.12}] [expr {$oy + $h}]
-                lappend cols [list $cx $body]
-                if {$body ni $strapnets} { lappend strapnets $body }
+                lappend cols [list $cx [expr {$body in $even ? 0 : 1}] $body]
                 continue
             }
             for {set j 0} {$j <= $nf} {incr j} {
-                set net [expr {($j % 2 == 0) != $flip ? $d : $s}]
-                lappend cols [list [expr {$cx + ($j - $nf / 2.0) * $dx}] $net]
-                if {$net ni $strapnets} { lappend strapnets $net }
+                lappend cols [list [expr {$cx + ($j - $nf / 2.0) * $dx}] [expr {$j % 2}] \
+                    [expr {($j % 2 == 0) != $flip ? $d : $s}]]
             }
         }
     }
 
-    # Metal 2 straps over the diffusion, one per column net
+    # Metal 2 straps over the diffusion, one per column net: even nets on the upper half
+    # and odd nets on the lower half, or all spread over the finger where they do not fit
+    set rows {}
+    if {$split} {
+        set top [expr {$oy + $wmin / 2.0 - 0.1}]
+        foreach nets [list $even $odd] parity {0 1} edge [list $top [expr {2 * $oy - $top}]] sign {-1 1} {
+            set step [expr {$half / [llength $nets]}]
+            foreach net $nets {
+                lappend rows [list $parity $net [expr {$edge + $sign * ([lsearch $nets $net] + 0.5) * $step}] $step]
+            }
+        }
+    } else {
+        set all [lsort -unique [concat $even $odd]]
+        set step [expr {($wmin - 0.2) / [llength $all]}]
+        foreach net $all {
+            set y [expr {$oy - ($wmin - 0.2) / 2.0 + ([lsearch $all $net] + 0.5) * $step}]
+            lappend rows [list 0 $net $y $step] [list 1 $net $y $step]
+        }
+    }
     set straps {}
-    set k [llength $strapnets]
-    set span [expr {$wmin - 0.2}]
-    set step [expr {$span / $k}]
-    set h [expr {min($step - 0.14, 2.5)}]
-    if {$h < 0.3} { error "group $group: $k straps do not fit over W=$wmin" }
+    set k [llength [lsort -unique [concat $even $odd]]]
     # Runs of units that share a gate net get one gate bar each (two where contacts alternate)
     set runs {}
     set run {}
@@ -272,17 +300,23 @@ proc mos_group {group opts ox oy} {
     set pad [expr {max(0, ($k + $nbars + 2) * 0.85 + 0.4 - ($right - $left)) / 2.0}]
     set sx0 [expr {$left - $pad}]
     set sx1 [expr {$right + $pad}]
-    foreach net $strapnets {
-        set i [lsearch $strapnets $net]
-        set y [expr {$oy - $span / 2.0 + ($i + 0.5) * $step}]
-        rect m2 $sx0 [expr {$y - $h / 2}] $sx1 [expr {$y + $h / 2}]
+    set drawn {}
+    foreach row $rows {
+        lassign $row parity net y step
+        set h [expr {min($step - 0.14, 1.2)}]
+        if {$h < 0.3} { error "group $group: the straps do not fit over W=$wmin" }
         # Vias are wider than a diffusion stripe, so each gets a metal 1 pad
+        set any 0
         foreach c $cols {
-            if {[lindex $c 1] ne $net} continue
-            set cx [lindex $c 0]
+            lassign $c cx cp cn
+            if {$cp != $parity || $cn ne $net} continue
             rect m1 [expr {$cx - 0.13}] [expr {$y - 0.16}] [expr {$cx + 0.13}] [expr {$y + 0.16}]
             cut via1 $cx $y 0.26
+            set any 1
         }
+        if {!$any || [list $net $y] in $drawn} continue
+        lappend drawn [list $net $y]
+        rect m2 $sx0 [expr {$y - $h / 2}] $sx1 [expr {$y + $h / 2}]
         lappend straps [list $net m2 $sx0 $sx1 $y]
     }
 
@@ -557,6 +591,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     set list {}
     foreach spec [lindex $floorplan $r] {
         lassign $spec group side opts
+        if {![info exists groups($group)]} continue
         set grpside($group) $side
         set grpopt($group) $opts
         set grprow($group) $r
@@ -629,8 +664,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set y [expr {$y + 2.0}]
     foreach net $nets {
         set wn [width $net]
-        set track($c,$net) [expr {$y + $wn / 2}]
-        set y [expr {$y + $wn + 0.4}]
+        set space [expr {$net in $quiet ? 1.6 : 0}]
+        set track($c,$net) [expr {$y + $space + $wn / 2}]
+        set y [expr {$y + $wn + 0.4 + 2 * $space}]
     }
     set y [expr {$y + 1.6}]
     set chtop($c) $y
@@ -755,10 +791,6 @@ foreach key [array names trackx] {
     }
     set yt $track($c,$net)
     rect m4 $a [expr {$yt - $w / 2}] $b [expr {$yt + $w / 2}]
-    if {[info exists ::debug_labels]} {
-        box values [g [expr {$b - 0.3}]]um [g [expr {$yt - 0.1}]]um [g [expr {$b - 0.1}]]um [g [expr {$yt + 0.1}]]um
-        label ${net}_$c c m4
-    }
 }
 
 set right 0
