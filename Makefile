@@ -4,6 +4,8 @@ CELLS := nandu_input nandu_bank nandu_gyrator nandu_fdac nandu_qdac nandu_buffer
 NETLIST := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# The picture of the layout needs a Python with the klayout module
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -90,7 +92,7 @@ plots: netlists
 	-signoff sim signoff/nandu_notch.toml tune --corner tt
 	$(PYTHON) scripts/plots.py
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,9 +1,9 @@
 # nandu_core layout
 
-# Devices, one line each, with the nets in the netlist's pin order
-#   MOS: W (total) and L in um, fingers, nets D G S B
-#   res: W (a kit width), L, parallel units, nets of both ends and body
-#   mim: W, L, parallel units, nets of top and bottom plate
+# Device sizes and nets, one line each, nets in the netlist's pin order
+#   MOS  W (total) and L in um, fingers, nets D G S B
+#   res  W (a kit width), L, parallel units, nets of both ends and body
+#   mim  W, L, parallel units, nets of top and bottom plate
 set devices {
     CIN    mim       30     30     6    {G1 RFIN}                cin
     RG     res       0.35   4      1    {G1 VB1 VSS}             rin
@@ -64,10 +64,10 @@ set devices {
     R5R    res       0.69   2.95   1    {VSS s5r VSS}            rgyr
 }
 
-# Floorplan: rows from the bottom, each group with the channel it faces and its options
-#   fpu: fingers per interdigitated unit; dummy: a dummy unit at each end;
-#   flip: drains on the odd diffusion columns; rows: parallel resistors stacked;
-#   seg: longest series segment of a resistor; array: the MIM array with its dummy ring
+# Floorplan, rows from the bottom, each group with the channel it faces and its options
+#   fpu    fingers per interdigitated unit      dummy  a dummy unit at each end
+#   flip   drains on the odd diffusion columns  rows   parallel resistors stacked
+#   seg    longest series resistor segment      array  MIM array with a dummy ring
 set floorplan {
     {{cin up {}} {rs3 up {rows 2}}}
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
@@ -87,7 +87,6 @@ set heavy {VDD VSS S1 X S3}
 set quiet {FILT N1}
 
 # Rules used below (um)
-set pitch 0.8        ;# riser and track pitch for 0.44 um wires
 set wire 0.44
 set gap 3.0          ;# between groups in a row
 set unitgap 0.45     ;# between interdigitated units
@@ -657,7 +656,7 @@ proc width {net} {
     return $wire
 }
 
-# Tracks of each channel, bottom to top
+# Stack channels and rows
 set y 0
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [expr {[info exists chnets($c)] ? [lsort -unique $chnets($c)] : {}}]
@@ -682,7 +681,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# Spine columns on the left, then the rows
+# Place the spine columns
 set x 2.0
 foreach net $spine {
     set spx($net) [expr {$x + [width $net] / 2}]
@@ -706,11 +705,9 @@ for {set r 0} {$r < $nrows} {incr r} {
         foreach item $f { lappend fixed [list $group {*}$item] }
         set x [expr {$x + $x1 - $x0 + $gap}]
     }
-    set rowright($r) $x
 }
 
-# Risers: metal 3 from each strap to its net's track, each at an x of its own
-# within its group and its channel
+# Run a metal 3 riser from each strap to its track
 
 # A riser may share another riser's x only if both carry the same net
 proc free {x w y0 y1 net} {
@@ -743,7 +740,7 @@ foreach item $fixed {
     lassign $item group net x y
     riser $net $x $y $chan($group,$net)
 }
-# Narrow straps choose first
+# Place narrow straps first
 set order [lsort -real -index end [lmap item $straps { list {*}$item [expr {[lindex $item 4] - [lindex $item 3]}] }]]
 foreach item $order {
     lassign $item group net layer x0 x1 y
@@ -777,7 +774,7 @@ foreach item $order {
     }
 }
 
-# Tracks, and the spine that joins a net's tracks in several channels
+# Draw the tracks and the spine
 foreach key [array names trackx] {
     lassign [split $key ,] c net
     set w [width $net]
@@ -793,9 +790,6 @@ foreach key [array names trackx] {
     rect m4 $a [expr {$yt - $w / 2}] $b [expr {$yt + $w / 2}]
 }
 
-set right 0
-foreach r [array names rowright] { set right [expr {max($right, $rowright($r))}] }
-
 foreach net $spine {
     set w [width $net]
     set ys $spy($net)
@@ -803,7 +797,7 @@ foreach net $spine {
         [expr {$spx($net) + $w / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
-# Ports on metal in the top cell, in the netlist's order
+# Label the ports in netlist order
 set index 0
 foreach net $ports {
     incr index
@@ -822,6 +816,7 @@ foreach net $ports {
     port make $index
 }
 
+# Write the GDS
 select top cell
 lassign [lmap v [select bbox] {magic::i2u $v}] x0 y0 x1 y1
 puts [format "nandu_core: %.1f x %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]

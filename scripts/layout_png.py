@@ -32,8 +32,8 @@ def main():
         view.set_layer_properties(it, node)
         it.next()
 
-    view.zoom_fit()
-    box = view.box()
+    box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
     height = int(width * box.height() / box.width())
     print(f"writing {png} ({width} x {height} px)")
     view.save_image(png, width, height)

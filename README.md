@@ -78,9 +78,18 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | Command | What it does |
 |---|---|
 | `make trim` | Netlists the cells, then trims the filter at tt and prints the codes, rejection, gain and noise figure |
+| `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (ss at 85 C and ff at -40 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+
+## Layout
+
+The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The gyrator's mirrors, M6 and M7 have dummies at both ends, and the mirrors are interdigitated. c_n, the bank units, c_q, c_L and the gyrator's bias capacitors share one MIM array inside a ring of dummies. filt and n1 run in one channel between the array and the devices that drive them. M6 sits in its own p-well in deep n-well, tied to n1. Every substrate tap is on VSS.
+
+`signoff/nandu_core.toml` checks DRC and LVS of the drawn core against the three cell netlists under `spice/nandu_core.spice`, extracts its capacitance, and plants a floating dummy gate to show that LVS catches it. `make layout-png` redraws the picture below.
+
+![Core layout](doc/nandu_core.png)
 
 ## How the trim works
 
