@@ -34,7 +34,7 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), after the trim search at that corner. "Run" names the command that made the figure: `make test` is the CI run of this commit on a clean clone, and `make headroom` was run on the same netlists.
+Every figure below comes from the schematic (the drawn core is not simulated yet), after the trim search at that corner. "Run" names the command that made the figure: `make test` is the CI run of this commit on a clean clone, and `make headroom` was run on the same netlists.
 
 | Figure | Condition | Value | Limit | Status | Run |
 |---|---|---|---|---|---|
