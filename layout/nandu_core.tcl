@@ -788,6 +788,7 @@ foreach key [array names trackx] {
     }
     set yt $track($c,$net)
     rect m4 $a [expr {$yt - $w / 2}] $b [expr {$yt + $w / 2}]
+    if {$net in $quiet} { puts [format "%s: %.1f um of track in channel %d" $net [expr {$b - $a}] $c] }
 }
 
 foreach net $spine {
