@@ -4,10 +4,12 @@ CELLS := nandu_input nandu_bank nandu_gyrator nandu_fdac nandu_qdac nandu_buffer
 NETLIST := build/netlist
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# The picture of the layout needs a Python with the klayout module
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists trim headroom spread tmax levels bias-supply plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -22,6 +24,25 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# The drawn core and its schematic: the three cell netlists under nandu_core.spice.
+# The drawn wires replace the estimated ones, so the cwire lines are left out.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/nandu_core.gds $(NETLIST)/nandu_core.spice
+
+build/layout/nandu_core.gds: layout/nandu_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nandu_core.tcl </dev/null
+	test -s $@
+
+$(NETLIST)/nandu_core.spice: $(NETLIST)/nandu_input.spice $(NETLIST)/nandu_bank.spice $(NETLIST)/nandu_gyrator.spice spice/nandu_core.spice
+	{ for cell in nandu_input nandu_bank nandu_gyrator; do grep -v '^\.end$$' $(NETLIST)/$$cell.spice; done; \
+	  grep -v '^cwire_' spice/nandu_core.spice; } > $@
+
+layout-png: build/layout/nandu_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/nandu_core.png
 
 trim: netlists
 	signoff sim signoff/nandu_notch.toml trim --corner tt
@@ -82,7 +103,7 @@ plots: netlists
 	-signoff sim signoff/nandu_notch.toml tune --corner tt
 	$(PYTHON) scripts/plots.py
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
