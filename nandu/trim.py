@@ -21,6 +21,8 @@ AMBIGUITY = 0.2
 # A shallow notch still shows where the centre lies, so the search locates with
 # a smaller depth than the notch definition; the chosen codes must meet the full one
 LOCATE_DEPTH = 3.0
+# FCODEs this close to an end leave too little room for the Q trim's shift, so the next span is tried too
+END_CODES = 2
 
 # Sweeps as (start, stop, points)
 WIDE_SWEEP = (850e6, 1350e6, 501)
@@ -187,19 +189,22 @@ def _best_qcode(probe: _Probe, coarse, fcode, qcode, qcodes, fcode_step, profile
     return best
 
 
-def _coarse_margins(probe: _Probe, qcode, log):
-    """Margin of the target inside each coarse span at qcode; minus infinity without a notch at an end."""
-    margins = {}
+def _coarse_spans(probe: _Probe, log):
+    """{coarse: (margin, qcode)}: the target's margin inside each span, at the first start
+    QCODE that shows a notch at both FCODE ends; codes with none are left out."""
+    spans = {}
     for coarse in COARSE_CODES:
-        low = probe.centre(coarse, 0, qcode)
-        high = probe.centre(coarse, FCODE_MAX, qcode)
-        if low is None or high is None:
-            margins[coarse] = -np.inf
-            log(f"coarse {coarse}: no notch at an fcode end")
-            continue
-        margins[coarse] = min(probe.target - low, high - probe.target)
-        log(f"coarse {coarse}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, margin {margins[coarse] / 1e6:.1f} MHz")
-    return margins
+        for qcode in START_QCODES:
+            low = probe.centre(coarse, 0, qcode)
+            high = probe.centre(coarse, FCODE_MAX, qcode) if low is not None else None
+            if low is not None and high is not None:
+                spans[coarse] = (min(probe.target - low, high - probe.target), qcode)
+                log(f"coarse {coarse}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz at qcode {qcode}, "
+                    f"margin {spans[coarse][0] / 1e6:.1f} MHz")
+                break
+        else:
+            log(f"coarse {coarse}: no notch at an fcode end at any start qcode")
+    return spans
 
 
 def _search_coarse(probe: _Probe, coarse, start, log, rounds):
@@ -209,6 +214,8 @@ def _search_coarse(probe: _Probe, coarse, start, log, rounds):
     # Centre FCODE at the start QCODE, guessing from the span ends
     low = probe.centre(coarse, 0, start)
     high = probe.centre(coarse, FCODE_MAX, start)
+    if low is None or high is None:
+        raise TrimError(f"no notch at an fcode end at coarse {coarse} qcode {start}")
     fcode_step = (high - low) / FCODE_MAX
     if fcode_step <= 0:
         raise TrimError(f"notch does not rise with fcode at coarse {coarse}")
@@ -256,44 +263,50 @@ def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = p
     """
     probe = _Probe(plant, target)
 
-    # Pick the start QCODE and the coarse codes holding the target
-    for start in START_QCODES:
-        margins = _coarse_margins(probe, start, log)
-        if max(margins.values()) > -np.inf:
-            break
-        log(f"qcode {start}: no coarse code shows a notch at both fcode ends")
-    else:
-        raise TrimError("no coarse code shows a notch at any start qcode")
-    holding = [coarse for coarse in COARSE_CODES if margins[coarse] >= 0]
+    # Map the spans, each at a QCODE that shows its notch, and pick those holding the target
+    spans = _coarse_spans(probe, log)
+    if not spans:
+        raise TrimError("no coarse code shows a notch at both fcode ends at any start qcode")
+    holding = [coarse for coarse in spans if spans[coarse][0] >= 0]
     if not holding:
-        holding = [max(margins, key=margins.get)]
+        holding = [max(spans, key=lambda coarse: spans[coarse][0])]
         log(f"coarse {holding[0]}: target lies outside every span, fcode will sit at an end")
 
-    # Search each, keep the best rejection
-    found = {}
-    for coarse in holding:
+    # Search each, and the next span when the search ends at an FCODE end, because
+    # the Q trim moves the notch further than the span margins at the start QCODE
+    found, searched, pending = {}, set(), list(holding)
+    while pending:
+        coarse = pending.pop(0)
+        searched.add(coarse)
+        if coarse not in spans:
+            log(f"coarse {coarse}: not searched, no span was found")
+            continue
+        start = spans[coarse][1]
         log(f"coarse {coarse} searched from qcode {start}")
         # A span can lose its notch at codes far from the target, so one coarse
         # code failing leaves the others to decide
         try:
             fcode, qcode = _search_coarse(probe, coarse, start, log, rounds)
-        except TrimError as error:
-            log(f"coarse {coarse}: search failed, {error}")
-            continue
-        found[(coarse, fcode, qcode)] = probe.rejection(coarse, fcode, qcode)
-        log(f"coarse {coarse}: fcode {fcode} qcode {qcode}, rejection {found[(coarse, fcode, qcode)]:.1f} dB")
+            centre, least = probe.fine(coarse, fcode, qcode)
+        except (TrimError, NoNotch) as error:
+            log(f"coarse {coarse}: search failed, {error or 'no notch of full depth'}")
+            neighbours = (coarse - 1, coarse + 1)
+        else:
+            found[(coarse, fcode, qcode)] = (probe.rejection(coarse, fcode, qcode), centre, least)
+            log(f"coarse {coarse}: fcode {fcode} qcode {qcode}, rejection {found[(coarse, fcode, qcode)][0]:.1f} dB")
+            neighbours = ((coarse - 1,) if fcode >= FCODE_MAX - END_CODES else
+                          (coarse + 1,) if fcode <= END_CODES else ())
+        pending += [other for other in neighbours
+                    if other in COARSE_CODES and other not in searched and other not in pending]
     if not found:
-        raise TrimError(f"the search failed at every coarse code holding the target ({holding})")
-    coarse, fcode, qcode = max(found, key=found.get)
+        raise TrimError(f"the search failed at every coarse code tried ({sorted(searched)})")
+    coarse, fcode, qcode = max(found, key=lambda codes: found[codes][0])
+    rejection, centre, least = found[(coarse, fcode, qcode)]
 
-    # Report the chosen codes, whose notch must meet the full definition
-    try:
-        centre, least = probe.fine(coarse, fcode, qcode)
-    except NoNotch:
-        raise TrimError(f"no notch of full depth at coarse {coarse} fcode {fcode} qcode {qcode}") from None
+    # Report the chosen codes
     passband = probe.passband_gain(coarse, fcode, qcode)
     result = TrimResult(coarse=coarse, fcode=fcode, qcode=qcode, centre_hz=centre,
-                        rejection_db=found[(coarse, fcode, qcode)], gain_db=passband,
+                        rejection_db=rejection, gain_db=passband,
                         depth_db=passband - least, calls=probe.calls)
     log(f"trim: coarse {coarse} fcode {fcode} qcode {qcode}, notch {centre / 1e6:.3f} MHz, "
         f"rejection {result.rejection_db:.1f} dB, {probe.calls} sweeps")

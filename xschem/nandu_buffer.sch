@@ -26,8 +26,8 @@ spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l6D lab=VDD}
 C {lab_pin.sym} -20 640 0 0 {name=l6G lab=g}
 C {lab_pin.sym} 20 670 0 1 {name=l6S lab=OUT}
-C {lab_pin.sym} 20 640 0 1 {name=l6B lab=VSS}
-T {follower, about 20 mS at 2.2 mA} 60 630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 640 0 1 {name=l6B lab=OUT}
+T {follower, about 20 mS at 2.2 mA, body on its source in deep n-well so no body effect costs gain} 60 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MSK
 W=75 L=0.5 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,8 +76,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l10D lab=gr}
 C {lab_pin.sym} 1180 480 0 0 {name=l10G lab=gr}
 C {lab_pin.sym} 1220 510 0 1 {name=l10S lab=sr}
-C {lab_pin.sym} 1220 480 0 1 {name=l10B lab=VSS}
-T {replica of MF at the same current density, 20 uA} 1260 470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 480 0 1 {name=l10B lab=sr}
+T {replica of MF at the same current density, 20 uA, body on source like MF} 1260 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 160 0 0 {name=RR W=0.35 L=37.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 130 0 1 {name=l11P lab=sr}
 C {lab_pin.sym} 1600 190 0 1 {name=l11M lab=VSS}

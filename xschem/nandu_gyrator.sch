@@ -62,7 +62,7 @@ N -80 540 80 540 {lab=IB}
 N 80 540 80 600 {lab=IB}
 N 120 630 120 700 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=M10R
-W=22 L=1 nf=2 mult=1
+W=22 L=1.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -81,7 +81,7 @@ N 120 -520 280 -520 {lab=g10}
 N 280 -520 680 -520 {lab=g10}
 N 120 -520 120 570 {lab=g10}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MQF
-W=66 L=1 nf=6 mult=1
+W=44 L=1.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,14 +91,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 320 -600 0 1 {name=l4 lab=VDD}
-T {60 uA feeds the replica, twice the Q DAC full scale} 340 -660 0 0 0.2 0.2 {}
+T {40 uA feeds the replica, above the Q DAC full scale} 340 -660 0 0 0.2 0.2 {}
 N 320 -700 320 -630 {lab=VDD}
 N 280 -600 280 -520 {lab=g10}
 N 320 -570 320 -430 {lab=b4}
 N 320 -430 320 -250 {lab=b4}
 N 320 -250 320 -230 {lab=b4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M8Q
-W=6 L=0.15 nf=2 mult=1
+W=16 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 320 -200 0 1 {name=l5 lab=VSS}
-T {replica of M8 near its current density} 340 -210 0 0 0.2 0.2 {}
+T {replica of M8 at a third of its current density, which keeps MQF saturated at ss_cold} 340 -210 0 0 0.2 0.2 {}
 N 280 -200 280 -250 {lab=b4}
 N 280 -250 320 -250 {lab=b4}
 N 320 -170 320 -50 {lab=b1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 300 200 0 0 {name=l7 lab=VSS}
 N 320 230 320 700 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 450 -400 0 0 {name=R4 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 430 -400 0 0 {name=l8 lab=VSS}
-T {11 kohm: the Q DAC's 30 uA pulls n4 0.33 V below n1} 480 -420 0 0 0.2 0.2 {}
+T {11 kohm: the Q DAC's 22.5 uA pulls n4 0.25 V below n1} 480 -420 0 0 0.2 0.2 {}
 N 320 -430 450 -430 {lab=b4}
 N 450 -370 450 -300 {lab=VBIAS4}
 N 450 -300 550 -300 {lab=VBIAS4}
@@ -145,7 +145,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -200 0 0 {name=C4 model=cap_mim_m3_1 W=30 
 T {1.8 pF keeps the DAC noise off M8} 470 -180 0 0 0.2 0.2 {}
 N 450 -170 450 700 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=M10
-W=99 L=1 nf=9 mult=1
+W=99 L=1.5 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -219,8 +219,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -300 0 0 {name=CL model=cap_mim_m3_1 W=4.0
 T {33 fF beside Cgs6 sets C_n3 for 1089 MHz mid-span} 890 -310 0 0 0.2 0.2 {}
 N 870 -400 870 -330 {lab=n3}
 N 870 -270 1020 -270 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
-T {c_q, 36 fF centres the loss null at QCODE 8 at tt} 890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=4.20 L=4.20 MF=1 spiceprefix=X}
+T {c_q, 37 fF centres the codes that null the loss over the corners} 890 -10 0 0 0.2 0.2 {}
 N 870 -30 1020 -30 {lab=N1}
 N 870 30 720 30 {lab=n4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=M6

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {nandu_qdac} -160 -260 0 0 0.6 0.6 {}
-T {binary current sink from Vbias4: each LSB pulls n4 about 22 mV further below n1} -160 -200 0 0 0.25 0.25 {}
+T {binary current sink from Vbias4: each LSB pulls n4 about 17 mV further below n1} -160 -200 0 0 0.25 0.25 {}
 C {ipin.sym} -100 -60 0 0 {name=p2 lab=IB}
 C {iopin.sym} -100 100 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -100 200 0 1 {name=p1 lab=VSS}
 C {opin.sym} 900 -100 0 0 {name=p7 lab=IOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
-W=10 L=1 nf=2 mult=1
+W=13.3 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -21,7 +21,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VSS}
-T {master, 20 uA in} 40 10 0 0 0.2 0.2 {}
+T {master, 20 uA in; 1.33 x the unit scale gives a 1.5 uA LSB} 40 10 0 0 0.2 0.2 {}
 N -100 -60 -20 -60 {lab=IB}
 N -20 -60 -20 0 {lab=IB}
 N -20 -60 20 -60 {lab=IB}
@@ -69,7 +69,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l3 lab=VSS}
-T {LSB, 2 uA} 240 10 0 0 0.2 0.2 {}
+T {LSB, 1.5 uA} 240 10 0 0 0.2 0.2 {}
 N 220 -30 220 -100 {lab=IOUT}
 N 220 30 220 70 {lab=s0}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MS0
