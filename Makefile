@@ -53,20 +53,14 @@ headroom: netlists
 		grep "Vds - Vdsat" build/signoff/nandu_notch.sim.headroom/spec/headroom/$$corner/command.log; \
 	done
 
+# The series branch at the tt trim codes over the corners, their crossings, single
+# factors and mismatch, recorded for the datasheet. CODES="1 23 5" skips the trim run.
+JOBS ?= 2
+spread: netlists
+	$(PYTHON) scripts/spread.py -j $(JOBS) $(if $(CODES),--codes $(CODES))
+
 # Recorded runs: each keeps the line signoff prints for every run, a failed run
 # too, and the target fails when nothing was recorded.
-
-# Off-diagonal corners are recorded for the datasheet and gate nothing
-spread: netlists
-	mkdir -p runs
-	{ echo "# Written by make spread: tune and trim at ss with 85 C and ff with -40 C"; \
-	  for point in ss_cold:temp=85 ff_hot:temp=-40; do \
-		for bench in tune trim; do \
-			signoff sim signoff/nandu_notch.toml $$bench --corner $${point%%:*} --at $${point#*:} --samples 0 2>&1 | grep "^$$bench " || true; \
-		done; \
-	  done; } > runs/spread.txt
-	cat runs/spread.txt
-	grep -qv '^#' runs/spread.txt
 
 comma := ,
 
