@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png trim headroom spread tmax levels bias-supply plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread drift tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -80,6 +80,10 @@ tmax: netlists
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists
 	$(call record_tt,levels,two-tone image ratio against the level of each tone$(comma) tt)
+
+# Notch drift after trim at tt, recorded until it has its own row
+drift: netlists
+	$(call record_tt,drift,rejection and notch drift after trim with VDD +/- 10 and 20 mV and +/- 3 C$(comma) tt)
 
 # The IREF drop and the bias currents at three supplies and every corner, with the
 # bias block alone driving copies of its masters

@@ -105,8 +105,11 @@ Second review
      - high
      - Hold f_z over temperature at fixed process with the blend, widen the
        spans for process.
-     - ``make spread`` records tune and trim there. Held: neither corner shows
-       a notch at any code yet. Still open, with the corner rows.
+     - ``make spread`` records the series branch there at the tt trim codes.
+       Open: at ss with 85 C, 1.62 V and high passives f_s lies 20.3 % below
+       tt, and at ff with -40 C, 1.98 V and low passives 29.0 % above. If the
+       shift holds at every code, that is more than the tuning range at tt
+       (961 to 1185 MHz) can make up. The trim has not been run there.
    * - R2-2
      - A 200 ns supply ramp can kick a weak start-up circuit into life, which a
        slow real supply would not.
