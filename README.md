@@ -81,7 +81,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## Layout
 
