@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png trim headroom spread tmax levels bias-supply plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread drift tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -53,20 +53,14 @@ headroom: netlists
 		grep "Vds - Vdsat" build/signoff/nandu_notch.sim.headroom/spec/headroom/$$corner/command.log; \
 	done
 
+# The series branch at the tt trim codes over the corners, their crossings, single
+# factors and mismatch, recorded for the datasheet. CODES="1 23 5" skips the trim run.
+JOBS ?= 2
+spread: netlists
+	$(PYTHON) scripts/spread.py -j $(JOBS) $(if $(CODES),--codes $(CODES))
+
 # Recorded runs: each keeps the line signoff prints for every run, a failed run
 # too, and the target fails when nothing was recorded.
-
-# Off-diagonal corners are recorded for the datasheet and gate nothing
-spread: netlists
-	mkdir -p runs
-	{ echo "# Written by make spread: tune and trim at ss with 85 C and ff with -40 C"; \
-	  for point in ss_cold:temp=85 ff_hot:temp=-40; do \
-		for bench in tune trim; do \
-			signoff sim signoff/nandu_notch.toml $$bench --corner $${point%%:*} --at $${point#*:} --samples 0 2>&1 | grep "^$$bench " || true; \
-		done; \
-	  done; } > runs/spread.txt
-	cat runs/spread.txt
-	grep -qv '^#' runs/spread.txt
 
 comma := ,
 
@@ -86,6 +80,10 @@ tmax: netlists
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists
 	$(call record_tt,levels,two-tone image ratio against the level of each tone$(comma) tt)
+
+# Notch drift after trim at tt, recorded until it has its own row
+drift: netlists
+	$(call record_tt,drift,rejection and notch drift after trim with VDD +/- 10 and 20 mV and +/- 3 C$(comma) tt)
 
 # The IREF drop and the bias currents at three supplies and every corner, with the
 # bias block alone driving copies of its masters
