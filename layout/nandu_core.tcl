@@ -25,41 +25,40 @@ set devices {
     M2     nfet      400    0.15   80   {FILT VG2 X VSS}         m2
     M3     pfet      300    0.15   100  {FILT PG3 S3 S3}         m3
     RFB    res       0.35   20     1    {FLP FILT VSS}           rfb
-    MA     pfet_lvt  80     1      8    {ND FLP TAIL TAIL}       servo
-    MB     pfet_lvt  80     1      8    {PG3 VREF TAIL TAIL}     servo
-    ML1    nfet      16     4      2    {ND ND VSS VSS}          load
-    ML2    nfet      16     4      2    {PG3 ND VSS VSS}         load
+    MA     pfet_lvt  40     1      4    {ND FLP TAIL TAIL}       servo
+    MB     pfet_lvt  40     1      4    {PG3 VREF TAIL TAIL}     servo
+    ML1    nfet      8      2      2    {ND ND VSS VSS}          load
+    ML2    nfet      8      2      2    {PG3 ND VSS VSS}         load
     RS3    res       0.69   10     80   {S3 VDD VSS}             rs3
     CF     mim       30     30     2    {PG3 VDD}                cbias
     CG2    mim       20     20     1    {VG2 VSS}                cbias
-    CFB    mim       10     10     1    {FLP VSS}                cbias
     C3     mim       30     30     1    {VBIAS3 VSS}             array
-    CU0    mim       5.04   5.04   1    {u0 FILT}                array
-    CU1    mim       7.41   7.41   1    {u1 FILT}                array
-    CN     mim       13.36  13.36  1    {N1 FILT}                array
-    CQ     mim       6.191  6.191  1    {N1 n4}                  array
-    CL     mim       13.6   13.6   1    {n3 N1}                  array
+    CU0    mim       5.96   5.96   1    {u0 FILT}                array
+    CU1    mim       8.77   8.77   1    {u1 FILT}                array
+    CN     mim       15.81  15.81  1    {N1 FILT}                array
+    CQ     mim       4.25   4.25   1    {N1 n4}                  array
+    CL     mim       4.07   4.07   1    {n3 N1}                  array
     C4     mim       30     30     1    {VBIAS4 VSS}             array
-    MS0    nfet      12.7   0.15   3    {u0 COARSE0 N1 VSS}      bank
-    MS1    nfet      25.3   0.15   5    {u1 COARSE1 N1 VSS}      bank
+    MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank
+    MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
     RU1    res       0.35   50     1    {N1 u1 VSS}              ru
-    R4     res       0.35   13.27  1    {b4 VBIAS4 VSS}          rgyr
-    M5     nfet      30     0.25   10   {N1 VBIAS3 s5 VSS}       m5
-    M5R    nfet      3      0.25   1    {VBIAS3 VBIAS3 s5r VSS}  m5
-    M6     nfet_lvt  60     0.15   12   {VDD n3 N1 N1}           m6
-    M7     nfet_lvt  40     0.15   8    {n4 N1 s7 VSS}           m7
-    M8     nfet      10     0.15   4    {n3 VBIAS4 n4 VSS}       m8
-    M9     pfet_lvt  40     0.35   8    {n3 vb9 n10 VDD}         m9
-    MN10A  nfet      2      0.5    1    {vg10 IB_GYR VSS VSS}    nmirror
-    MNB    nfet      2      0.5    1    {IB_GYR IB_GYR VSS VSS}  nmirror
-    MN9    nfet      2      0.5    1    {vb9 IB_GYR VSS VSS}     nmirror
-    MN10B  nfet      2      0.5    1    {vg10 IB_GYR VSS VSS}    nmirror
-    M4B    nfet      2      0.5    1    {b4 b4 VSS VSS}          m4b
-    M10R   pfet_lvt  20     0.5    4    {vg10 vg10 VDD VDD}      pmirror
-    M10    pfet_lvt  80     0.5    16   {n10 vg10 VDD VDD}       pmirror
-    M9B    pfet_lvt  1.6    0.5    1    {vb9 vb9 VDD VDD}        m9b
-    R7     res       2.85   2.18   1    {VSS s7 VSS}             rgyr
+    M5R    nfet      16     0.5    1    {VBIAS3 VBIAS3 s5r VSS}  m5
+    M5     nfet      160    0.5    10   {N1 VBIAS3 s5 VSS}       m5
+    M6     nfet_lvt  200    0.25   20   {VDD n3 N1 N1}           m6
+    M7Q    nfet_lvt  40     0.15   8    {b1 b1 s7q VSS}          m7
+    M7     nfet_lvt  60     0.15   12   {n4 N1 s7 VSS}           m7
+    MV     nfet_lvt  8      1      1    {n4 N1 n4 VSS}           mv
+    M8Q    nfet_lvt  6      0.15   2    {b4 b4 b1 VSS}           m8
+    M8     nfet_lvt  10     0.15   4    {n3 VBIAS4 n4 VSS}       m8
+    MNB    nfet      4      1      1    {IB_GYR IB_GYR VSS VSS}  nmirror
+    MN10   nfet      4      1      1    {g10 IB_GYR VSS VSS}     nmirror
+    M10R   pfet_lvt  22     1      2    {g10 g10 VDD VDD}        pmirror
+    M10    pfet_lvt  99     1      9    {n3 g10 VDD VDD}         pmirror
+    MQF    pfet_lvt  66     1      6    {b4 g10 VDD VDD}         pmirror
+    R4     res       0.35   6      1    {VBIAS4 b4 VSS}          rgyr
+    R7Q    res       2.85   1.5    1    {VSS s7q VSS}            rgyr
+    R7     res       2.85   1      1    {VSS s7 VSS}             rgyr
     R5     res       5.73   2.26   1    {VSS s5 VSS}             rgyr
     R5R    res       0.69   2.95   1    {VSS s5r VSS}            rgyr
 }
@@ -73,10 +72,11 @@ set floorplan {
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
      {m1r down {}} {m1 down {}} {re down {rows 2}}}
     {{m4r up {}} {m4 up {flip 1}} {m2 up {flip 1}} {m2r up {}} {m3 up {flip 1}}
-     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {m7 up {dummy 1}} {m8 up {}}}
-    {{rgyr down {}} {m4b down {}} {rfb down {seg 10}} {array down {array 1}} {m9 down {}}}
+     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {m7 up {fpu 4 dummy 1}}
+     {mv up {}} {m8 up {fpu 2}}}
+    {{rfb down {seg 10}} {array down {array 1}} {pmirror down {fpu 1 dummy 1}} {rgyr down {}}}
     {{servo down {fpu 2 dummy 1}} {load down {fpu 1 dummy 1}} {nmirror down {fpu 1 dummy 1}}
-     {pmirror down {fpu 2 dummy 1}} {m9b down {}} {cbias down {}}}
+     {cbias down {}}}
 }
 
 set ports {VDD VSS RFIN FILT N1 COARSE0 COARSE1 IB_IN IB_GYR VBIAS3 VBIAS4}
