@@ -33,12 +33,12 @@ set devices {
     CF     mim       30     30     2    {PG3 VDD}                cbias
     CG2    mim       20     20     1    {VG2 VSS}                cbias
     C3     mim       30     30     1    {VBIAS3 VSS}             array
+    C4     mim       30     30     1    {VBIAS4 VSS}             array
     CU0    mim       5.96   5.96   1    {u0 FILT}                array
     CU1    mim       8.77   8.77   1    {u1 FILT}                array
     CN     mim       15.81  15.81  1    {N1 FILT}                array
     CQ     mim       4.25   4.25   1    {N1 n4}                  array
     CL     mim       4.07   4.07   1    {n3 N1}                  array
-    C4     mim       30     30     1    {VBIAS4 VSS}             array
     MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank
     MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
@@ -72,9 +72,9 @@ set floorplan {
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
      {m1r down {}} {m1 down {}} {re down {rows 2}}}
     {{m4r up {}} {m4 up {flip 1}} {m2 up {flip 1}} {m2r up {}} {m3 up {flip 1}}
-     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {m7 up {fpu 4 dummy 1}}
-     {mv up {}} {m8 up {fpu 2}}}
-    {{rfb down {seg 10}} {array down {array 1}} {pmirror down {fpu 1 dummy 1}} {rgyr down {}}}
+     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {mv up {}} {m7 up {fpu 4 dummy 1}}
+     {m8 up {fpu 2}}}
+    {{rgyr down {}} {rfb down {seg 10}} {array down {array 1}} {pmirror down {fpu 1 dummy 1}}}
     {{servo down {fpu 2 dummy 1}} {load down {fpu 1 dummy 1}} {nmirror down {fpu 1 dummy 1}}
      {cbias down {}}}
 }
@@ -83,8 +83,9 @@ set ports {VDD VSS RFIN FILT N1 COARSE0 COARSE1 IB_IN IB_GYR VBIAS3 VBIAS4}
 # Wide wires for the supplies, extra risers on the nets that carry the stage currents
 set wide {VDD 1.2 VSS 1.2}
 set heavy {VDD VSS S1 X S3}
-# The notch nets keep their distance from other tracks, because their capacitance sets f_z
-set quiet {FILT N1}
+# The notch and gyrator nodes keep their distance from other tracks, because their
+# capacitance sets f_z and the gyrator's inductance
+set quiet {FILT N1 n3 n4}
 
 # Rules used below (um)
 set wire 0.44
@@ -339,7 +340,8 @@ proc mos_group {group opts ox oy} {
     } else {
         kit subconn_guard_draw $x0 $ybot $x1 $ytop 0.2
         lappend straps [ring_strap $body $x0 $x1 $ytop]
-        set d 2.0
+        # The p-well is kept tight, because its junction to the deep n-well loads the body net
+        set d 1.5
         kit deep_nwell_draw [expr {$x0 - $d}] [expr {$ybot - $d}] [expr {$x1 + $d}] [expr {$ytop + $d}] 5.0
         lappend straps [ring_strap VDD [expr {$x0 - $d}] [expr {$x1 + $d}] [expr {$ytop + $d + 0.03}]]
     }
