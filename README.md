@@ -85,7 +85,18 @@ Other targets record figures for the datasheet and gate nothing: `make headroom`
 
 ## Layout
 
-The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The gyrator's mirrors, M6 and M7 have dummies at both ends, and the mirrors are interdigitated. c_n, the bank units, c_q, c_L and the gyrator's bias capacitors share one MIM array inside a ring of dummies. filt and n1 run in one channel between the array and the devices that drive them. M6 sits in its own p-well in deep n-well, tied to n1. Every substrate tap is on VSS.
+The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The gyrator's mirrors (MNB with MN10, and M10R with M10 and MQF on one 11 um finger), M5 with M5R, M6 and M7 have dummies at both ends. The mirrors and the replica pairs (M7Q with M7, M8Q with M8) are interdigitated. c_n, the bank units, c_q, c_L and the gyrator's bias capacitors share one MIM array inside a ring of dummies, with c_q and c_L at the end nearest the gyrator. filt, n1, n3 and n4 run in one channel between the array and the devices that drive them, with wider spacing than the other tracks. M6 sits in its own p-well in deep n-well, tied to n1. Every substrate tap is on VSS.
+
+The extracted netlist (`signoff extract signoff/nandu_core.toml nandu_core`, written to `build/extracted/nandu_core.spice`) adds the wiring capacitance below to the notch and gyrator nodes, on top of the devices' own. The core measures 286.9 x 222.5 um.
+
+| Node | Wiring capacitance | Largest parts |
+|---|---|---|
+| filt | 195 fF | M2, M3 and M4 drain wiring (to x, s3, VDD), 25 fF to n1 |
+| n1 | 176 fF | M6 p-well and drain wiring 57 fF, M5 33 fF, 25 fF to filt |
+| n3 | 78 fF | PMOS mirror 33 fF, M6 gate 19 fF |
+| n4 | 50 fF | M7, M8 and MV 33 fF |
+
+Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value between its plates, because it applies its metal 4 to metal 3 overlap rule under the top plate. The top plate shields metal 4 from metal 3 there, so this part is most likely counted twice. It makes up 23 fF of the 25 fF between filt and n1 (across c_n), 1.8 fF across c_L and 1.9 fF across c_q.
 
 `signoff/nandu_core.toml` checks DRC and LVS of the drawn core against the three cell netlists under `spice/nandu_core.spice`, extracts its capacitance, and plants a floating dummy gate to show that LVS catches it. `make layout-png` redraws the picture below.
 
