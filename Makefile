@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(CELLS:%=$(NETLIST)/%.spice)
+netlists: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/nandu_core.spice
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETLIST) $(HOME)/.xschem

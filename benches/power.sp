@@ -1,5 +1,4 @@
 * nandu-notch supply power with every code bit set
-.include ../spice/nandu_core.spice
 .include ../spice/nandu_notch.spice
 .param vdd=1.8
 

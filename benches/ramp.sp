@@ -1,5 +1,4 @@
 * nandu-notch supply ramp at the highest Q code
-.include ../spice/nandu_core.spice
 .include ../spice/nandu_notch.spice
 .param vdd=1.8 fcode=0 coarse=0
 

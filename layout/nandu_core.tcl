@@ -37,7 +37,7 @@ set devices {
     CU0    mim       5.96   5.96   1    {u0 FILT}                array
     CU1    mim       8.77   8.77   1    {u1 FILT}                array
     CN     mim       15.81  15.81  1    {N1 FILT}                array
-    CQ     mim       4.25   4.25   1    {N1 n4}                  array
+    CQ     mim       4.20   4.20   1    {N1 n4}                  array
     CL     mim       4.07   4.07   1    {n3 N1}                  array
     MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank
     MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
@@ -49,13 +49,13 @@ set devices {
     M7Q    nfet_lvt  40     0.15   8    {b1 b1 s7q VSS}          m7
     M7     nfet_lvt  60     0.15   12   {n4 N1 s7 VSS}           m7
     MV     nfet_lvt  8      1      1    {n4 N1 n4 VSS}           mv
-    M8Q    nfet_lvt  6      0.15   2    {b4 b4 b1 VSS}           m8
+    M8Q    nfet_lvt  16     0.15   2    {b4 b4 b1 VSS}           m8
     M8     nfet_lvt  10     0.15   4    {n3 VBIAS4 n4 VSS}       m8
     MNB    nfet      4      1      1    {IB_GYR IB_GYR VSS VSS}  nmirror
     MN10   nfet      4      1      1    {g10 IB_GYR VSS VSS}     nmirror
-    M10R   pfet_lvt  22     1      2    {g10 g10 VDD VDD}        pmirror
-    M10    pfet_lvt  99     1      9    {n3 g10 VDD VDD}         pmirror
-    MQF    pfet_lvt  66     1      6    {b4 g10 VDD VDD}         pmirror
+    M10R   pfet_lvt  22     1.5    2    {g10 g10 VDD VDD}        pmirror
+    M10    pfet_lvt  99     1.5    9    {n3 g10 VDD VDD}         pmirror
+    MQF    pfet_lvt  44     1.5    4    {b4 g10 VDD VDD}         pmirror
     R4     res       0.35   6      1    {VBIAS4 b4 VSS}          rgyr
     R7Q    res       2.85   1.5    1    {VSS s7q VSS}            rgyr
     R7     res       2.85   1      1    {VSS s7 VSS}             rgyr

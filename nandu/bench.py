@@ -15,7 +15,8 @@ import numpy as np
 from . import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("spice/nandu_core.spice", "spice/nandu_notch.spice")
+# nandu_core comes with the cells, extracted or as its schematic
+LEVELS = ("spice/nandu_notch.spice",)
 CODE_SOURCES = ["vcoarse0", "vcoarse1", *(f"vfcode{bit}" for bit in range(5)), *(f"vqcode{bit}" for bit in range(4))]
 CODE_NODES = ["coarse0", "coarse1", *(f"fcode{bit}" for bit in range(5)), *(f"qcode{bit}" for bit in range(4))]
 TONE_DBM = -40.0
