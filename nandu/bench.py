@@ -178,12 +178,15 @@ def bench_trim(corner: Corner):
 
 
 def bench_tune(corner: Corner):
-    plant = Filter(corner)
+    # The Q trim moves the notch, so the map is taken at the QCODE that trim chose here
+    plant, result = trimmed(corner)
+    qcode = result.qcode
+    print(f"tuning map at qcode {qcode}", flush=True)
     centres = {}
     try:
         for coarse in trim.COARSE_CODES:
             for fcode in range(trim.FCODE_MAX + 1):
-                freq, gain = plant.plant(coarse, fcode, trim.QCODE_START, *trim.WIDE_SWEEP)
+                freq, gain = plant.plant(coarse, fcode, qcode, *trim.WIDE_SWEEP)
                 try:
                     centres[coarse, fcode] = measure.notch_centre(freq, gain)
                 except measure.NoNotch:
@@ -329,6 +332,46 @@ def transistors(texts, top="nandu_notch", prefix="xdut"):
     return sorted(found)
 
 
+GYRATOR_PORTS = {"ib_gyr", "vbias3", "vbias4"}
+
+
+def gyrator_devices(texts, names, core="nandu_core", prefix="xdut.xcore"):
+    """The names among names that belong to the gyrator, in a hierarchical or a flat extracted core.
+
+    A flat core keeps its children's nets as xgyrator_n3 and the like, so a device
+    belongs to the gyrator when a terminal sits on such a net or on a port that only
+    the gyrator uses, and none on the input stage's or the bank's own nets.
+    """
+    nets = {}
+    current = False
+    for text in texts:
+        for line in text.replace("\n+", " ").splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower() == core
+            elif words[0].lower().startswith(".ends"):
+                current = False
+            elif current and words[0][0] in "xX":
+                plain = words[:next((k for k, w in enumerate(words) if "=" in w), len(words))]
+                nets[words[0].lower()] = [net.lower() for net in plain[1:-1]]
+    found = []
+    for name in names:
+        if ".xgyrator." in name:
+            found.append(name)
+            continue
+        head = f"m.{prefix}."
+        if not name.startswith(head):
+            continue
+        terminals = nets.get(name[len(head):].split(".")[0], [])
+        ours = any(net.startswith("xgyrator_") or net in GYRATOR_PORTS for net in terminals)
+        others = any(net.startswith(("xinput_", "xbank_")) for net in terminals)
+        if ours and not others:
+            found.append(name)
+    return found
+
+
 def bench_headroom(corner: Corner):
     texts = [corner.netlist.read_text(), *((ROOT / level).read_text() for level in LEVELS)]
     devices = [name for name in transistors(texts) if not SWITCH.search(name)]
@@ -356,7 +399,11 @@ def bench_headroom(corner: Corner):
     ranked = sorted(margins.items(), key=lambda item: item[1][0])
     for name, (margin, fcode, qcode) in ranked[:8]:
         print(f"{name}: Vds - Vdsat = {1000 * margin:.0f} mV at fcode {fcode} qcode {qcode}", flush=True)
-    report(headroom_mv=1000 * ranked[0][1][0])
+    gyrator = [item for item in ranked if item[0] in set(gyrator_devices(texts, margins))]
+    if not gyrator:
+        raise spice.SpiceError("no saturated gyrator transistor was found in the netlist")
+    print(f"{len(gyrator)} gyrator devices, least: {gyrator[0][0]}", flush=True)
+    report(headroom_mv=1000 * ranked[0][1][0], gyrator_headroom_mv=1000 * gyrator[0][1][0])
 
 
 def main(argv=None):

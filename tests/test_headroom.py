@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nandu.bench import SWITCH, transistors
+from nandu.bench import SWITCH, gyrator_devices, transistors
 from nandu.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -30,3 +30,17 @@ def test_switches_are_told_apart():
     assert SWITCH.search("m.xdut.xcore.xbank.xms0.msky130_fd_pr__nfet_01v8")
     assert not SWITCH.search("m.xdut.xbuffer.xmsk.msky130_fd_pr__nfet_01v8")
     assert SWITCH.search("m.xdut.xfdac.xmsm.msky130_fd_pr__nfet_01v8")
+
+
+def test_gyrator_devices_in_a_flat_core():
+    print("gyrator devices are told by their nets once the core is flat")
+    text = (CASES / "flat_core.spice").read_text()
+    names = [f"m.xdut.xcore.x{k}.msky130_fd_pr__nfet_01v8" for k in range(5)]
+    assert gyrator_devices([text], names) == [names[0], names[2], names[4]]
+
+
+def test_gyrator_devices_in_the_schematic():
+    print("in the hierarchy the instance path names the gyrator")
+    names = ["m.xdut.xcore.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt",
+             "m.xdut.xcore.xinput.xm1.msky130_fd_pr__nfet_01v8"]
+    assert gyrator_devices([""], names) == names[:1]
