@@ -1,0 +1,275 @@
+"""Core testbench"""
+
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import spice, trim
+from .bench import ROOT, SOURCE_OHMS, Corner, report
+
+BIAS_AMPS = 20e-6
+DAC_NETLISTS = {"nandu_fdac": ROOT / "build/netlist/nandu_fdac.spice",
+                "nandu_qdac": ROOT / "build/netlist/nandu_qdac.spice"}
+CORE_CHILDREN = ("nandu_input", "nandu_bank", "nandu_gyrator")
+MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
+
+
+class CoreError(RuntimeError):
+    pass
+
+
+@dataclass
+class Subcircuit:
+    ports: list[str]
+    instances: list[list[str]]
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist text by lower-case name, with its instance lines split into words."""
+    found, current = {}, None
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    for line in logical:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = Subcircuit([word for word in words[2:] if "=" not in word], [])
+            found[words[1].lower()] = current
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current.instances.append(words)
+    return found
+
+
+def model_of(words):
+    """The model or subcircuit of an instance line: the last word before its first parameter."""
+    plain = words[:next((k for k, word in enumerate(words) if "=" in word), len(words))]
+    return plain[-1].lower()
+
+
+def core_view(text):
+    """'schematic' or 'extracted' for the nandu_core that text defines; raises when the core or the buffer is missing."""
+    cells = subcircuits(text)
+    for name in ("nandu_core", "nandu_buffer"):
+        if name not in cells:
+            raise CoreError(f"the netlist defines no subcircuit {name}")
+    used = {model_of(words) for words in cells["nandu_core"].instances if words[0][0] in "xX"}
+    children = used & set(CORE_CHILDREN)
+    if not children:
+        return "extracted"
+    missing = [child for child in CORE_CHILDREN if child not in cells]
+    if children != set(CORE_CHILDREN) or missing:
+        raise CoreError(f"nandu_core is hierarchical but {', '.join(missing or sorted(set(CORE_CHILDREN) - children))} "
+                        "is missing")
+    return "schematic"
+
+
+@dataclass
+class Dac:
+    amps: tuple[float, ...]
+    sources: bool
+
+    def current(self, code):
+        """Output current in A at code."""
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"code {code!r} is not an integer")
+        if not 0 <= code < len(self.amps):
+            raise ValueError(f"code {code} lies outside 0 to {len(self.amps) - 1}")
+        return self.amps[code]
+
+    def describe(self, code_name):
+        step = (self.amps[-1] - self.amps[0]) / (len(self.amps) - 1)
+        return f"{1e6 * self.amps[0]:.2f} uA + {code_name} x {1e6 * step:.3f} uA"
+
+
+def _parameter(words, key, default=None):
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == key and value:
+            try:
+                return float(value)
+            except ValueError:
+                raise CoreError(f"{words[0]}: {key}={value} is not a plain number") from None
+    if default is None:
+        raise CoreError(f"{words[0]} has no {key}")
+    return default
+
+
+def read_dac(text, cell, code_prefix, reference_amps=BIAS_AMPS):
+    """Design output of a binary current DAC cell, from its device widths.
+
+    The reference enters IB into a diode master. Every other NMOS gated by IB is
+    a unit: its source is either VSS (the base current) or a switch gated by
+    code_prefix<k> (bit k). The units sum on one node, which is either IOUT (a
+    sink) or a PMOS diode mirrored onto IOUT (a source).
+    """
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise CoreError(f"no subcircuit {cell} in the DAC netlist")
+    devices = []
+    for words in cells[cell.lower()].instances:
+        match = MOS_MODEL.match(model_of(words))
+        if match and len(words) >= 6:
+            drain, gate, source = (node.lower() for node in words[1:4])
+            width = _parameter(words, "w") * _parameter(words, "m", 1.0)
+            devices.append((words[0], match.group(1), drain, gate, source, width))
+
+    # Find the master and the code switches
+    masters = [d for d in devices if d[1] == "n" and d[2] == d[3] == "ib"]
+    if len(masters) != 1:
+        raise CoreError(f"{cell}: expected one NMOS diode on IB, found {len(masters)}")
+    master_width = masters[0][5]
+    pattern = re.compile(rf"^{code_prefix.lower()}(\d+)$")
+    switches = {d[2]: int(pattern.match(d[3]).group(1)) for d in devices if d[1] == "n" and pattern.match(d[3])}
+    if not switches:
+        raise CoreError(f"{cell}: no switch is gated by a {code_prefix} pin")
+
+    # Sort the units into base and bits
+    base_width, bit_widths, summing = 0.0, {}, set()
+    for name, kind, drain, gate, source, width in devices:
+        if kind != "n" or gate != "ib" or drain == "ib":
+            continue
+        summing.add(drain)
+        if source in switches:
+            bit = switches[source]
+            bit_widths[bit] = bit_widths.get(bit, 0.0) + width
+        elif source == "vss":
+            base_width += width
+        else:
+            raise CoreError(f"{cell}: unit {name} has its source on {source}, neither VSS nor a switch")
+    if sorted(bit_widths) != list(range(len(bit_widths))) or not bit_widths:
+        raise CoreError(f"{cell}: bits {sorted(bit_widths)} are not 0 to n-1")
+    if len(summing) != 1:
+        raise CoreError(f"{cell}: the units drain onto {sorted(summing)}, not one node")
+    (node,) = summing
+
+    # Follow the summing node to IOUT
+    if node == "iout":
+        ratio, sources = 1.0, False
+    else:
+        diodes = [d for d in devices if d[1] == "p" and d[2] == d[3] == node]
+        outputs = [d for d in devices if d[1] == "p" and d[3] == node and d[2] == "iout"]
+        if len(diodes) != 1 or len(outputs) != 1:
+            raise CoreError(f"{cell}: {node} reaches IOUT through no single PMOS mirror")
+        ratio, sources = outputs[0][5] / diodes[0][5], True
+
+    scale = reference_amps * ratio / master_width
+    amps = [scale * (base_width + sum(bit_widths[bit] for bit in bit_widths if code >> bit & 1))
+            for code in range(1 << len(bit_widths))]
+    return Dac(tuple(amps), sources)
+
+
+def dacs():
+    """The frequency and Q DACs that the bench sources stand in for."""
+    found = {}
+    for cell, prefix in (("nandu_fdac", "FCODE"), ("nandu_qdac", "QCODE")):
+        path = DAC_NETLISTS[cell]
+        if not path.is_file():
+            raise CoreError(f"{path} is missing; run make netlists")
+        found[cell] = read_dac(path.read_text(), cell, prefix)
+    fdac, qdac = found["nandu_fdac"], found["nandu_qdac"]
+    if not fdac.sources or qdac.sources:
+        raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
+    if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
+        raise CoreError("the DAC widths do not match the FCODE and QCODE ranges of the trim")
+    return fdac, qdac
+
+
+def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=(0, trim.FCODE_MAX // 2, trim.QCODE_START)):
+    coarse, fcode, qcode = codes
+    lines = [f"* nandu-notch core {corner.name}",
+             f'.include "{corner.header}"',
+             f'.include "{corner.netlist}"',
+             f"vdd vdd 0 {corner.vdd}",
+             "vsrc src 0 dc 0 ac 1",
+             f"rsrc src rfin {SOURCE_OHMS:g}",
+             "xcore vdd 0 rfin filt n1 coarse0 coarse1 ib_in ib_gyr vbias3 vbias4 nandu_core",
+             "xbuffer vdd 0 filt out ib_buf nandu_buffer",
+             "rload out 0 1k",
+             "cload out 0 250f",
+             f"iib_in vdd ib_in {BIAS_AMPS:g}",
+             f"iib_gyr vdd ib_gyr {BIAS_AMPS:g}",
+             f"iib_buf vdd ib_buf {BIAS_AMPS:g}",
+             f"ifdac vdd vbias3 {fdac.current(fcode):.6g}",
+             f"iqdac vbias4 0 {qdac.current(qcode):.6g}",
+             f"vcoarse0 coarse0 0 dc {corner.vdd * (coarse & 1):g}",
+             f"vcoarse1 coarse1 0 dc {corner.vdd * (coarse >> 1 & 1):g}"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+class Core:
+    """One loaded ngspice holding the core, with the DAC stand-ins altered between AC runs."""
+
+    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac):
+        self.corner, self.fdac, self.qdac = corner, fdac, qdac
+        self.session = spice.Session(core_deck(corner, fdac, qdac), corner.folder, name="core")
+        self.settings = {}
+        self.runs = 0
+
+    def set_codes(self, coarse, fcode, qcode):
+        wanted = {"vcoarse0": self.corner.vdd * (coarse & 1),
+                  "vcoarse1": self.corner.vdd * (coarse >> 1 & 1),
+                  "ifdac": self.fdac.current(fcode),
+                  "iqdac": self.qdac.current(qcode)}
+        for source, value in wanted.items():
+            if self.settings.get(source) != value:
+                self.session.command(f"alter {source} dc={value:.9g}")
+        self.settings = wanted
+
+    def plant(self, coarse, fcode, qcode, start, stop, points):
+        self.set_codes(coarse, fcode, qcode)
+        self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
+        self.runs += 1
+        freq = np.real(self.session.vector("frequency"))
+        gain = self.session.vector("v(filt)") / self.session.vector("v(rfin)")
+        return freq, 20 * np.log10(np.abs(gain))
+
+    def close(self):
+        self.session.close()
+
+
+def bench_core(corner: Corner):
+    view = core_view(corner.netlist.read_text())
+    fdac, qdac = dacs()
+    print(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic", flush=True)
+    print("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:", flush=True)
+    print(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB (the bias block's outputs)", flush=True)
+    print(f"  {fdac.describe('FCODE')} from VDD into VBIAS3 (nandu_fdac widths at {1e6 * BIAS_AMPS:g} uA)", flush=True)
+    print(f"  {qdac.describe('QCODE')} from VBIAS4 to VSS (nandu_qdac widths at {1e6 * BIAS_AMPS:g} uA)", flush=True)
+
+    # Trim in one session
+    plant = Core(corner, fdac, qdac)
+    try:
+        result = trim.trim(plant.plant, log=lambda text: print(text, flush=True))
+    finally:
+        plant.close()
+    print(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
+          f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs", flush=True)
+    report(rejection_db=result.rejection_db, notch_mhz=result.centre_hz / 1e6, gain_db=result.gain_db,
+           depth_db=result.depth_db, coarse_code=result.coarse, fcode_code=result.fcode, qcode_code=result.qcode,
+           fdac_ua=1e6 * fdac.current(result.fcode), qdac_ua=1e6 * qdac.current(result.qcode), ac_runs=plant.runs)
+
+
+def main():
+    corner = Corner.from_environment()
+    try:
+        bench_core(corner)
+    except (CoreError, trim.TrimError, spice.SpiceError) as error:
+        print(f"core at {corner.name} failed: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
