@@ -14,6 +14,7 @@ from .bench import ROOT, SOURCE_OHMS, Corner, report
 BIAS_AMPS = 20e-6
 DAC_NETLISTS = {"nandu_fdac": ROOT / "build/netlist/nandu_fdac.spice",
                 "nandu_qdac": ROOT / "build/netlist/nandu_qdac.spice"}
+DAC_PASSES = 2
 CORE_CHILDREN = ("nandu_input", "nandu_bank", "nandu_gyrator")
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
 
@@ -170,20 +171,74 @@ def read_dac(text, cell, code_prefix, reference_amps=BIAS_AMPS):
     return Dac(tuple(amps), sources)
 
 
-def dacs():
-    """The frequency and Q DACs that the bench sources stand in for."""
-    found = {}
-    for cell, prefix in (("nandu_fdac", "FCODE"), ("nandu_qdac", "QCODE")):
-        path = DAC_NETLISTS[cell]
-        if not path.is_file():
-            raise CoreError(f"{path} is missing; run make netlists")
-        found[cell] = read_dac(path.read_text(), cell, prefix)
-    fdac, qdac = found["nandu_fdac"], found["nandu_qdac"]
+def dac_deck(corner: Corner, text, cell, code_prefix, hold_volts, reference_amps=BIAS_AMPS):
+    """One copy of the DAC cell at every code, each fed the reference and with its output held at hold_volts.
+
+    Returns the deck and the number of codes.
+    """
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise CoreError(f"no subcircuit {cell} in the DAC netlist")
+    ports = [port.lower() for port in cells[cell.lower()].ports]
+    pattern = re.compile(rf"^{code_prefix.lower()}(\d+)$")
+    bits = sum(1 for port in ports if pattern.match(port))
+    if not bits:
+        raise CoreError(f"{cell} has no {code_prefix} port")
+    lines = [f"* nandu-notch {cell} output at every code, {corner.name}",
+             f'.include "{corner.header}"',
+             *(line for line in text.splitlines() if line.strip().lower() != ".end"),
+             f"vdd vdd 0 {corner.vdd}"]
+    fixed = {"vdd": "vdd", "vss": "0"}
+    for code in range(1 << bits):
+        nodes = []
+        for port in ports:
+            bit = pattern.match(port)
+            if bit:
+                nodes.append("vdd" if code >> int(bit.group(1)) & 1 else "0")
+            elif port in fixed or port in ("ib", "iout"):
+                nodes.append(fixed.get(port, f"{port}{code}"))
+            else:
+                raise CoreError(f"{cell}: port {port} is not known to the bench")
+        lines += [f"iref{code} vdd ib{code} {reference_amps:g}",
+                  f"x{code} {' '.join(nodes)} {cell}",
+                  f"vout{code} iout{code} 0 {hold_volts:.6g}"]
+    probes = " ".join(f"i(vout{code})" for code in range(1 << bits))
+    lines += [".control", "op", f"print {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", 1 << bits
+
+
+def dac_amps(log, codes, sources):
+    """The Dac measured in a log of dac_deck: current out of IOUT when it sources, into it when it sinks."""
+    names = [f"i(vout{code})" for code in range(codes)]
+    printed = spice.values(log, names)
+    # A sourced current enters the holding source at its positive node, which reads positive
+    amps = tuple(printed[name] if sources else -printed[name] for name in names)
+    if min(amps) < -1e-9:
+        raise CoreError(f"the DAC {'sinks' if sources else 'sources'} {1e6 * -min(amps):.3f} uA at some code")
+    return Dac(amps, sources)
+
+
+def dac_netlist(cell):
+    path = DAC_NETLISTS[cell]
+    if not path.is_file():
+        raise CoreError(f"{path} is missing; run make netlists")
+    return path.read_text()
+
+
+def design_dacs():
+    """The frequency and Q DACs at their width ratios."""
+    fdac = read_dac(dac_netlist("nandu_fdac"), "nandu_fdac", "FCODE")
+    qdac = read_dac(dac_netlist("nandu_qdac"), "nandu_qdac", "QCODE")
     if not fdac.sources or qdac.sources:
         raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
     if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
-        raise CoreError("the DAC widths do not match the FCODE and QCODE ranges of the trim")
+        raise CoreError("the DAC cells do not match the FCODE and QCODE ranges of the trim")
     return fdac, qdac
+
+
+def measured_dac(corner: Corner, cell, code_prefix, hold_volts, sources):
+    deck, codes = dac_deck(corner, dac_netlist(cell), cell, code_prefix, hold_volts)
+    return dac_amps(spice.run(deck, corner.folder, name=cell), codes, sources)
 
 
 def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=(0, trim.FCODE_MAX // 2, trim.QCODE_START)):
@@ -227,6 +282,12 @@ class Core:
                 self.session.command(f"alter {source} dc={value:.9g}")
         self.settings = wanted
 
+    def bias_volts(self, coarse, fcode, qcode):
+        """VBIAS3 and VBIAS4 at the operating point of these codes."""
+        self.set_codes(coarse, fcode, qcode)
+        self.session.command("op")
+        return float(self.session.vector("v(vbias3)")[0]), float(self.session.vector("v(vbias4)")[0])
+
     def plant(self, coarse, fcode, qcode, start, stop, points):
         self.set_codes(coarse, fcode, qcode)
         self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
@@ -241,16 +302,31 @@ class Core:
 
 def bench_core(corner: Corner):
     view = core_view(corner.netlist.read_text())
-    fdac, qdac = dacs()
     print(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic", flush=True)
-    print("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:", flush=True)
-    print(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB (the bias block's outputs)", flush=True)
-    print(f"  {fdac.describe('FCODE')} from VDD into VBIAS3 (nandu_fdac widths at {1e6 * BIAS_AMPS:g} uA)", flush=True)
-    print(f"  {qdac.describe('QCODE')} from VBIAS4 to VSS (nandu_qdac widths at {1e6 * BIAS_AMPS:g} uA)", flush=True)
-
-    # Trim in one session
-    plant = Core(corner, fdac, qdac)
+    design = design_dacs()
+    middle = (0, (trim.FCODE_MAX + 1) // 2, trim.QCODE_START)
+    plant = Core(corner, *design)
     try:
+        # Measure each DAC cell into the core's own bias voltages
+        # The width ratios leave VBIAS3 about 0.1 V low, which moves the FDAC output by
+        # about an LSB, so the DACs are measured again at the voltages their first output sets.
+        for _ in range(DAC_PASSES):
+            hold = plant.bias_volts(*middle)
+            fdac = measured_dac(corner, "nandu_fdac", "FCODE", hold[0], sources=True)
+            qdac = measured_dac(corner, "nandu_qdac", "QCODE", hold[1], sources=False)
+            plant.fdac, plant.qdac = fdac, qdac
+        settled = plant.bias_volts(*middle)
+        print("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:",
+              flush=True)
+        print(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB, as the bias block gives", flush=True)
+        for name, pin, dac, width, held, now in (("FCODE", "VBIAS3", fdac, design[0], hold[0], settled[0]),
+                                                 ("QCODE", "VBIAS4", qdac, design[1], hold[1], settled[1])):
+            way = f"from VDD into {pin}" if dac.sources else f"from {pin} to VSS"
+            print(f"  {dac.describe(name)} {way}, the DAC cell's output at {corner.name} fed {1e6 * BIAS_AMPS:g} uA "
+                  f"with {pin} held at {held:.3f} V ({now:.3f} V in the core at {name} {middle[1 if name == 'FCODE' else 2]}); "
+                  f"its widths alone give {width.describe(name)}", flush=True)
+
+        # Trim in the same session
         result = trim.trim(plant.plant, log=lambda text: print(text, flush=True))
     finally:
         plant.close()
