@@ -15,6 +15,7 @@ BIAS_AMPS = 20e-6
 DAC_NETLISTS = {"nandu_fdac": ROOT / "build/netlist/nandu_fdac.spice",
                 "nandu_qdac": ROOT / "build/netlist/nandu_qdac.spice"}
 DAC_PASSES = 2
+MIDDLE_CODES = (0, 16, 8)
 CORE_CHILDREN = ("nandu_input", "nandu_bank", "nandu_gyrator")
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
 
@@ -66,13 +67,11 @@ def core_view(text):
         if name not in cells:
             raise CoreError(f"the netlist defines no subcircuit {name}")
     used = {model_of(words) for words in cells["nandu_core"].instances if words[0][0] in "xX"}
-    children = used & set(CORE_CHILDREN)
-    if not children:
+    if not used & set(CORE_CHILDREN):
         return "extracted"
-    missing = [child for child in CORE_CHILDREN if child not in cells]
-    if children != set(CORE_CHILDREN) or missing:
-        raise CoreError(f"nandu_core is hierarchical but {', '.join(missing or sorted(set(CORE_CHILDREN) - children))} "
-                        "is missing")
+    missing = [child for child in CORE_CHILDREN if child not in used or child not in cells]
+    if missing:
+        raise CoreError(f"the hierarchical nandu_core lacks {', '.join(missing)}")
     return "schematic"
 
 
@@ -241,7 +240,7 @@ def measured_dac(corner: Corner, cell, code_prefix, hold_volts, sources):
     return dac_amps(spice.run(deck, corner.folder, name=cell), codes, sources)
 
 
-def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=(0, trim.FCODE_MAX // 2, trim.QCODE_START)):
+def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
     coarse, fcode, qcode = codes
     lines = [f"* nandu-notch core {corner.name}",
              f'.include "{corner.header}"',
@@ -300,38 +299,45 @@ class Core:
         self.session.close()
 
 
+def say(text):
+    print(text, flush=True)
+
+
 def bench_core(corner: Corner):
     view = core_view(corner.netlist.read_text())
-    print(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic", flush=True)
+    say(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic")
     design = design_dacs()
-    middle = (0, (trim.FCODE_MAX + 1) // 2, trim.QCODE_START)
     plant = Core(corner, *design)
     try:
-        # Measure each DAC cell into the core's own bias voltages
+        # Measure each DAC cell at the core's own bias voltages
         # The width ratios leave VBIAS3 about 0.1 V low, which moves the FDAC output by
-        # about an LSB, so the DACs are measured again at the voltages their first output sets.
+        # about an LSB, so the cells are measured again at the voltages their first output sets.
         for _ in range(DAC_PASSES):
-            hold = plant.bias_volts(*middle)
+            hold = plant.bias_volts(*MIDDLE_CODES)
+            for pin, volts in zip(("VBIAS3", "VBIAS4"), hold):
+                if not 0 < volts < corner.vdd:
+                    raise CoreError(f"{pin} sits at {volts:.3f} V in the core with the stand-ins at FCODE "
+                                    f"{MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]}, outside the supply")
             fdac = measured_dac(corner, "nandu_fdac", "FCODE", hold[0], sources=True)
             qdac = measured_dac(corner, "nandu_qdac", "QCODE", hold[1], sources=False)
             plant.fdac, plant.qdac = fdac, qdac
-        settled = plant.bias_volts(*middle)
-        print("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:",
-              flush=True)
-        print(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB, as the bias block gives", flush=True)
-        for name, pin, dac, width, held, now in (("FCODE", "VBIAS3", fdac, design[0], hold[0], settled[0]),
-                                                 ("QCODE", "VBIAS4", qdac, design[1], hold[1], settled[1])):
-            way = f"from VDD into {pin}" if dac.sources else f"from {pin} to VSS"
-            print(f"  {dac.describe(name)} {way}, the DAC cell's output at {corner.name} fed {1e6 * BIAS_AMPS:g} uA "
-                  f"with {pin} held at {held:.3f} V ({now:.3f} V in the core at {name} {middle[1 if name == 'FCODE' else 2]}); "
-                  f"its widths alone give {width.describe(name)}", flush=True)
+        settled = plant.bias_volts(*MIDDLE_CODES)
+
+        # State the stand-ins
+        say("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:")
+        say(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB, as the bias block gives")
+        say(f"  {fdac.describe('FCODE')} from VDD into VBIAS3 (the widths of nandu_fdac alone give {design[0].describe('FCODE')})")
+        say(f"  {qdac.describe('QCODE')} from VBIAS4 to VSS (the widths of nandu_qdac alone give {design[1].describe('QCODE')})")
+        say(f"  Both are the DAC cells' outputs at {corner.name}, fed {1e6 * BIAS_AMPS:g} uA, with the outputs held at "
+            f"{hold[0]:.3f} V and {hold[1]:.3f} V (VBIAS3 and VBIAS4 in the core read {settled[0]:.3f} V and "
+            f"{settled[1]:.3f} V at FCODE {MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]})")
 
         # Trim in the same session
-        result = trim.trim(plant.plant, log=lambda text: print(text, flush=True))
+        result = trim.trim(plant.plant, log=say)
     finally:
         plant.close()
-    print(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
-          f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs", flush=True)
+    say(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
+        f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs")
     report(rejection_db=result.rejection_db, notch_mhz=result.centre_hz / 1e6, gain_db=result.gain_db,
            depth_db=result.depth_db, coarse_code=result.coarse, fcode_code=result.fcode, qcode_code=result.qcode,
            fdac_ua=1e6 * fdac.current(result.fcode), qdac_ua=1e6 * qdac.current(result.qcode), ac_runs=plant.runs)
@@ -342,7 +348,7 @@ def main():
     try:
         bench_core(corner)
     except (CoreError, trim.TrimError, spice.SpiceError) as error:
-        print(f"core at {corner.name} failed: {error}", flush=True)
+        say(f"core at {corner.name} failed: {error}")
         return 1
     return 0
 
