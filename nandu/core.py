@@ -12,9 +12,11 @@ from . import spice, trim
 from .bench import ROOT, SOURCE_OHMS, Corner, report
 
 BIAS_AMPS = 20e-6
-DAC_NETLISTS = {"nandu_fdac": ROOT / "build/netlist/nandu_fdac.spice",
-                "nandu_qdac": ROOT / "build/netlist/nandu_qdac.spice"}
-DAC_PASSES = 2
+IREF_AMPS = 10e-6
+IREF_OHMS = 1e6
+NETLISTS = ROOT / "build/netlist"
+PASSES = 3
+BIAS_PINS = ("ib_in", "ib_gyr", "ib_buf")
 MIDDLE_CODES = (0, 16, 8)
 CORE_CHILDREN = ("nandu_input", "nandu_bank", "nandu_gyrator")
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
@@ -170,6 +172,10 @@ def read_dac(text, cell, code_prefix, reference_amps=BIAS_AMPS):
     return Dac(tuple(amps), sources)
 
 
+def _cell_text(text):
+    return "\n".join(line for line in text.splitlines() if line.strip().lower() != ".end")
+
+
 def dac_deck(corner: Corner, text, cell, code_prefix, hold_volts, reference_amps=BIAS_AMPS):
     """One copy of the DAC cell at every code, each fed the reference and with its output held at hold_volts.
 
@@ -185,7 +191,7 @@ def dac_deck(corner: Corner, text, cell, code_prefix, hold_volts, reference_amps
         raise CoreError(f"{cell} has no {code_prefix} port")
     lines = [f"* nandu-notch {cell} output at every code, {corner.name}",
              f'.include "{corner.header}"',
-             *(line for line in text.splitlines() if line.strip().lower() != ".end"),
+             _cell_text(text),
              f"vdd vdd 0 {corner.vdd}"]
     fixed = {"vdd": "vdd", "vss": "0"}
     for code in range(1 << bits):
@@ -198,27 +204,59 @@ def dac_deck(corner: Corner, text, cell, code_prefix, hold_volts, reference_amps
                 nodes.append(fixed.get(port, f"{port}{code}"))
             else:
                 raise CoreError(f"{cell}: port {port} is not known to the bench")
-        lines += [f"iref{code} vdd ib{code} {reference_amps:g}",
+        lines += [f"iref{code} vdd ib{code} {reference_amps:.6g}",
                   f"x{code} {' '.join(nodes)} {cell}",
                   f"vout{code} iout{code} 0 {hold_volts:.6g}"]
     probes = " ".join(f"i(vout{code})" for code in range(1 << bits))
-    lines += [".control", "op", f"print {probes}", ".endc", ".end"]
+    lines += [".control", "op", f"print {probes} v(ib0)", ".endc", ".end"]
     return "\n".join(lines) + "\n", 1 << bits
 
 
 def dac_amps(log, codes, sources):
-    """The Dac measured in a log of dac_deck: current out of IOUT when it sources, into it when it sinks."""
+    """(Dac, reference pin voltage) from a log of dac_deck: current out of IOUT when it sources, into it when it sinks."""
     names = [f"i(vout{code})" for code in range(codes)]
-    printed = spice.values(log, names)
+    printed = spice.values(log, names + ["v(ib0)"])
     # A sourced current enters the holding source at its positive node, which reads positive
     amps = tuple(printed[name] if sources else -printed[name] for name in names)
     if min(amps) < -1e-9:
         raise CoreError(f"the DAC {'sinks' if sources else 'sources'} {1e6 * -min(amps):.3f} uA at some code")
-    return Dac(amps, sources)
+    return Dac(amps, sources), printed["v(ib0)"]
 
 
-def dac_netlist(cell):
-    path = DAC_NETLISTS[cell]
+def bias_deck(corner: Corner, text, hold_volts):
+    """The bias cell fed IREF as the filter bench feeds it, with every output held at its voltage in hold_volts."""
+    cells = subcircuits(text)
+    if "nandu_bias" not in cells:
+        raise CoreError("no subcircuit nandu_bias in the bias netlist")
+    ports = [port.lower() for port in cells["nandu_bias"].ports]
+    outputs = [port for port in ports if port not in ("vdd", "vss", "iref")]
+    if sorted(outputs) != sorted(hold_volts):
+        raise CoreError(f"nandu_bias has the outputs {', '.join(outputs)}, the bench holds {', '.join(hold_volts)}")
+    nodes = ["0" if port == "vss" else port for port in ports]
+    lines = [f"* nandu-notch bias outputs, {corner.name}",
+             f'.include "{corner.header}"',
+             _cell_text(text),
+             f"vdd vdd 0 {corner.vdd}",
+             f"iref vdd iref {IREF_AMPS:g}",
+             f"rref vdd iref {IREF_OHMS:g}",
+             f"xbias {' '.join(nodes)} nandu_bias",
+             *(f"v{port} {port} 0 {hold_volts[port]:.6g}" for port in outputs),
+             ".control", "op", "print " + " ".join(f"i(v{port})" for port in outputs), ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def bias_amps(log, outputs):
+    """Current out of each bias output, from a log of bias_deck."""
+    printed = spice.values(log, [f"i(v{port})" for port in outputs])
+    amps = {port: printed[f"i(v{port})"] for port in outputs}
+    weak = [port for port, value in amps.items() if value < 0.5 * BIAS_AMPS]
+    if weak:
+        raise CoreError(f"the bias cell gives {', '.join(f'{1e6 * amps[port]:.2f} uA on {port}' for port in weak)}")
+    return amps
+
+
+def netlist(cell):
+    path = NETLISTS / f"{cell}.spice"
     if not path.is_file():
         raise CoreError(f"{path} is missing; run make netlists")
     return path.read_text()
@@ -226,8 +264,8 @@ def dac_netlist(cell):
 
 def design_dacs():
     """The frequency and Q DACs at their width ratios."""
-    fdac = read_dac(dac_netlist("nandu_fdac"), "nandu_fdac", "FCODE")
-    qdac = read_dac(dac_netlist("nandu_qdac"), "nandu_qdac", "QCODE")
+    fdac = read_dac(netlist("nandu_fdac"), "nandu_fdac", "FCODE")
+    qdac = read_dac(netlist("nandu_qdac"), "nandu_qdac", "QCODE")
     if not fdac.sources or qdac.sources:
         raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
     if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
@@ -235,9 +273,14 @@ def design_dacs():
     return fdac, qdac
 
 
-def measured_dac(corner: Corner, cell, code_prefix, hold_volts, sources):
-    deck, codes = dac_deck(corner, dac_netlist(cell), cell, code_prefix, hold_volts)
+def measured_dac(corner: Corner, cell, code_prefix, hold_volts, reference_amps, sources):
+    deck, codes = dac_deck(corner, netlist(cell), cell, code_prefix, hold_volts, reference_amps)
     return dac_amps(spice.run(deck, corner.folder, name=cell), codes, sources)
+
+
+def measured_bias(corner: Corner, hold_volts):
+    deck, outputs = bias_deck(corner, netlist("nandu_bias"), hold_volts)
+    return bias_amps(spice.run(deck, corner.folder, name="nandu_bias"), outputs)
 
 
 def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
@@ -252,9 +295,7 @@ def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
              "xbuffer vdd 0 filt out ib_buf nandu_buffer",
              "rload out 0 1k",
              "cload out 0 250f",
-             f"iib_in vdd ib_in {BIAS_AMPS:g}",
-             f"iib_gyr vdd ib_gyr {BIAS_AMPS:g}",
-             f"iib_buf vdd ib_buf {BIAS_AMPS:g}",
+             *(f"i{pin} vdd {pin} {BIAS_AMPS:g}" for pin in BIAS_PINS),
              f"ifdac vdd vbias3 {fdac.current(fcode):.6g}",
              f"iqdac vbias4 0 {qdac.current(qcode):.6g}",
              f"vcoarse0 coarse0 0 dc {corner.vdd * (coarse & 1):g}",
@@ -263,10 +304,11 @@ def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
 
 
 class Core:
-    """One loaded ngspice holding the core, with the DAC stand-ins altered between AC runs."""
+    """One loaded ngspice holding the core, with the bias and DAC stand-ins altered between runs."""
 
     def __init__(self, corner: Corner, fdac: Dac, qdac: Dac):
         self.corner, self.fdac, self.qdac = corner, fdac, qdac
+        self.bias = {pin: BIAS_AMPS for pin in BIAS_PINS}
         self.session = spice.Session(core_deck(corner, fdac, qdac), corner.folder, name="core")
         self.settings = {}
         self.runs = 0
@@ -275,17 +317,23 @@ class Core:
         wanted = {"vcoarse0": self.corner.vdd * (coarse & 1),
                   "vcoarse1": self.corner.vdd * (coarse >> 1 & 1),
                   "ifdac": self.fdac.current(fcode),
-                  "iqdac": self.qdac.current(qcode)}
+                  "iqdac": self.qdac.current(qcode),
+                  **{f"i{pin}": amps for pin, amps in self.bias.items()}}
         for source, value in wanted.items():
             if self.settings.get(source) != value:
                 self.session.command(f"alter {source} dc={value:.9g}")
         self.settings = wanted
 
-    def bias_volts(self, coarse, fcode, qcode):
-        """VBIAS3 and VBIAS4 at the operating point of these codes."""
+    def volts(self, coarse, fcode, qcode, nodes):
+        """Node voltages at the operating point of these codes."""
         self.set_codes(coarse, fcode, qcode)
         self.session.command("op")
-        return float(self.session.vector("v(vbias3)")[0]), float(self.session.vector("v(vbias4)")[0])
+        found = {node: float(np.real(self.session.vector(f"v({node})")[0])) for node in nodes}
+        outside = [node for node, volts in found.items() if not 0 < volts < self.corner.vdd]
+        if outside:
+            raise CoreError(", ".join(f"{node} sits at {found[node]:.3f} V" for node in outside) +
+                            f" in the core at coarse {coarse} fcode {fcode} qcode {qcode}, outside the supply")
+        return found
 
     def plant(self, coarse, fcode, qcode, start, stop, points):
         self.set_codes(coarse, fcode, qcode)
@@ -303,34 +351,48 @@ def say(text):
     print(text, flush=True)
 
 
+def stand_ins(corner: Corner, plant: Core):
+    """Set the bench sources to what the bias and DAC cells give at this corner, fed and loaded as in the core.
+
+    The first pass starts from the design currents. Each DAC output moves with VBIAS3 or
+    VBIAS4, which the previous pass set, so a few passes settle them to well under an LSB.
+    """
+    nodes = ("vbias3", "vbias4", *BIAS_PINS)
+    references = {"ib_fdac": None, "ib_qdac": None}
+    for _ in range(PASSES):
+        volts = plant.volts(*MIDDLE_CODES, nodes)
+        # The DAC references sit at the core's own diode voltage until a DAC run has measured theirs
+        hold = {pin: volts[pin] for pin in BIAS_PINS}
+        hold.update({pin: value if value is not None else volts["ib_gyr"] for pin, value in references.items()})
+        bias = measured_bias(corner, hold)
+        plant.fdac, references["ib_fdac"] = measured_dac(corner, "nandu_fdac", "FCODE", volts["vbias3"],
+                                                          bias["ib_fdac"], sources=True)
+        plant.qdac, references["ib_qdac"] = measured_dac(corner, "nandu_qdac", "QCODE", volts["vbias4"],
+                                                          bias["ib_qdac"], sources=False)
+        plant.bias = {pin: bias[pin] for pin in BIAS_PINS}
+    return bias, volts, plant.volts(*MIDDLE_CODES, nodes)
+
+
 def bench_core(corner: Corner):
     view = core_view(corner.netlist.read_text())
     say(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic")
     design = design_dacs()
     plant = Core(corner, *design)
     try:
-        # Measure each DAC cell at the core's own bias voltages
-        # The width ratios leave VBIAS3 about 0.1 V low, which moves the FDAC output by
-        # about an LSB, so the cells are measured again at the voltages their first output sets.
-        for _ in range(DAC_PASSES):
-            hold = plant.bias_volts(*MIDDLE_CODES)
-            for pin, volts in zip(("VBIAS3", "VBIAS4"), hold):
-                if not 0 < volts < corner.vdd:
-                    raise CoreError(f"{pin} sits at {volts:.3f} V in the core with the stand-ins at FCODE "
-                                    f"{MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]}, outside the supply")
-            fdac = measured_dac(corner, "nandu_fdac", "FCODE", hold[0], sources=True)
-            qdac = measured_dac(corner, "nandu_qdac", "QCODE", hold[1], sources=False)
-            plant.fdac, plant.qdac = fdac, qdac
-        settled = plant.bias_volts(*MIDDLE_CODES)
+        bias, held, settled = stand_ins(corner, plant)
 
         # State the stand-ins
-        say("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core:")
-        say(f"  {1e6 * BIAS_AMPS:g} uA into IB_IN, IB_GYR and the buffer's IB, as the bias block gives")
-        say(f"  {fdac.describe('FCODE')} from VDD into VBIAS3 (the widths of nandu_fdac alone give {design[0].describe('FCODE')})")
-        say(f"  {qdac.describe('QCODE')} from VBIAS4 to VSS (the widths of nandu_qdac alone give {design[1].describe('QCODE')})")
-        say(f"  Both are the DAC cells' outputs at {corner.name}, fed {1e6 * BIAS_AMPS:g} uA, with the outputs held at "
-            f"{hold[0]:.3f} V and {hold[1]:.3f} V (VBIAS3 and VBIAS4 in the core read {settled[0]:.3f} V and "
-            f"{settled[1]:.3f} V at FCODE {MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]})")
+        say("Ideal bench current sources stand in for the bias block and the DACs, which are not part of the core.")
+        say(f"They carry what nandu_bias, nandu_fdac and nandu_qdac give at {corner.name}, with IREF "
+            f"{1e6 * IREF_AMPS:g} uA and {IREF_OHMS / 1e6:g} Mohm, each output held at the core's pin voltage:")
+        for pin in BIAS_PINS:
+            say(f"  {1e6 * bias[pin]:.3f} uA into {pin.upper()} (design {1e6 * BIAS_AMPS:g} uA)")
+        say(f"  {plant.fdac.describe('FCODE')} from VDD into VBIAS3, fed {1e6 * bias['ib_fdac']:.3f} uA "
+            f"(the widths give {design[0].describe('FCODE')} at {1e6 * BIAS_AMPS:g} uA)")
+        say(f"  {plant.qdac.describe('QCODE')} from VBIAS4 to VSS, fed {1e6 * bias['ib_qdac']:.3f} uA "
+            f"(the widths give {design[1].describe('QCODE')} at {1e6 * BIAS_AMPS:g} uA)")
+        shifts = ", ".join(f"{pin.upper()} {1e3 * (settled[pin] - held[pin]):+.1f} mV" for pin in settled)
+        say(f"  Pin voltages at FCODE {MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]} moved by {shifts} after the last pass")
 
         # Trim in the same session
         result = trim.trim(plant.plant, log=say)
@@ -340,7 +402,8 @@ def bench_core(corner: Corner):
         f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs")
     report(rejection_db=result.rejection_db, notch_mhz=result.centre_hz / 1e6, gain_db=result.gain_db,
            depth_db=result.depth_db, coarse_code=result.coarse, fcode_code=result.fcode, qcode_code=result.qcode,
-           fdac_ua=1e6 * fdac.current(result.fcode), qdac_ua=1e6 * qdac.current(result.qcode), ac_runs=plant.runs)
+           fdac_ua=1e6 * plant.fdac.current(result.fcode), qdac_ua=1e6 * plant.qdac.current(result.qcode),
+           ac_runs=plant.runs)
 
 
 def main():

@@ -149,14 +149,51 @@ def test_dac_deck_holds_one_copy_at_each_code(tmp_path):
 def test_dac_amps_reads_both_directions():
     print("sourced currents read positive, sunk ones negative, and the wrong sign fails")
     log = "".join(f"i(vout{code}) = {value}\n" for code, value in enumerate(("-0.0", "-2.0e-06", "-4.1e-06")))
-    assert core.dac_amps(log, 3, sources=False).amps == pytest.approx((0.0, 2e-6, 4.1e-6))
+    log += "v(ib0) = 0.71\n"
+    dac, volts = core.dac_amps(log, 3, sources=False)
+    assert dac.amps == pytest.approx((0.0, 2e-6, 4.1e-6))
+    assert volts == pytest.approx(0.71)
     with pytest.raises(CoreError, match="sinks"):
         core.dac_amps(log, 3, sources=True)
 
 
 def test_dac_amps_refuses_a_short_or_garbled_log():
-    print("a log without every code or with a garbled number must fail")
+    print("a log without every code, without the reference voltage or with a garbled number must fail")
     with pytest.raises(spice.SpiceError):
-        core.dac_amps("i(vout0) = 1e-4\n", 2, sources=True)
+        core.dac_amps("i(vout0) = 1e-4\nv(ib0) = 0.7\n", 2, sources=True)
     with pytest.raises(spice.SpiceError):
-        core.dac_amps("i(vout0) = 1e-4\ni(vout1) = 1.2e-4x\n", 2, sources=True)
+        core.dac_amps("i(vout0) = 1e-4\ni(vout1) = 1.2e-4\n", 2, sources=True)
+    with pytest.raises(spice.SpiceError):
+        core.dac_amps("i(vout0) = 1e-4\ni(vout1) = 1.2e-4x\nv(ib0) = 0.7\n", 2, sources=True)
+
+
+BIAS = """.subckt nandu_bias VDD VSS IREF IB_IN IB_BUF IB_GYR
+xmirror IREF IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 m=1
+.ends
+.end
+"""
+
+
+def test_bias_deck_holds_every_output(tmp_path):
+    print("each bias output gets its own holding source at its voltage, and a missing one fails")
+    hold = {"ib_in": 0.71, "ib_buf": 0.65, "ib_gyr": 0.69}
+    deck, outputs = core.bias_deck(corner(tmp_path), BIAS, hold)
+    assert outputs == ["ib_in", "ib_buf", "ib_gyr"]
+    assert "xbias vdd 0 iref ib_in ib_buf ib_gyr nandu_bias" in deck
+    assert "vib_buf ib_buf 0 0.65" in deck
+    assert "iref vdd iref 1e-05" in deck
+    assert "print i(vib_in) i(vib_buf) i(vib_gyr)" in deck
+    assert deck.count(".end\n") == 1
+    with pytest.raises(CoreError, match="outputs"):
+        core.bias_deck(corner(tmp_path), BIAS, {"ib_in": 0.71, "ib_gyr": 0.69})
+
+
+def test_bias_amps_refuses_a_starved_output_or_a_short_log():
+    print("the currents read back by name, a starved output or a missing one fails")
+    log = "i(vib_in) = 1.98e-05\ni(vib_buf) = 1.68e-05\ni(vib_gyr) = 2.03e-05\n"
+    amps = core.bias_amps(log, ["ib_in", "ib_buf", "ib_gyr"])
+    assert amps == pytest.approx({"ib_in": 19.8e-6, "ib_buf": 16.8e-6, "ib_gyr": 20.3e-6})
+    with pytest.raises(CoreError, match="ib_buf"):
+        core.bias_amps(log.replace("1.68e-05", "-1.68e-05"), ["ib_in", "ib_buf", "ib_gyr"])
+    with pytest.raises(spice.SpiceError):
+        core.bias_amps(log, ["ib_in", "ib_buf", "ib_gyr", "ib_fdac"])
