@@ -63,11 +63,10 @@ def model_of(words):
 
 
 def core_view(text):
-    """'schematic' or 'extracted' for the nandu_core that text defines; raises when the core or the buffer is missing."""
+    """'schematic' or 'extracted' for the nandu_core that text defines; raises when the core is missing."""
     cells = subcircuits(text)
-    for name in ("nandu_core", "nandu_buffer"):
-        if name not in cells:
-            raise CoreError(f"the netlist defines no subcircuit {name}")
+    if "nandu_core" not in cells:
+        raise CoreError("the netlist defines no subcircuit nandu_core")
     used = {model_of(words) for words in cells["nandu_core"].instances if words[0][0] in "xX"}
     if not used & set(CORE_CHILDREN):
         return "extracted"
@@ -283,11 +282,13 @@ def measured_bias(corner: Corner, hold_volts):
     return bias_amps(spice.run(deck, corner.folder, name="nandu_bias"), outputs)
 
 
-def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
+def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES, buffer=""):
+    """The core deck; buffer is the text of the buffer's netlist when the signoff netlist lacks it."""
     coarse, fcode, qcode = codes
     lines = [f"* nandu-notch core {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
+             _cell_text(buffer),
              f"vdd vdd 0 {corner.vdd}",
              "vsrc src 0 dc 0 ac 1",
              f"rsrc src rfin {SOURCE_OHMS:g}",
@@ -306,10 +307,10 @@ def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES):
 class Core:
     """One loaded ngspice holding the core, with the bias and DAC stand-ins altered between runs."""
 
-    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac):
+    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac, buffer=""):
         self.corner, self.fdac, self.qdac = corner, fdac, qdac
         self.bias = {pin: BIAS_AMPS for pin in BIAS_PINS}
-        self.session = spice.Session(core_deck(corner, fdac, qdac), corner.folder, name="core")
+        self.session = spice.Session(core_deck(corner, fdac, qdac, buffer=buffer), corner.folder, name="core")
         self.settings = {}
         self.runs = 0
 
@@ -374,10 +375,18 @@ def stand_ins(corner: Corner, plant: Core):
 
 
 def bench_core(corner: Corner):
-    view = core_view(corner.netlist.read_text())
-    say(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by the nandu_buffer schematic")
+    text = corner.netlist.read_text()
+    view = core_view(text)
+    # Load filt with the buffer's schematic unless the signoff netlist brings one
+    if "nandu_buffer" in subcircuits(text):
+        buffer, where = "", "the signoff netlist"
+    else:
+        buffer, where = netlist("nandu_buffer"), f"{NETLISTS.relative_to(ROOT)}/nandu_buffer.spice"
+        if "nandu_buffer" not in subcircuits(buffer):
+            raise CoreError(f"{where} defines no subcircuit nandu_buffer")
+    say(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by nandu_buffer from {where}")
     design = design_dacs()
-    plant = Core(corner, *design)
+    plant = Core(corner, *design, buffer=buffer)
     try:
         bias, held, settled = stand_ins(corner, plant)
 

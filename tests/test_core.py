@@ -120,18 +120,19 @@ def test_dac_reader_refuses_broken_netlists():
 def test_core_view_tells_schematic_from_extracted():
     print("a hierarchical core reads as the schematic, a flat one as extracted")
     assert core.core_view(SCHEMATIC_CORE + BUFFER) == "schematic"
-    assert core.core_view(EXTRACTED_CORE + BUFFER) == "extracted"
+    assert core.core_view(EXTRACTED_CORE) == "extracted"
 
 
 def test_core_view_refuses_a_netlist_without_the_core_or_its_parts():
-    print("no core, no buffer, or a schematic core missing a child cell must fail")
+    print("no core, or a schematic core missing a child cell, must fail")
     with pytest.raises(CoreError, match="nandu_core"):
         core.core_view(BUFFER)
-    with pytest.raises(CoreError, match="nandu_buffer"):
-        core.core_view(EXTRACTED_CORE)
     without_bank = SCHEMATIC_CORE.replace(".subckt nandu_bank", ".subckt nandu_other")
     with pytest.raises(CoreError, match="nandu_bank"):
-        core.core_view(without_bank + BUFFER)
+        core.core_view(without_bank)
+    without_instance = SCHEMATIC_CORE.replace("xgyrator VDD VSS N1 IB_GYR VBIAS3 VBIAS4 nandu_gyrator\n", "")
+    with pytest.raises(CoreError, match="nandu_gyrator"):
+        core.core_view(without_instance)
 
 
 def test_dac_deck_holds_one_copy_at_each_code(tmp_path):
@@ -197,3 +198,20 @@ def test_bias_amps_refuses_a_starved_output_or_a_short_log():
         core.bias_amps(log.replace("1.68e-05", "-1.68e-05"), ["ib_in", "ib_buf", "ib_gyr"])
     with pytest.raises(spice.SpiceError):
         core.bias_amps(log, ["ib_in", "ib_buf", "ib_gyr", "ib_fdac"])
+
+
+def test_core_deck_drives_the_core_and_loads_it_with_the_buffer(tmp_path):
+    print("the core deck holds the stand-ins at the given codes and the buffer's own netlist once")
+    dac = core.read_dac(SOURCING_DAC, "src_dac", "CODE", reference_amps=20e-6)
+    sink = core.read_dac(SINKING_DAC, "sink_dac", "QCODE", reference_amps=20e-6)
+    deck = core.core_deck(corner(tmp_path), dac, sink, codes=(2, 5, 3), buffer=BUFFER + ".end\n")
+    assert "xcore vdd 0 rfin filt n1 coarse0 coarse1 ib_in ib_gyr vbias3 vbias4 nandu_core" in deck
+    assert "xbuffer vdd 0 filt out ib_buf nandu_buffer" in deck
+    assert deck.count(".subckt nandu_buffer") == 1
+    assert deck.count(".end\n") == 1
+    assert "ifdac vdd vbias3 0.00018" in deck
+    assert "iqdac vbias4 0 1.2e-05" in deck
+    assert "vcoarse0 coarse0 0 dc 0" in deck and "vcoarse1 coarse1 0 dc 1.8" in deck
+    assert "rsrc src rfin 50" in deck
+    with pytest.raises(ValueError):
+        core.core_deck(corner(tmp_path), dac, sink, codes=(0, 8, 0))
