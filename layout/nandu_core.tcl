@@ -32,8 +32,8 @@ set devices {
     RS3    res       0.69   10     80   {S3 VDD VSS}             rs3
     CF     mim       30     30     2    {PG3 VDD}                cbias
     CG2    mim       20     20     1    {VG2 VSS}                cbias
-    C3     mim       30     30     1    {VBIAS3 VSS}             array
-    C4     mim       30     30     1    {VBIAS4 VSS}             array
+    C3     mim       30     30     1    {VBIAS3 VSS}             cbias
+    C4     mim       30     30     1    {VBIAS4 VSS}             cbias
     CU0    mim       5.96   5.96   1    {u0 FILT}                array
     CU1    mim       8.77   8.77   1    {u1 FILT}                array
     CN     mim       15.81  15.81  1    {N1 FILT}                array
@@ -43,38 +43,45 @@ set devices {
     MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
     RU1    res       0.35   50     1    {N1 u1 VSS}              ru
-    M5R    nfet      16     0.5    1    {VBIAS3 VBIAS3 s5r VSS}  m5
+    M5R    nfet      16     0.5    1    {VBIAS3 VBIAS3 s5r VSS}  m5r
     M5     nfet      160    0.5    10   {N1 VBIAS3 s5 VSS}       m5
     M6     nfet_lvt  200    0.25   20   {VDD n3 N1 N1}           m6
-    M7Q    nfet_lvt  40     0.15   8    {b1 b1 s7q VSS}          m7
+    M7Q    nfet_lvt  40     0.15   8    {b1 b1 s7q VSS}          m7q
     M7     nfet_lvt  60     0.15   12   {n4 N1 s7 VSS}           m7
     MV     nfet_lvt  8      1      1    {n4 N1 n4 VSS}           mv
-    M8Q    nfet_lvt  16     0.15   2    {b4 b4 b1 VSS}           m8
+    M8Q    nfet_lvt  16     0.15   2    {b4 b4 b1 VSS}           m8q
     M8     nfet_lvt  10     0.15   4    {n3 VBIAS4 n4 VSS}       m8
     MNB    nfet      4      1      1    {IB_GYR IB_GYR VSS VSS}  nmirror
     MN10   nfet      4      1      1    {g10 IB_GYR VSS VSS}     nmirror
     M10R   pfet_lvt  22     1.5    2    {g10 g10 VDD VDD}        pmirror
-    M10    pfet_lvt  99     1.5    9    {n3 g10 VDD VDD}         pmirror
+    M10    pfet_lvt  99     1.5    9    {n3 g10 VDD VDD}         m10
     MQF    pfet_lvt  44     1.5    4    {b4 g10 VDD VDD}         pmirror
-    R4     res       0.35   6      1    {VBIAS4 b4 VSS}          rgyr
-    R7Q    res       2.85   1.5    1    {VSS s7q VSS}            rgyr
-    R7     res       2.85   1      1    {VSS s7 VSS}             rgyr
-    R5     res       5.73   2.26   1    {VSS s5 VSS}             rgyr
-    R5R    res       0.69   2.95   1    {VSS s5r VSS}            rgyr
+    R5R    res       0.69   2.95   1    {VSS s5r VSS}            r5
+    R5     res       5.73   2.26   1    {VSS s5 VSS}             r5
+    R7     res       2.85   1      1    {VSS s7 VSS}             r7
+    R7Q    res       2.85   1.5    1    {VSS s7q VSS}            r7
+    R4     res       0.35   6      1    {VBIAS4 b4 VSS}          r7
 }
 
 # Floorplan, rows from the bottom, each group with the channel it faces and its options
-#   fpu    fingers per interdigitated unit      dummy  a dummy unit at each end
+#   fpu    fingers per interdigitated unit      dummy  a dummy unit at each end, or left or right
 #   flip   drains on the odd diffusion columns  rows   parallel resistors stacked
 #   seg    longest series resistor segment      array  MIM array with a dummy ring
+#   to     right edge in line with that of a group in a lower row
+# Devices whose drains are notch or gyrator nodes (M5 on n1, M10 on n3, M7, M8 and MV
+# on n4) are not interdigitated with their masters or replicas. Interleaved units share
+# straps that run the length of the group, which put g10, b4, b1 and Vbias3 beside n1,
+# n3 and n4. Each such pair is drawn as two groups side by side with a dummy at each
+# outer end, and the trim takes up the larger current error.
 set floorplan {
     {{cin up {}} {rs3 up {rows 2}}}
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
      {m1r down {}} {m1 down {}} {re down {rows 2}}}
     {{m4r up {}} {m4 up {flip 1}} {m2 up {flip 1}} {m2r up {}} {m3 up {flip 1}}
-     {bank up {}} {ru up {seg 10}} {m5 up {fpu 1 dummy 1}} {m6 up {dummy 1}} {mv up {}} {m7 up {fpu 4 dummy 1}}
-     {m8 up {fpu 2}}}
-    {{rgyr down {}} {rfb down {seg 10}} {array down {array 1}} {pmirror down {fpu 1 dummy 1}}}
+     {r5 up {}} {m5r up {dummy left}} {m5 up {flip 1 dummy right}} {bank up {}} {ru up {seg 10}} {m6 up {flip 1}}
+     {m8q up {dummy left}} {m8 up {flip 1 dummy right}} {mv up {}} {m7 up {flip 1 dummy left}} {m7q up {dummy right}}
+     {r7 up {}}}
+    {{rfb down {seg 10}} {array down {array 1 to m8}} {m10 down {flip 1 dummy left}} {pmirror down {fpu 1 dummy right}}}
     {{servo down {fpu 2 dummy 1}} {load down {fpu 1 dummy 1}} {nmirror down {fpu 1 dummy 1}}
      {cbias down {}}}
 }
@@ -83,14 +90,23 @@ set ports {VDD VSS RFIN FILT N1 COARSE0 COARSE1 IB_IN IB_GYR VBIAS3 VBIAS4}
 # Wide wires for the supplies, extra risers on the nets that carry the stage currents
 set wide {VDD 1.2 VSS 1.2}
 set heavy {VDD VSS S1 X S3}
-# The notch and gyrator nodes keep their distance from other tracks, because their
-# capacitance sets f_z and the gyrator's inductance
-set quiet {FILT N1 n3 n4}
+
+# The notch and gyrator nodes, in track order from the bottom of their channel. Their
+# capacitance to anything but each other detunes the notch and adds loss, so channel 3
+# carries these nets alone and every other net of rows 2 and 3 leaves its devices on
+# the far side. Their tracks run close together, so that each shields its neighbours
+# from the substrate.
+set quiet {n3 N1 n4 u0 u1 FILT}
+set rfchannel 3
 
 # Rules used below (um)
 set wire 0.44
 set gap 3.0          ;# between groups in a row
 set unitgap 0.45     ;# between interdigitated units
+set pwellx 0.45      ;# from an isolated device to its tap ring, across the fingers
+set pwelly 0.55      ;# from the gate contacts to that ring
+set dnwgap 1.25      ;# from that ring to the deep n-well edge
+set dnwhalo 2.5      ;# clearance kept around the deep n-well
 
 # Drawing helpers
 
@@ -132,8 +148,12 @@ proc kit {procname x0 y0 x1 y1 halo} {
     sky130::$procname
 }
 
-# Via stack from a metal 1 or metal 2 strap up to metal 3
+# Via stack from a metal 1 or metal 2 strap up to metal 3, or down from metal 4
 proc stack {layer x y} {
+    if {$layer eq "m4"} {
+        cut via3 $x $y 0.32
+        return
+    }
     if {$layer eq "m1"} {
         rect m2 [expr {$x - 0.15}] [expr {$y - 0.23}] [expr {$x + 0.15}] [expr {$y + 0.23}]
         cut via1 $x $y 0.26
@@ -180,9 +200,17 @@ proc interleave {names counts} {
     lmap e [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {lindex $e 2}
 }
 
+# True if any of the nets is a notch or gyrator node
+proc anyquiet {nets} {
+    global quiet
+    foreach net $nets { if {$net in $quiet} { return 1 } }
+    return 0
+}
+
 # MOS group: units side by side, each its own diffusion, drains and sources
-# joined by metal 2 straps over the diffusion, gates by metal 1 bars
-proc mos_group {group opts ox oy} {
+# joined by metal 2 straps over the diffusion, gates by metal 1 bars. Side is 1
+# where the group faces the channel above it, -1 below.
+proc mos_group {group opts ox oy side} {
     global dev groups unitgap
     set names $groups($group)
     set fpu [opt $opts fpu 0]
@@ -195,7 +223,9 @@ proc mos_group {group opts ox oy} {
     set seq [interleave $names $counts]
     set kind $dev([lindex $names 0],kind)
     set body [lindex $dev([lindex $names 0],nets) 3]
-    if {[opt $opts dummy 0]} { set seq [list dummy {*}$seq dummy] }
+    set dummy [opt $opts dummy 0]
+    if {$dummy in {1 left}} { set seq [list dummy {*}$seq] }
+    if {$dummy in {1 right}} { lappend seq dummy }
 
     # Nets of the even and odd diffusion columns. Where they fit, each parity gets metal 1
     # on its own half of the finger only, so drain and source stripes never run side by side.
@@ -208,12 +238,16 @@ proc mos_group {group opts ox oy} {
         if {[set o [expr {$flip ? $d : $s}]] ni $odd} { lappend odd $o }
         set wmin [expr {min($wmin, round(100.0 * $dev($n,w) / $dev($n,count)) / 100.0)}]
     }
-    if {"dummy" in $seq && $body ni [concat $even $odd]} {
-        if {[llength $even] <= [llength $odd]} { lappend even $body } else { lappend odd $body }
-    }
+    # Notch and gyrator nets take the half that faces the channel
+    set evenside 1
+    if {[anyquiet $even] && ![anyquiet $odd]} { set evenside $side }
+    if {[anyquiet $odd] && ![anyquiet $even]} { set evenside [expr {-$side}] }
     set half [expr {0.45 * ($wmin - 0.12) - 0.15}]
     set split [expr {$half / [llength $even] >= 0.44 && $half / [llength $odd] >= 0.44}]
-    set cover [expr {$split ? "viadrn -45 viasrc +45" : ""}]
+    set cover [expr {!$split ? "" : $evenside > 0 ? "viadrn -45 viasrc +45" : "viadrn +45 viasrc -45"}]
+
+    # Body taps on the far side, unless the body is a notch or gyrator node
+    set tap [expr {[anyquiet [list $body]] ? $side : -$side}]
 
     # Place the units
     set x $ox
@@ -224,7 +258,13 @@ proc mos_group {group opts ox oy} {
         set wf [expr {round(100.0 * $dev($ref,w) / $dev($ref,count)) / 100.0}]
         set l $dev($ref,l)
         set nfu [expr {$n eq "dummy" ? 1 : $dev($n,count) / [lindex $counts [lsearch $names $n]]}]
-        set cell [kitcell $dev($ref,kind) w $wf l $l nf $nfu guard 0 topc 1 botc 1 {*}$cover]
+        # Gate contacts at one end only, the end where the gate net leaves (a dummy's
+        # away from its tap), unless the fingers are too close for a contact on each
+        set intc [expr {$nfu > 1 && $l < 0.26}]
+        set wired [expr {[anyquiet [lindex $dev($ref,nets) 1]] ? $side : -$side}]
+        if {$n eq "dummy"} { set wired [expr {-$tap}] }
+        set ends [expr {$intc ? "topc 1 botc 1" : $wired > 0 ? "topc 1 botc 0" : "topc 0 botc 1"}]
+        set cell [kitcell $dev($ref,kind) w $wf l $l nf $nfu guard 0 {*}$ends {*}$cover]
         lassign [lindex $cell 1] bx0 by0 bx1 by1
         set cx [expr {$x - $bx0}]
         place $cell $cx $oy
@@ -234,22 +274,21 @@ proc mos_group {group opts ox oy} {
         set dx [expr {2 * ([g $he] + 0.145)}]
         set g2pc [expr {[string match p* $dev($ref,kind)] ? 0.32 : 0.275}]
         lappend units [dict create name $n cx $cx w $wf l $l nf $nfu dx $dx g2pc $g2pc \
-            intc [expr {$nfu > 1 && $l < 0.26}] \
+            intc $intc \
             nets [expr {$n eq "dummy" ? [list $body $body $body] : [lrange $dev($n,nets) 0 2]}]]
     }
     set left $ox
     set right [expr {$x - $unitgap}]
 
-    # Columns as {x parity net}; a dummy is one plate of metal 1 on its own net
+    # Columns as {x parity net}; a dummy is one plate of metal 1, drawn with the wells
     set cols {}
+    set plates {}
     foreach u $units {
         dict with u {
             lassign $nets d gnet s
             if {$name eq "dummy"} {
                 set h [expr {$w / 2.0 + $g2pc + 0.115}]
-                rect m1 [expr {$cx - $nf * $dx / 2.0 - 0.12}] [expr {$oy - $h}] \
-                    [expr {$cx + $nf * $dx / 2.0 + 0.12}] [expr {$oy + $h}]
-                lappend cols [list $cx [expr {$body in $even ? 0 : 1}] $body]
+                lappend plates [list [expr {$cx - $nf * $dx / 2.0 - 0.12}] [expr {$cx + $nf * $dx / 2.0 + 0.12}] $h]
                 continue
             }
             for {set j 0} {$j <= $nf} {incr j} {
@@ -263,8 +302,9 @@ proc mos_group {group opts ox oy} {
     # and odd nets on the lower half, or all spread over the finger where they do not fit
     set rows {}
     if {$split} {
-        set top [expr {$oy + $wmin / 2.0 - 0.1}]
-        foreach nets [list $even $odd] parity {0 1} edge [list $top [expr {2 * $oy - $top}]] sign {-1 1} {
+        set top [expr {$oy + $evenside * ($wmin / 2.0 - 0.1)}]
+        foreach nets [list $even $odd] parity {0 1} edge [list $top [expr {2 * $oy - $top}]] \
+            sign [list [expr {-$evenside}] $evenside] {
             set step [expr {$half / [llength $nets]}]
             foreach net $nets {
                 lappend rows [list $parity $net [expr {$edge + $sign * ([lsearch $nets $net] + 0.5) * $step}] $step]
@@ -303,7 +343,7 @@ proc mos_group {group opts ox oy} {
     set drawn {}
     foreach row $rows {
         lassign $row parity net y step
-        set h [expr {min($step - 0.14, 1.2)}]
+        set h [expr {min($step - 0.14, $net in $::quiet ? 0.4 : 1.2)}]
         if {$h < 0.3} { error "group $group: the straps do not fit over W=$wmin" }
         # Vias are wider than a diffusion stripe, so each gets a metal 1 pad
         set any 0
@@ -320,30 +360,43 @@ proc mos_group {group opts ox oy} {
         lappend straps [list $net m2 $sx0 $sx1 $y]
     }
 
-    # Gate bars
+    # Gate bars, wired on the side where the gate net leaves
     foreach run $runs {
-        lappend straps {*}[gate_bars $run $oy [expr {[llength $units] == [llength $run]}] $sx0 $sx1]
+        set gnet [lindex [dict get [lindex $run 0] nets] 1]
+        set wired [expr {[anyquiet [list $gnet]] ? $side : -$side}]
+        lappend straps {*}[gate_bars $run $oy [expr {[llength $units] == [llength $run]}] $sx0 $sx1 $wired]
     }
 
-    # Wells: pfets share one n-well, an nfet with its own body gets a p-well in deep n-well
-    set x0 [expr {$sx0 - 0.8}]
-    set x1 [expr {$sx1 + 0.8}]
+    # Wells: pfets share one n-well, an nfet with its own body gets a p-well in deep n-well.
+    # The tap ring of that p-well is drawn as close as the rules allow, because the
+    # p-well's junction to the deep n-well loads the body net.
+    set isolated [expr {![string match p* $kind] && $body ne "VSS"}]
+    set mx [expr {$isolated ? $::pwellx : 0.8}]
+    set my [expr {$isolated ? $::pwelly : 0.9}]
+    set x0 [expr {$sx0 - $mx}]
+    set x1 [expr {$sx1 + $mx}]
     set ytop [expr {$oy + [dict get [lindex $units 0] w] / 2.0 + 0.8}]
-    foreach u $units { set ytop [expr {max($ytop, $oy + [dict get $u w] / 2.0 + [dict get $u g2pc] + 0.9)}] }
+    foreach u $units { set ytop [expr {max($ytop, $oy + [dict get $u w] / 2.0 + [dict get $u g2pc] + $my)}] }
     set ybot [expr {2 * $oy - $ytop}]
+    set ytap [expr {$tap > 0 ? $ytop : $ybot}]
     if {[string match p* $kind]} {
         kit nwell_draw $x0 $ybot $x1 $ytop 0.6
-        lappend straps [ring_strap $body $x0 $x1 $ytop]
-    } elseif {$body eq "VSS"} {
-        kit subconn_guard_draw $x0 $ybot $x1 $ytop 0.2
-        lappend straps [ring_strap VSS $x0 $x1 $ytop]
     } else {
         kit subconn_guard_draw $x0 $ybot $x1 $ytop 0.2
-        lappend straps [ring_strap $body $x0 $x1 $ytop]
-        # The p-well is kept tight, because its junction to the deep n-well loads the body net
-        set d 1.5
-        kit deep_nwell_draw [expr {$x0 - $d}] [expr {$ybot - $d}] [expr {$x1 + $d}] [expr {$ytop + $d}] 5.0
-        lappend straps [ring_strap VDD [expr {$x0 - $d}] [expr {$x1 + $d}] [expr {$ytop + $d + 0.03}]]
+    }
+    lappend straps [ring_strap $body $x0 $x1 $ytap]
+    if {$isolated} {
+        set d $::dnwgap
+        kit deep_nwell_draw [expr {$x0 - $d}] [expr {$ybot - $d}] [expr {$x1 + $d}] [expr {$ytop + $d}] $::dnwhalo
+        # Tie the n-well ring at one corner only, away from the gate bar beside it
+        set yring [expr {$side > 0 ? $ybot - $d - 0.03 : $ytop + $d + 0.03}]
+        lappend straps [ring_strap VDD [expr {$x0 - $d}] [expr {$x0 - $d + 3.2}] $yring]
+    }
+
+    # Dummy plates reach down or up to the tap strap, which ties them to the body
+    foreach p $plates {
+        lassign $p a b h
+        rect m1 $a [expr {min($oy - $h, $ytap - 0.18)}] $b [expr {max($oy + $h, $ytap + 0.18)}]
     }
     return $straps
 }
@@ -361,8 +414,8 @@ proc ring_strap {net x0 x1 y} {
     return [list $net m1 $a $b $y]
 }
 
-# Metal 1 bars over the top (and, where contacts alternate, bottom) gate contacts of a run
-proc gate_bars {run oy whole sx0 sx1} {
+# Metal 1 bars over the gate contacts of a run at both ends of the fingers
+proc gate_bars {run oy whole sx0 sx1 wired} {
     set net [lindex [dict get [lindex $run 0] nets] 1]
     set bars {}
     foreach side {1 -1} {
@@ -377,14 +430,12 @@ proc gate_bars {run oy whole sx0 sx1} {
                 set yc [expr {$oy + $side * ($w / 2.0 + $g2pc)}]
             }
         }
-        if {$xs eq ""} continue
+        if {$xs eq "" || !($side == $wired || $alternate)} continue
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
         if {$whole} { set a [expr {min($a, $sx0)}]; set b [expr {max($b, $sx1)}] }
         rect m1 $a [expr {$yc - $side * 0.115}] $b [expr {$yc + $side * 0.215}]
-        # Bottom contacts are wired only where they alternate with the top ones;
-        # elsewhere the bar just gives the contact pads their minimum metal area
-        if {$side > 0 || $alternate} { lappend bars [list $net m1 $a $b [expr {$yc + $side * 0.05}]] }
+        lappend bars [list $net m1 $a $b [expr {$yc + $side * 0.05}]]
     }
     return $bars
 }
@@ -533,19 +584,18 @@ proc mim_group {group opts ox oy side} {
     }
     dummy_row $a $hi $near $side $hd
 
-    # Metal 4 bands join the dummies into a ring, tied to VSS beyond the left column
+    # Metal 4 bands join the dummies into a ring, tied to VSS beyond the left column on
+    # the far side, so that VSS stays out of the channel of the plate wires
     set ym [expr {$near + $side * $hd / 2.0}]
     set yf [expr {$far + $side * $hd / 2.0}]
-    rect m4 [expr {$lo - 3.4}] [expr {$ym - 1.0}] $hi [expr {$ym + 1.0}]
-    rect m4 $lo [expr {$yf - 1.0}] $hi [expr {$yf + 1.0}]
+    rect m4 $lo [expr {$ym - 1.0}] $hi [expr {$ym + 1.0}]
+    rect m4 [expr {$lo - 5.4}] [expr {$yf - 1.0}] $hi [expr {$yf + 1.0}]
     foreach s [list [lindex $spans 0] [lindex $spans end]] {
         rect m4 [expr {[lindex $s 0] - 0.2}] $ym [expr {[lindex $s 1] + 1.66}] $yf
     }
-    set xv [expr {$lo - 2.7}]
-    cut via3 $xv $ym 0.32
-    lappend risers [list VSS $xv $ym]
-    grow_extent [expr {$lo - 3.4}] [expr {min($far, $near + $side * $hd)}] $hi [expr {max($far, $near + $side * $hd)}]
-    return [list {} $risers]
+    set straps [list [list VSS m4 [expr {$lo - 5.4}] [expr {$lo - 0.2}] $yf far]]
+    grow_extent [expr {$lo - 5.4}] [expr {min($far, $near + $side * $hd)}] $hi [expr {max($far, $near + $side * $hd)}]
+    return [list $straps $risers]
 }
 
 # Dummy caps filling [a, b] of the channel-side row
@@ -567,7 +617,7 @@ proc draw_group {group x y} {
     set side [expr {$grpside($group) eq "up" ? 1 : -1}]
     set ext ""
     switch $grpkind($group) {
-        mos { set r [list [mos_group $group $opts $x $y] {}] }
+        mos { set r [list [mos_group $group $opts $x $y $side] {}] }
         res { set r [list [res_group $group $opts $x $y] {}] }
         mim { set r [mim_group $group $opts $x $y $side] }
     }
@@ -613,25 +663,56 @@ foreach group [array names groups] {
     lassign [draw_group $group 0 0] straps risers e
     set grpext($group) $e
     set nets {}
-    foreach s $straps { lappend nets [lindex $s 0] }
+    set far {}
+    foreach s $straps {
+        lappend nets [lindex $s 0]
+        if {[lindex $s 5] eq "far"} { lappend far [lindex $s 0] }
+    }
     foreach s $risers { lappend nets [lindex $s 0] }
     set grpnets($group) [lsort -unique $nets]
+    set grpfar($group) $far
+}
+
+# Place the groups of each row from the left, before the spine is known
+set rowmax 0
+foreach row $rowgroups {
+    set x 0
+    foreach group $row {
+        lassign $grpext($group) x0 y0 x1 y1
+        set to [opt $grpopt($group) to ""]
+        if {$to ne ""} { set x [expr {max($x, $grpx($to) + $grpw($to) - ($x1 - $x0))}] }
+        set grpx($group) $x
+        set grpw($group) [expr {$x1 - $x0}]
+        set x [expr {$x + $x1 - $x0 + $gap}]
+    }
+    set rowmax [expr {max($rowmax, $x - $gap)}]
 }
 
 # Choose one channel per net where every group of the net can reach it;
-# channel r lies below row r. Nets that cannot share a channel go up the spine.
+# channel r lies below row r. Nets that cannot share a channel go up a spine.
+# The notch and gyrator nets keep the RF channel to themselves.
 foreach group [array names groups] {
     set r $grprow($group)
     set def [expr {$grpside($group) eq "up" ? $r + 1 : $r}]
+    set back [expr {$def == $r ? $r + 1 : $r}]
     set grpdef($group) $def
-    set reach($group) [expr {$grpkind($group) eq "mim" ? [list $def] : [list $r [expr {$r + 1}]]}]
-    foreach net $grpnets($group) { lappend netgroups($net) $group }
+    foreach net $grpnets($group) {
+        if {$grpkind($group) ne "mim"} {
+            set reach($group,$net) [list $r [expr {$r + 1}]]
+        } elseif {$net in $grpfar($group)} {
+            set reach($group,$net) [list $back]
+        } else {
+            set reach($group,$net) [list $def]
+        }
+        lappend netgroups($net) $group
+    }
 }
 foreach net [array names netgroups] {
     set common {}
     for {set c 0} {$c <= $nrows} {incr c} {
+        if {($c == $rfchannel) != ($net in $quiet)} continue
         set ok 1
-        foreach group $netgroups($net) { if {$c ni $reach($group)} { set ok 0 } }
+        foreach group $netgroups($net) { if {$c ni $reach($group,$net)} { set ok 0 } }
         if {$ok} { lappend common $c }
     }
     set best ""
@@ -642,14 +723,40 @@ foreach net [array names netgroups] {
         if {$votes > $most} { set best $c; set most $votes }
     }
     foreach group $netgroups($net) {
-        set chan($group,$net) [expr {$best eq "" ? $grpdef($group) : $best}]
+        if {$best eq ""} {
+            set options [lmap c $reach($group,$net) {
+                expr {($c == $rfchannel) == ($net in $quiet) ? $c : [continue]}
+            }]
+            if {$options eq ""} { error "group $group cannot reach a channel for $net" }
+            set chan($group,$net) [expr {$grpdef($group) in $options ? $grpdef($group) : [lindex $options 0]}]
+        } else {
+            set chan($group,$net) $best
+        }
         lappend chnets($chan($group,$net)) $net
     }
 }
+
+# A spine net runs up the side nearer to the middle of its groups
 set spine {}
+set leftspine {}
+set rightspine {}
 foreach net [lsort [array names netgroups]] {
     set cs [lsort -unique [lmap group $netgroups($net) { set chan($group,$net) }]]
-    if {[llength $cs] > 1} { lappend spine $net }
+    if {[llength $cs] < 2} continue
+    lappend spine $net
+    set sum 0.0
+    foreach group $netgroups($net) { set sum [expr {$sum + $grpx($group) + $grpw($group) / 2.0}] }
+    if {$sum / [llength $netgroups($net)] < $rowmax / 2.0} { lappend leftspine $net } else { lappend rightspine $net }
+}
+
+proc trackorder {a b} {
+    global quiet
+    set ia [lsearch $quiet $a]
+    set ib [lsearch $quiet $b]
+    if {$ia < 0} { set ia 1000 }
+    if {$ib < 0} { set ib 1000 }
+    if {$ia != $ib} { return [expr {$ia - $ib}] }
+    return [string compare $a $b]
 }
 
 proc width {net} {
@@ -662,12 +769,12 @@ proc width {net} {
 set y 0
 for {set c 0} {$c <= $nrows} {incr c} {
     set nets [expr {[info exists chnets($c)] ? [lsort -unique $chnets($c)] : {}}]
+    set nets [lsort -command trackorder $nets]
     set y [expr {$y + 2.0}]
     foreach net $nets {
         set wn [width $net]
-        set space [expr {$net in $quiet ? 1.6 : 0}]
-        set track($c,$net) [expr {$y + $space + $wn / 2}]
-        set y [expr {$y + $wn + 0.4 + 2 * $space}]
+        set track($c,$net) [expr {$y + $wn / 2}]
+        set y [expr {$y + $wn + 0.4}]
     }
     set y [expr {$y + 1.6}]
     set chtop($c) $y
@@ -685,11 +792,16 @@ for {set c 0} {$c <= $nrows} {incr c} {
 
 # Place the spine columns
 set x 2.0
-foreach net $spine {
+foreach net $leftspine {
     set spx($net) [expr {$x + [width $net] / 2}]
     set x [expr {$x + [width $net] + 0.6}]
 }
 set xstart [expr {$x + 3.0}]
+set x [expr {$xstart + $rowmax + 3.0}]
+foreach net $rightspine {
+    set spx($net) [expr {$x + [width $net] / 2}]
+    set x [expr {$x + [width $net] + 0.6}]
+}
 
 # Draw the groups
 
@@ -697,15 +809,14 @@ set dry 0
 set straps {}
 set fixed {}
 for {set r 0} {$r < $nrows} {incr r} {
-    set x $xstart
     foreach group [lindex $rowgroups $r] {
         lassign $grpext($group) x0 y0 x1 y1
+        set x [expr {$xstart + $grpx($group)}]
         set yb [expr {$grpside($group) eq "up" ? $rowtop($r) - ($y1 - $y0) : $rowbot($r)}]
         puts [format "placing %-8s at %7.2f %7.2f, %6.2f x %5.2f um" $group $x $yb [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
         lassign [draw_group $group [expr {$x - $x0}] [expr {$yb - $y0}]] s f e
         foreach item $s { lappend straps [list $group {*}$item] }
         foreach item $f { lappend fixed [list $group {*}$item] }
-        set x [expr {$x + $x1 - $x0 + $gap}]
     }
 }
 
@@ -740,6 +851,10 @@ proc riser {net x y0 c} {
 
 foreach item $fixed {
     lassign $item group net x y
+    set yt $track($chan($group,$net),$net)
+    if {![free $x [width $net] [expr {min($y, $yt) - 0.2}] [expr {max($y, $yt) + 0.2}] $net]} {
+        error "the riser of $net from group $group at $x collides with another"
+    }
     riser $net $x $y $chan($group,$net)
 }
 # Place narrow straps first
@@ -784,7 +899,8 @@ foreach key [array names trackx] {
     set a [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     set b [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
     if {$net in $spine} {
-        set a [expr {$spx($net) - 0.5}]
+        set a [expr {min($a, $spx($net) - 0.5)}]
+        set b [expr {max($b, $spx($net) + 0.5)}]
         cut via3 $spx($net) $track($c,$net) 0.32
         lappend spy($net) $track($c,$net)
     }
