@@ -857,6 +857,13 @@ foreach item $fixed {
     }
     riser $net $x $y $chan($group,$net)
 }
+# A notch or gyrator riser leaves its strap at the point nearest the middle of its net
+foreach net $quiet {
+    set sum 0.0
+    foreach group $netgroups($net) { set sum [expr {$sum + $xstart + $grpx($group) + $grpw($group) / 2.0}] }
+    set netmid($net) [expr {$sum / [llength $netgroups($net)]}]
+}
+
 # Place narrow straps first
 set order [lsort -real -index end [lmap item $straps { list {*}$item [expr {[lindex $item 4] - [lindex $item 3]}] }]]
 foreach item $order {
@@ -867,6 +874,7 @@ foreach item $order {
     set n [expr {$net in $heavy ? 1 + int(($x1 - $x0) / 25.0) : 1}]
     for {set k 0} {$k < $n} {incr k} {
         set want [expr {$x0 + ($k + 0.5) * ($x1 - $x0) / $n}]
+        if {$net in $quiet} { set want [expr {max($x0 + $w / 2, min($x1 - $w / 2, $netmid($net)))}] }
         set found ""
         set ylo [expr {min($y, $yt) - 0.2}]
         set yhi [expr {max($y, $yt) + 0.2}]
