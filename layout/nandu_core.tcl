@@ -103,9 +103,9 @@ set rfchannel 3
 set wire 0.44
 set gap 3.0          ;# between groups in a row
 set unitgap 0.45     ;# between interdigitated units
-set pwellx 0.45      ;# from an isolated device to its tap ring, across the fingers
-set pwelly 0.55      ;# from the gate contacts to that ring
-set dnwgap 1.25      ;# from that ring to the deep n-well edge
+set pwelldiff 0.34   ;# from the diffusion of an isolated device to its p-well edge
+set pwellgate 0.5    ;# from its gate contacts to the p-well edge
+set pwelltap 0.55    ;# from its gate contacts to its tap row
 set dnwhalo 2.5      ;# clearance kept around the deep n-well
 
 # Drawing helpers
@@ -367,30 +367,37 @@ proc mos_group {group opts ox oy side} {
         lappend straps {*}[gate_bars $run $oy [expr {[llength $units] == [llength $run]}] $sx0 $sx1 $wired]
     }
 
-    # Wells: pfets share one n-well, an nfet with its own body gets a p-well in deep n-well.
-    # The tap ring of that p-well is drawn as close as the rules allow, because the
-    # p-well's junction to the deep n-well loads the body net.
-    set isolated [expr {![string match p* $kind] && $body ne "VSS"}]
-    set mx [expr {$isolated ? $::pwellx : 0.8}]
-    set my [expr {$isolated ? $::pwelly : 0.9}]
-    set x0 [expr {$sx0 - $mx}]
-    set x1 [expr {$sx1 + $mx}]
-    set ytop [expr {$oy + [dict get [lindex $units 0] w] / 2.0 + 0.8}]
-    foreach u $units { set ytop [expr {max($ytop, $oy + [dict get $u w] / 2.0 + [dict get $u g2pc] + $my)}] }
+    # Wells: pfets share one n-well, an nfet with its own body gets a p-well in deep n-well
+    set x0 [expr {$sx0 - 0.8}]
+    set x1 [expr {$sx1 + 0.8}]
+    set hmax 0
+    foreach u $units { set hmax [expr {max($hmax, [dict get $u w] / 2.0 + [dict get $u g2pc])}] }
+    set ytop [expr {$oy + $hmax + 0.9}]
     set ybot [expr {2 * $oy - $ytop}]
     set ytap [expr {$tap > 0 ? $ytop : $ybot}]
     if {[string match p* $kind]} {
         kit nwell_draw $x0 $ybot $x1 $ytop 0.6
-    } else {
+        lappend straps [ring_strap $body $x0 $x1 $ytap]
+    } elseif {$body eq "VSS"} {
         kit subconn_guard_draw $x0 $ybot $x1 $ytop 0.2
-    }
-    lappend straps [ring_strap $body $x0 $x1 $ytap]
-    if {$isolated} {
-        set d $::dnwgap
-        kit deep_nwell_draw [expr {$x0 - $d}] [expr {$ybot - $d}] [expr {$x1 + $d}] [expr {$ytop + $d}] $::dnwhalo
+        lappend straps [ring_strap $body $x0 $x1 $ytap]
+    } else {
+        # The p-well is no larger than the rules allow, with one row of taps on the body's
+        # side and no ring, because its junction to the deep n-well loads the body net
+        set ytap [expr {$oy + $tap * ($hmax + $::pwelltap)}]
+        set hx0 [expr {$sx0 - $::pwelldiff}]
+        set hx1 [expr {$sx1 + $::pwelldiff}]
+        set hy0 [expr {$ytap + $tap * 0.3}]
+        set hy1 [expr {$oy - $tap * ($hmax + $::pwellgate)}]
+        kit subconn_draw [expr {$hx0 + 0.3}] [expr {$ytap - 0.085}] [expr {$hx1 - 0.3}] [expr {$ytap + 0.085}] 0
+        lappend straps [ring_strap $body [expr {$hx0 + 0.4}] [expr {$hx1 - 0.4}] $ytap]
+        set dx0 [expr {$hx0 - 1.03}]
+        set dy0 [expr {min($hy0, $hy1) - 1.03}]
+        set dy1 [expr {max($hy0, $hy1) + 1.03}]
+        kit deep_nwell_draw $dx0 $dy0 [expr {$hx1 + 1.03}] $dy1 $::dnwhalo
         # Tie the n-well ring at one corner only, away from the gate bar beside it
-        set yring [expr {$side > 0 ? $ybot - $d - 0.03 : $ytop + $d + 0.03}]
-        lappend straps [ring_strap VDD [expr {$x0 - $d}] [expr {$x0 - $d + 3.2}] $yring]
+        set yring [expr {$tap > 0 ? $dy0 - 0.03 : $dy1 + 0.03}]
+        lappend straps [ring_strap VDD $dx0 [expr {$dx0 + 3.2}] $yring]
     }
 
     # Dummy plates reach down or up to the tap strap, which ties them to the body
