@@ -85,16 +85,20 @@ Other targets record figures for the datasheet and gate nothing: `make headroom`
 
 ## Layout
 
-The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The gyrator's mirrors (MNB with MN10, and M10R with M10 and MQF on one 11 um finger), M5 with M5R, M6 and M7 have dummies at both ends. The mirrors and the replica pairs (M7Q with M7, M8Q with M8) are interdigitated. c_n, the bank units, c_q, c_L and the gyrator's bias capacitors share one MIM array inside a ring of dummies, with c_q and c_L at the end nearest the gyrator. filt, n1, n3 and n4 run in one channel between the array and the devices that drive them, with wider spacing than the other tracks. M6 sits in its own p-well in deep n-well, tied to n1. Every substrate tap is on VSS.
+The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The bias mirrors (MNB with MN10, M10R with MQF) are interdigitated between dummies. A device whose drain is a notch or gyrator node is not interleaved with its master or replica, because the shared straps of an interleaved group would run bias and replica nets alongside n1, n3 and n4. M5 with M5R, M10 with M10R, M7 with M7Q and M8 with M8Q are drawn as neighbouring groups instead, with a dummy at each outer end. c_n, the bank units, c_q and c_L share one MIM array inside a ring of dummies, with c_q and c_L at the end nearest the gyrator. The gyrator's bias capacitors sit with the other decoupling capacitors.
 
-The extracted netlist (`signoff extract signoff/nandu_core.toml nandu_core`, written to `build/extracted/nandu_core.spice`) adds the wiring capacitance below to the notch and gyrator nodes, on top of the devices' own. The core measures 286.9 x 222.5 um.
+filt, n1, n3, n4 and the bank nodes run in a channel of their own between the array and the devices that drive them, and every other net of those devices leaves on the far side. Each device has its gate contacts at the end where its gate net leaves. M6 sits in its own p-well in deep n-well, tied to n1 by one row of taps, and the p-well is no larger than the diffusion and n-well rules allow. Every substrate tap is on VSS.
+
+The extracted netlist (`signoff extract signoff/nandu_core.toml nandu_core`, written to `build/extracted/nandu_core.spice`) adds the wiring capacitance below to the notch and gyrator nodes, on top of the devices' own. The core measures 331.2 x 191.6 um.
 
 | Node | Wiring capacitance | Largest parts |
 |---|---|---|
-| filt | 195 fF | M2, M3 and M4 drain wiring (to x, s3, VDD), 25 fF to n1 |
-| n1 | 176 fF | M6 p-well and drain wiring 57 fF, M5 33 fF, 25 fF to filt |
-| n3 | 78 fF | PMOS mirror 33 fF, M6 gate 19 fF |
-| n4 | 50 fF | M7, M8 and MV 33 fF |
+| filt | 182 fF | M2, M3 and M4 contacts (to x, s3, VDD), 36 fF to VSS, 25 fF to n1 |
+| n1 | 122 fF | M6 p-well and contacts 33 fF to VDD, M5 contacts 13 fF, 16 fF to VSS, 25 fF to filt, 15 fF to n3, 9 fF to n4 |
+| n3 | 40 fF | M10 drain contacts 11 fF to g10 and VDD, M6 gate 6 fF to VDD, 5 fF to VSS, 15 fF to n1 |
+| n4 | 24 fF | M7 contacts 5 fF to s7, 7 fF to VSS, 9 fF to n1 |
+
+Most of what is left to VDD, g10, s5 and s7 lies between a device's contact stripes and its own gate and source, and grows with the device's width, not with the number of fingers. Drawing M6 with 10, 16 or 24 fingers instead of 20 moved n1's capacitance to VDD by less than 1 fF, so M6 keeps the schematic's 20.
 
 Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value between its plates, because it applies its metal 4 to metal 3 overlap rule under the top plate. The top plate shields metal 4 from metal 3 there, so this part is most likely counted twice. It makes up 23 fF of the 25 fF between filt and n1 (across c_n), 1.8 fF across c_L and 1.9 fF across c_q.
 
