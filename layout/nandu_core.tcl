@@ -68,11 +68,11 @@ set devices {
 #   flip   drains on the odd diffusion columns  rows   parallel resistors stacked
 #   seg    longest series resistor segment      array  MIM array with a dummy ring
 #   to     right edge in line with that of a group in a lower row
-# Devices whose drains are notch or gyrator nodes (M5 on n1, M10 on n3, M7, M8 and MV
-# on n4) are not interdigitated with their masters or replicas. Interleaved units share
-# straps that run the length of the group, which put g10, b4, b1 and Vbias3 beside n1,
-# n3 and n4. Each such pair is drawn as two groups side by side with a dummy at each
-# outer end, and the trim takes up the larger current error.
+# Devices whose drains are notch or gyrator nodes (M5 on n1, M10 and M8 on n3, M7 on n4)
+# are not interdigitated with their masters or replicas. Interleaved units share straps
+# that run the length of the group, which put g10, b4, b1 and Vbias3 beside n1, n3 and
+# n4. Each such pair is drawn as two groups side by side with a dummy at each outer end,
+# and the trim takes up the larger current error.
 set floorplan {
     {{cin up {}} {rs3 up {rows 2}}}
     {{rin down {seg 10}} {nbias down {fpu 2 dummy 1}} {pbias down {fpu 1 dummy 1}}
