@@ -34,11 +34,10 @@ set devices {
     CG2    mim       20     20     1    {VG2 VSS}                cbias
     C3     mim       30     30     1    {VBIAS3 VSS}             cbias
     C4     mim       30     30     1    {VBIAS4 VSS}             cbias
-    CU0    mim       5.96   5.96   1    {u0 FILT}                array
-    CU1    mim       8.77   8.77   1    {u1 FILT}                array
-    CN     mim       15.81  15.81  1    {N1 FILT}                array
-    CQ     mim       4.20   4.20   1    {N1 n4}                  array
-    CL     mim       4.07   4.07   1    {n3 N1}                  array
+    CU0    mim       5.66   5.66   1    {u0 FILT}                array
+    CU1    mim       8.32   8.32   1    {u1 FILT}                array
+    CN     mim       15.0   15.0   1    {N1 FILT}                array
+    CQ     mim       3.85   3.85   1    {N1 n4}                  array
     MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank
     MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
@@ -58,8 +57,8 @@ set devices {
     MQF    pfet_lvt  44     1.5    4    {b4 g10 VDD VDD}         pmirror
     R5R    res       0.69   2.95   1    {VSS s5r VSS}            r5
     R5     res       5.73   2.26   1    {VSS s5 VSS}             r5
-    R7     res       2.85   1      1    {VSS s7 VSS}             r7
-    R7Q    res       2.85   1.5    1    {VSS s7q VSS}            r7
+    R7     res       5.73   0.8      1    {VSS s7 VSS}             r7
+    R7Q    res       2.85   1.2    1    {VSS s7q VSS}            r7
     R4     res       0.35   6      1    {VBIAS4 b4 VSS}          r7
 }
 

@@ -207,6 +207,39 @@ def _coarse_spans(probe: _Probe, log):
     return spans
 
 
+def _walk_qcodes(probe: _Probe, coarse, fcode, start, log):
+    """(fcode, qcode) of the best rejection, stepping QCODE out from start on each side.
+
+    Each QCODE gets its FCODE re-centred from the one before, and both FCODEs that
+    straddle the target are tried. A side ends where its notch can no longer be
+    located or its rejection has fallen 6 dB below the best so far.
+    """
+    rejections = {}
+    for direction in (-1, 1):
+        here = fcode
+        qcode = start if direction < 0 else start + 1
+        while 0 <= qcode <= QCODE_MAX:
+            try:
+                here, _ = _nearest_fcode(probe, coarse, qcode, here, lambda text: None)
+            except TrimError:
+                break
+            centre = probe.centre(coarse, here, qcode)
+            other = here + (1 if centre < probe.target else -1)
+            for candidate in {here, int(np.clip(other, 0, FCODE_MAX))}:
+                rejections[(candidate, qcode)] = probe.rejection(coarse, candidate, qcode)
+            if rejections and max(rejections.values()) - max(
+                    value for (f, q), value in rejections.items() if q == qcode) > 6.0:
+                break
+            qcode += direction
+    if not rejections:
+        raise TrimError(f"no notch to re-centre at coarse {coarse} from qcode {start}")
+    listing = " ".join(f"{q}/{f}:{value:.1f}" for (f, q), value in sorted(rejections.items(), key=lambda item: item[0][1]))
+    log(f"  walked, rejection in dB by qcode/fcode: {listing}")
+    best = max(rejections, key=rejections.get)
+    log(f"  best qcode {best[1]} at fcode {best[0]}")
+    return best
+
+
 def _search_coarse(probe: _Probe, coarse, start, log, rounds):
     """(fcode, qcode) of the best rejection at one coarse code, starting at QCODE start."""
     target = probe.target
@@ -221,12 +254,16 @@ def _search_coarse(probe: _Probe, coarse, start, log, rounds):
         raise TrimError(f"notch does not rise with fcode at coarse {coarse}")
     fcode, _ = _nearest_fcode(probe, coarse, start, round((target - low) / fcode_step), log)
 
-    # Scan every QCODE
+    # Scan every QCODE, predicting each one's FCODE from the notch shift; where too few
+    # QCODEs show a notch to predict from, walk out from the start and re-centre at each
     profile = _qcode_profile(probe, coarse, fcode, PROFILE_QCODES)
     shifts = " ".join(f"{q}:{shift / 1e6:+.1f}" for q, shift in zip(*profile))
     log(f"  notch moves {fcode_step / 1e6:.2f} MHz per fcode, by qcode (MHz) {shifts}")
-    fcode, qcode = _best_qcode(probe, coarse, fcode, start, range(QCODE_MAX + 1),
-                               fcode_step, profile, log)
+    if len(profile[0]) >= 3:
+        fcode, qcode = _best_qcode(probe, coarse, fcode, start, range(QCODE_MAX + 1),
+                                   fcode_step, profile, log)
+    else:
+        fcode, qcode = _walk_qcodes(probe, coarse, fcode, start, log)
 
     # Re-centre FCODE and rescan nearby QCODEs until both settle
     for round_index in range(rounds):

@@ -128,7 +128,7 @@ T {replica of M7 and R7, so n4 - n1 is set by the Q DAC alone} 160 -90 0 0 0.2 0
 N 280 0 280 -50 {lab=b1}
 N 280 -50 320 -50 {lab=b1}
 N 320 30 320 170 {lab=s7q}
-C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R7Q W=2.85 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R7Q W=2.85 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 200 0 0 {name=l7 lab=VSS}
 N 320 230 320 700 {lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 450 -400 0 0 {name=R4 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -160,8 +160,7 @@ N 720 -700 720 -630 {lab=VDD}
 N 680 -600 680 -520 {lab=g10}
 N 720 -570 720 -400 {lab=n3}
 N 720 -400 720 -230 {lab=n3}
-N 720 -400 870 -400 {lab=n3}
-N 870 -400 980 -400 {lab=n3}
+N 720 -400 980 -400 {lab=n3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M8
 W=10 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,9 +188,9 @@ spiceprefix=X}
 C {lab_pin.sym} 720 100 0 1 {name=l11 lab=VSS}
 T {moderate width lifts n1 for the M5 headroom at ff_hot} 740 60 0 0 0.2 0.2 {}
 N 720 130 720 270 {lab=s7}
-C {sky130_fd_pr/res_high_po.sym} 720 300 0 0 {name=R7 W=2.85 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 300 0 0 {name=R7 W=5.73 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 300 0 0 {name=l12 lab=VSS}
-T {260 ohm degeneration} 740 290 0 0 0.2 0.2 {}
+T {110 ohm degeneration: more gm7 against the loss of the wiring at n3} 740 290 0 0 0.2 0.2 {}
 N 720 330 720 700 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 60 0 0 {name=MV
 W=8 L=1 nf=1 mult=1
@@ -215,12 +214,8 @@ N 480 200 640 200 {lab=N1}
 N 640 200 1020 200 {lab=N1}
 N 640 200 640 100 {lab=N1}
 N 640 100 680 100 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -300 0 0 {name=CL model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
-T {33 fF beside Cgs6 sets C_n3 for 1089 MHz mid-span} 890 -310 0 0 0.2 0.2 {}
-N 870 -400 870 -330 {lab=n3}
-N 870 -270 1020 -270 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=4.20 L=4.20 MF=1 spiceprefix=X}
-T {c_q, 37 fF centres the codes that null the loss over the corners} 890 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 0 0 0 {name=CQ model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
+T {c_q, 34 fF centres the codes that null the loss over the corners, extracted} 890 -10 0 0 0.2 0.2 {}
 N 870 -30 1020 -30 {lab=N1}
 N 870 30 720 30 {lab=n4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=M6
@@ -234,11 +229,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 T {follower, body on source in deep n-well; 0.25 um cuts its} 1040 -460 0 0 0.2 0.2 {}
-T {output conductance at n1 fivefold, Cgs6 is most of C_n3} 1040 -440 0 0 0.2 0.2 {}
+T {output conductance at n1 fivefold; Cgs6 with the wiring is all of C_n3} 1040 -440 0 0 0.2 0.2 {}
 N 1020 -700 1020 -430 {lab=VDD}
 N 1020 -400 1020 -370 {lab=N1}
-N 1020 -370 1020 -270 {lab=N1}
-N 1020 -270 1020 -100 {lab=N1}
+N 1020 -370 1020 -100 {lab=N1}
 N 1020 -100 1020 -30 {lab=N1}
 N 1020 -30 1020 200 {lab=N1}
 N 1020 200 1020 270 {lab=N1}
