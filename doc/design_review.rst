@@ -124,3 +124,126 @@ Second review
      - function rows and the project's own row function_small_tt at
        -55 dBm. Held: 7.2 dB at -40 dBm after three recorded attempts, 36.6 dB
        at -55 dBm at tt. The -40 dBm rows stay open.
+
+Findings from the first cut's measurements
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-11
+     - The R-referenced bias share moved f_z with the resistor corner the same
+       way as the MIM, so no code reached 1089 MHz at ss_cold or ff_hot.
+     - high
+     - The gyrator and both DACs take constant currents from IREF, and the
+       input stage too. The constant-gm generator feeds only the buffer.
+     - tune rows at every corner and ``make spread``. K =
+       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 1.018 on the
+       schematic (runs/spread.txt).
+   * - DR-12
+     - M9 and M10 at the triode edge made I7, f_z and the loss follow the
+       supply.
+     - high
+     - M9 is dropped: at ss and -40 C two LVT gate drives leave n3 about
+       0.2 V below VDD, too little for a cascode. M10 alone runs at 1.5 um.
+       M6 at 0.25 um and M5 at 0.5 um cut the output conductance at n1
+       fivefold.
+     - own row gyrator_headroom (at least 50 mV at every corner and code).
+       I7 still moves 178 ppm per mV of VDD through M10's output
+       conductance, which the drift row shows.
+   * - DR-13
+     - After trim the notch moved 0.11 MHz per mV of VDD.
+     - high
+     - Constant, supply-independent bias currents (7 to 12 ppm per mV) and a
+       sinking Q DAC whose output does not see VDD.
+     - own row drift at VDD +-10 mV (gating), +-20 mV and +-3 C (stretch).
+       Open: I7 still follows VDD through M10 (see DR-12); the row is listed
+       in signoff/pending with its figure.
+   * - DR-14
+     - The input stage's DC servo was never shown stable, and the response
+       peaked 6.4 dB above the passband at 14 MHz.
+     - medium
+     - Smaller servo pair and mirror, CFB removed: the servo's own peaking
+       fell from 2.1 to 0.6 dB and its phase margin rose to 85 degrees.
+     - servo bench, own rows servo_pm and servo_peak at every corner. The
+       remaining low-frequency peak is the filter's own response with the
+       servo held (1.7 to 5.4 dB); servo_peak stays open.
+   * - DR-15
+     - The Q DAC moved the loss by 7 ohm while single factors moved it by 19
+       to 163 ohm.
+     - high
+     - A MOS capacitor (LVT, in inversion) across c_q, biased by n1 - n4. A
+       replica of M7 and M8 sets Vbias4 so that the sinking Q DAC alone sets
+       n4 - n1. The capacitor's threshold moves with the corner the loss
+       moves with, and its reach is 29 to 89 ohm on the schematic.
+     - rejection rows and ``make spread`` (runs/rs_table.txt).
+   * - DR-16
+     - The crossings move f_z further than the locked corners.
+     - medium
+     - Recorded, not mended: the locked corners stay as they are.
+     - ``make spread`` (runs/spread.txt). The crossings that fail are listed
+       in signoff/pending under keys with no colon.
+
+Review of the revised plan and feasibility runs
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-17
+     - A Q DAC with fine steps spans too little loss to cover the corners.
+     - high
+     - The MOS capacitor's reach, a 1.5 uA LSB, and a loss null built mostly
+       from device capacitance (Cgs6 and the wiring make C_n3; c_L is no
+       longer a MIM).
+     - rejection rows. The step is coarse at the top codes, which limits
+       ff_hot (listed in signoff/pending).
+   * - DR-18
+     - K above 1.17 leaves a corner without a code at 1089 MHz.
+     - high
+     - Constant currents, device capacitance in C_n3, and the MOS capacitor,
+       whose threshold raises f_s where the MIM lowers it.
+     - tune rows at every corner; K = 1.018 on the schematic.
+   * - DR-19
+     - The trim's frequency offset and residual loss add at the lowest Z.
+     - medium
+     - FDAC LSB cut to 0.73 uA (steps under 2.5 MHz at tt); the trim walks
+       every QCODE and tries the neighbouring span near an FCODE end.
+     - rejection and tuning_step rows.
+   * - DR-20
+     - At ss and -40 C the first cut's stack did not fit.
+     - high
+     - M6 at 200 um and 0.25 um with its body on its source, M7 at 60 um,
+       R7 at 110 ohm, M10 alone.
+     - own row gyrator_headroom.
+   * - DR-21
+     - 10 mV of VDD across the bench's 1 Mohm moved IREF by 0.09 %.
+     - medium
+     - The IREF pin is the source of a PMOS cascode held a fixed drop below
+       VDD; the pin current moves 2.6 ppm per mV.
+     - runs/bias_supply.txt; drift row.
+   * - DR-22
+     - M10 alone let I7 follow VDD - n3; a wider M10 added uncorrectable loss.
+     - high
+     - M10 at 1.5 um and a moderate width. The replica-drain master that the
+       plan suggested was tried and dropped: its PMOS cascode cannot reach a
+       drain level above the gate at 1.98 V.
+     - drift row (open, see DR-13).
+   * - DR-23
+     - Vbias4 on M8 moved the loss by about 7 ohm in every variant.
+     - high
+     - Vbias4 now moves n4 against n1, which sets the MOS capacitor across
+       c_q.
+     - ``make spread`` reach table; rejection rows.

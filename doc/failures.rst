@@ -26,6 +26,8 @@ about 0.15 V, M7 is wider and the M9 cascode bias was lowered. The stack is
 still short: `make headroom` shows M9 about 50 mV into triode at tt and about
 200 mV at ss_cold. This entry is open.
 
+Closed: M9 is gone. At ss and -40 C the two LVT gate drives (M7 and M6) leave n3 only about 0.2 V below VDD, which no cascode fits. M10 alone, at 1.5 um, sources I7, and the gyrator_headroom row holds every gyrator device 50 mV clear of triode.
+
 Q trim too weak for the spread of the loss
 ------------------------------------------
 The loss at 1089 MHz moves by about 7 ohm per femtofarad of c_q, while the
@@ -35,6 +37,8 @@ centred at tt by simulation. Between corners the loss differs by 40 to 140 ohm,
 and in mismatch by tens of ohm, because I7 is set by M9 at the edge of triode.
 The trim search finds no notch at ss_cold and ff_hot, and none in 9 of 10
 mismatch samples, even when it starts from the Q DAC ends. This entry is open.
+
+Closed: a MOS capacitor (an LVT device in inversion, drain and source on n4, gate on n1) sits across c_q, and Vbias4 sets n4 - n1 through a replica of M7 and M8, so the sinking Q DAC alone moves the capacitor. Its threshold follows the process corner that the loss follows. The reach is 29 to 89 ohm on the schematic (runs/rs_table.txt).
 
 Stack and notch spread at the corners
 -------------------------------------
@@ -50,6 +54,8 @@ and with the MIM 11.5 % low there the notch stays about 20 % high. These sizes
 were not taken. The corners need a retune of the gyrator itself (a smaller I6
 with a faster M6, a lower I7 with a small M9, a stronger Q DAC). This entry is
 open.
+
+Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q bring K to 1.018 on the schematic (runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
 
 Output still settling 900 ns after the supply ramp
 --------------------------------------------------
@@ -183,3 +189,51 @@ Headroom walk skipped the buffer sink
 The pattern that leaves DAC and bank switches out of the headroom list also
 matched the buffer's current sink MSK. Its unit test caught this, and the pattern
 now takes only numbered switches and the always-on copy.
+
+Centring done on copies without junction areas
+----------------------------------------------
+The gyrator was first centred on hand-made copies of its netlist whose MOS
+lines had no ad, as, pd or ps, so the drain and source junctions were missing.
+The schematic, which has them, put the notch about 60 MHz lower and found no
+notch at tt. Every copy now carries the junction areas the schematic gives, and
+the centring was redone on the schematic and then on the extraction.
+
+Notch lost on the extracted core
+--------------------------------
+The first drawing of the new core extracted 80 fF of wiring on n3, 50 fF on n4
+and 176 fF on N1, most of it from mirror and replica devices interleaved with
+the RF devices. The notch fell to about 800 MHz and its depth to 0.1 dB. The
+layout now keeps the devices whose drains are RF nodes apart from their masters
+and replicas and runs n3, n4, N1 and FILT in a channel of their own, which
+brings n3 to 23.5 fF to quiet nodes, n4 to 12.9 fF and N1 to 73.4 fF. c_L was
+then dropped, since Cgs6 and the wiring make C_n3, R7 came down to 110 ohm for
+more gm7 against the remaining loss, and c_q and the bank were centred on the
+extraction.
+
+Rejection at ff_hot limited by the Q step
+-----------------------------------------
+The MOS capacitor across c_q is steepest at the top codes, where ff_hot and
+ss_cold trim, so one QCODE step there moves the loss by 5 to 9 ohm against the
+2 ohm that 30 dB allows at Z of about 60 ohm. Three attempts were recorded, all
+on the trim bench:
+
+1. The retuned schematic with a 2 uA LSB: 32.3 / 36.0 / 26.4 dB at tt /
+   ss_cold / ff_hot with the replica feed at 60 uA.
+2. A 1.5 uA LSB with c_q centred over the corners, schematic: 35.6 / 31.8 /
+   30.6 dB, and 30.7 dB least in 10 mismatch samples.
+3. The same centred on the extracted core: 44.3 / 30.7 / 29.1 dB, and 34.7 dB
+   least in 10 mismatch samples.
+
+A finer step needs a Q range wider than the 4 bits give, because the supply
+term of I7 (178 ppm per mV through M10's output conductance) spreads the
+nulling code from QCODE 3 at tt to 13 at ss_cold. This entry is open.
+
+Notch follows the supply after trim
+-----------------------------------
+After trim at tt the notch moves 0.14 MHz per mV of VDD, so 10 mV below
+nominal leaves 28.1 dB (schematic, make drift). The bias outputs move only 7 to
+12 ppm per mV; the remaining term is I7, which follows VDD - n3 through M10's
+output conductance, and I6, which follows VDD through the FDAC's PMOS output
+mirror (66 ppm per mV). A replica-drain master for M10 was tried on copies and
+dropped, because its PMOS cascode cannot hold a drain above its gate at
+1.98 V. This entry is open.

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -248,9 +249,11 @@ def transient(corner: Corner, codes, source, stop, name, tmax=3e-12):
 
 
 def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone"):
-    """Channel over image tone at the output in dB, two equal tones of level dBm, last 100 ns of 300 ns."""
+    """Channel over image tone at the output in dB, two equal tones of level dBm, last 100 ns of 200 ns."""
     tones = [(measure.PASSBAND_HZ, level), (trim.TARGET_HZ, level)]
-    stop = 300e-9
+    # The extracted core makes each 3 ps step dear, so the tones settle for 100 ns, many
+    # times the notch's own settling time, before the 100 ns fit window
+    stop = 200e-9
     time, out = transient(corner, codes, tone_source(tones), stop, name, tmax=tmax)
     channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
     print(f"{level:g} dBm tones, tmax {tmax * 1e12:g} ps: channel {1e3 * channel:.4f} mV, "
@@ -260,8 +263,11 @@ def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone
 
 def bench_twotone(corner: Corner):
     codes = trimmed_codes(corner)
-    report(image_db=image_ratio(corner, codes),
-           image_55dbm_db=image_ratio(corner, codes, level=SMALL_TONE_DBM, name="twotone_small"))
+    # The two levels are separate ngspice runs, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        large = pool.submit(image_ratio, corner, codes)
+        small = pool.submit(image_ratio, corner, codes, level=SMALL_TONE_DBM, name="twotone_small")
+        report(image_db=large.result(), image_55dbm_db=small.result())
 
 
 def bench_tmax(corner: Corner):
@@ -281,8 +287,10 @@ def bench_levels(corner: Corner):
 
 def bench_linearity(corner: Corner):
     codes = trimmed_codes(corner)
-    powers = np.arange(-42.0, -17.0, 1.0)
-    dwell, ramp, settle = 20e-9, 0.5e-9, 10e-9
+    # Steps span the expected compression point; each dwells 12 ns, the last 6 ns
+    # (six periods) fitted, which keeps the 3 ps transient short on the extracted core
+    powers = np.arange(-38.0, -21.0, 1.0)
+    dwell, ramp, settle = 12e-9, 0.5e-9, 6e-9
     points = ["0 0"]
     for index, power in enumerate(powers):
         amplitude = measure.dbm_to_peak_volts(power, SOURCE_OHMS)
