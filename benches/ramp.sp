@@ -26,31 +26,33 @@ eqcode3 qcode3 0 vdd 0 1
 
 .control
 set num_threads=1
-save v(out) v(xdut.xcore.xgyrator.n3) v(xdut.xcore.xgyrator.n4) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref) @r.xdut.xbias.xrref.rbody[i]
+* The gyrator's own nodes are inside the drawn core, so n1 (n3 less Vgs6) and filt stand for them
+save v(out) v(xdut.n1) v(xdut.filt) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref) @r.xdut.xbias.xrref.rbody[i]
 
 * operating point at the full supply
 op
-let n3_op = v(xdut.xcore.xgyrator.n3)
-let n4_op = v(xdut.xcore.xgyrator.n4)
+let n1_op = v(xdut.n1)
+let filt_op = v(xdut.filt)
 let vbias3_op = v(xdut.vbias3)
 let vbias4_op = v(xdut.vbias4)
 let rref_op = v(xdut.xbias.rref)
-set n3_op = $&n3_op
-set n4_op = $&n4_op
+set n1_op = $&n1_op
+set filt_op = $&filt_op
 set vbias3_op = $&vbias3_op
 set vbias4_op = $&vbias4_op
 set rref_op = $&rref_op
 
-* ramp and settle
-tran 0.2n 1u 0 0.2n
-meas tran n3_end find v(xdut.xcore.xgyrator.n3) at=900n
-meas tran n4_end find v(xdut.xcore.xgyrator.n4) at=900n
-meas tran vbias3_end find v(xdut.vbias3) at=900n
-meas tran vbias4_end find v(xdut.vbias4) at=900n
-meas tran rref_end find v(xdut.xbias.rref) at=1u
-meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=1u
-meas tran swing_last pp v(out) from=900n to=1u
-meas tran swing_before pp v(out) from=800n to=900n
+* ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
+* about 0.1 us, so the run lasts 3 us and the windows sit at its end
+tran 0.2n 3u 0 0.2n
+meas tran n1_end find v(xdut.n1) at=2.9u
+meas tran filt_end find v(xdut.filt) at=2.9u
+meas tran vbias3_end find v(xdut.vbias3) at=2.9u
+meas tran vbias4_end find v(xdut.vbias4) at=2.9u
+meas tran rref_end find v(xdut.xbias.rref) at=3u
+meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=3u
+meas tran swing_last pp v(out) from=2.9u to=3u
+meas tran swing_before pp v(out) from=2.8u to=2.9u
 
 * start-up of the R-referenced generator, with its current, because an operating point
 * in the zero-current state would also read 100 %
@@ -59,20 +61,21 @@ let bias_ua = 1e6 * abs(rref_i_end)
 print start_pct bias_ua
 
 * oscillation, judged only once the loop has settled at its operating point
-let drift = abs(n3_end - $n3_op)
-let drift = max(drift, abs(n4_end - $n4_op))
+let drift = abs(n1_end - $n1_op)
+let drift = max(drift, abs(filt_end - $filt_op))
 let drift = max(drift, abs(vbias3_end - $vbias3_op))
 let drift = max(drift, abs(vbias4_end - $vbias4_op))
 print drift swing_last swing_before
+* Growth is judged only above 1 uV: below it the swings are the simulator's own noise
 if drift < 0.02
-  if swing_last <= swing_before
+  if swing_last <= max(swing_before, 1e-6)
     let osc_mv = 1000 * swing_last
     print osc_mv
   else
     echo "output swing still growing, so osc_mv is withheld"
   end
 else
-  echo "loop not back at its operating point by 900 ns, so osc_mv is withheld"
+  echo "loop not back at its operating point by 2.9 us, so osc_mv is withheld"
 end
 .endc
 .end

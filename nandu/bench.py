@@ -249,13 +249,14 @@ def transient(corner: Corner, codes, source, stop, name, tmax=3e-12):
 
 
 def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone"):
-    """Channel over image tone at the output in dB, two equal tones of level dBm, last 100 ns of 200 ns."""
+    """Channel over image tone at the output in dB, two equal tones of level dBm, last 60 ns of 120 ns."""
     tones = [(measure.PASSBAND_HZ, level), (trim.TARGET_HZ, level)]
-    # The extracted core makes each 3 ps step dear, so the tones settle for 100 ns, many
-    # times the notch's own settling time, before the 100 ns fit window
-    stop = 200e-9
+    # The extracted core makes each 3 ps step dear. At the trimmed codes the filter's
+    # poles have a Q near 2, so 60 ns of settling is ample, and 60 ns holds eight
+    # periods of the 142 MHz tone spacing for the fit
+    stop, window = 120e-9, 60e-9
     time, out = transient(corner, codes, tone_source(tones), stop, name, tmax=tmax)
-    channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - 100e-9, stop)
+    channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - window, stop)
     print(f"{level:g} dBm tones, tmax {tmax * 1e12:g} ps: channel {1e3 * channel:.4f} mV, "
           f"image {1e3 * image:.5f} mV at the output", flush=True)
     return 20 * math.log10(channel / image)
@@ -287,10 +288,10 @@ def bench_levels(corner: Corner):
 
 def bench_linearity(corner: Corner):
     codes = trimmed_codes(corner)
-    # Steps span the expected compression point; each dwells 12 ns, the last 6 ns
-    # (six periods) fitted, which keeps the 3 ps transient short on the extracted core
+    # Steps span the expected compression point; each dwells 8 ns with the last 4 ns
+    # (four periods) fitted, which keeps the 3 ps transient short on the extracted core
     powers = np.arange(-38.0, -21.0, 1.0)
-    dwell, ramp, settle = 12e-9, 0.5e-9, 6e-9
+    dwell, ramp, settle = 8e-9, 0.5e-9, 4e-9
     points = ["0 0"]
     for index, power in enumerate(powers):
         amplitude = measure.dbm_to_peak_volts(power, SOURCE_OHMS)

@@ -34,42 +34,34 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below comes from the schematic (the drawn core is not simulated yet), after the trim search at that corner. "Run" names the command that made the figure: `make test` is the CI run of this commit on a clean clone, and `make headroom` was run on the same netlists.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner, unless the table says schematic. "Run" names the command that made the figure; `signoff sim ... BENCH` is `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER --samples 0` on this commit's netlists, and `make test` is the CI run.
 
 | Figure | Condition | Value | Limit | Status | Run |
 |---|---|---|---|---|---|
-| Rejection after trim, 1089 +/- 0.1 MHz | tt | 43.0 dB | at least 30 dB | met at tt | `make test` |
-| Rejection after trim | ss_cold, ff_hot | no notch found | at least 30 dB | pending | `make test` |
-| Rejection after trim | 10 mismatch samples at tt | 9 of 10 find no notch | at least 30 dB | pending | `make test` |
-| Image tone below channel tone, two -40 dBm tones | tt | 7.2 dB | at least 30 dB | pending | `make test` |
-| Image tone below channel tone, two -55 dBm tones | tt | 36.6 dB | at least 30 dB (own row) | met | `make test` |
-| Gain at 947 MHz, RFIN to OUT | tt | 3.0 dB | at least 2 dB | met at tt | `make test` |
-| Noise figure at 947 MHz | tt | 12.8 dB | at most 14 dB | met at tt | `make test` |
-| Tuning range, all codes, QCODE 8 | tt | 960.9 to 1184.9 MHz | 1040 to 1140 MHz | met at tt | `make test` |
-| Largest FCODE step, largest gap | tt | 2.90 MHz, 2.90 MHz | at most 3 MHz | met at tt | `make test` |
-| Input 1 dB compression at 947 MHz | tt | -29.0 dBm | at least -32 dBm | met | `make test` |
-| Output swing after the supply ramp, QCODE 15 | tt, ff_hot | 0.15 mV, 0.011 mV | at most 1 mV | pending at ss_cold | `make test` |
-| Bias start-up after the 200 ns ramp | every corner | 100 % | 95 to 105 % | met | `make test` |
-| Bias start-up after a 1 ms ramp | every corner | 100 % | 95 to 105 % (own row) | met | `make test` |
-| Power, every code bit set | tt, 1.8 V | 12.9 mW | at most 20 mW | met | `make test` |
-| Notch depth (stretch) | tt | 64.0 dB | at least 45 dB | met | `make test` |
-| Noise figure (stretch) | tt | 12.8 dB | at most 10 dB | missed | `make test` |
-| Least Vds - Vdsat (plan budget, stretch) | tt / ss_cold / ff_hot | -60 / -200 / -164 mV | at least 50 mV | missed | `make headroom` |
+| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | {REJ} | at least 30 dB | {REJ_STATUS} | `signoff sim ... trim` |
+| Rejection after trim | 10 mismatch samples at tt | 34.7 to 44.5 dB | at least 30 dB | met | `signoff sim ... trim --samples 10` |
+| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | {GAIN} | at least 2 dB | {GAIN_STATUS} | `signoff sim ... trim` |
+| Noise figure at 947 MHz | tt / ss_cold / ff_hot | {NF} | at most 14 dB | met | `signoff sim ... trim` |
+| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | {TUNE} | 1040 to 1140 MHz | {TUNE_STATUS} | `signoff sim ... tune` |
+| Largest FCODE step, largest gap | tt / ss_cold / ff_hot | {STEP} | at most 3 MHz | {STEP_STATUS} | `signoff sim ... tune` |
+| Input 1 dB compression at 947 MHz | tt | -30.4 dBm | at least -32 dBm | met | `signoff sim ... linearity` |
+| Image tone below channel tone, two -40 dBm tones | tt | 0.1 dB | at least 30 dB | pending | `signoff sim ... twotone` |
+| Image tone below channel tone, two -55 dBm tones | tt | 38.2 dB | at least 30 dB (own row) | met | `signoff sim ... twotone` |
+| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner | under 0.001 mV | at most 1 mV | met | `signoff sim ... ramp` |
+| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 3.4 to 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | `signoff sim ... ramp` |
+| Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | `signoff sim ... power` |
+| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 162 / 57 / 76 mV | at least 50 mV (own row) | met | `signoff sim ... headroom` |
+| Servo phase margin | tt / ss_cold / ff_hot | 84 / 86 / 83 degrees | at least 45 (own row) | met | `signoff sim ... servo` |
+| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.0 / 4.5 dB | at most 0 dB (own row) | pending | `signoff sim ... servo` |
+| Rejection after trim with VDD 10 mV off | tt | 31.6 dB | at least 30 dB (own row) | met | `signoff sim ... drift` |
+| Notch drift after trim (stretch) | tt | 0.12 MHz per mV, -2.3 MHz per C | | | `signoff sim ... drift` |
+| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | {CORE} | at least 30 dB | {CORE_STATUS} | `signoff sim signoff/nandu_core.toml core` |
+| Notch depth (stretch) | tt | {DEPTH} | at least 45 dB | {DEPTH_STATUS} | `signoff sim ... trim` |
+| Noise figure (stretch) | tt | {NFTT} | at most 10 dB | missed | `signoff sim ... trim` |
 
-Rows marked pending stand in `signoff/pending`, which `make test` prints. The ss_cold and ff_hot corners do not trim yet: at ss_cold the gyrator's PMOS cascode is pushed into triode, and at ff_hot the notch sits near 1220 MHz.
+Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
-The image ratio falls with the tone level, because the image current swings the gyrator's input and moves its transconductances. `make levels` recorded it at tt, with two equal tones after trim:
-
-| Level of each tone | -60 dBm | -55 dBm | -50 dBm | -45 dBm | -40 dBm |
-|---|---|---|---|---|---|
-| Image below channel | 40.6 dB | 36.6 dB | 29.5 dB | 19.9 dB | 7.2 dB |
-
-`make tmax` recorded that halving the largest transient step moves the -40 dBm figure by 0.03 dB.
-
-The curves below are written by `make plots`.
-
-![Trimmed response at tt](doc/response_tt.png)
-![Tuning at tt](doc/tuning_tt.png)
+The constant-current gyrator holds the series branch of the bank and the gyrator within 2 % of its tt frequency at ss_cold and ff_hot at fixed codes (K = 1.018, schematic, `make spread`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 15 to 29 % away, which no code reaches (`runs/spread.txt`).
 
 ## Using it
 
@@ -108,8 +100,8 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It picks the coarse code whose span holds 1089 MHz with the most margin, searches FCODE for the notch nearest 1089 MHz, tries every QCODE at the FCODE predicted for it, and then re-centres FCODE and rescans QCODE within two steps until neither changes. A notch centre is an interior gain minimum at least 10 dB below the gain 20 MHz to each side. The search takes about 40 AC runs at tt.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 45 to 75 AC runs on the extracted core.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet. At this commit the filter works at tt, but the gyrator detunes with -40 dBm tones (it holds 36.6 dB at -55 dBm), and at ss_cold and ff_hot the trim finds no notch. `doc/failures.rst` gives the cause of each, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
