@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png trim headroom spread drift tmax levels bias-supply plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread crossings drift tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -59,6 +59,11 @@ JOBS ?= 2
 spread: netlists
 	$(PYTHON) scripts/spread.py -j $(JOBS) $(if $(CODES),--codes $(CODES))
 
+# The whole filter's trim, headroom, servo and ramp benches at each crossing of the
+# corners, on the extracted core, recorded in runs/crossings.txt; gates nothing
+crossings: netlists layout
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
 # Recorded runs: each keeps the line signoff prints for every run, a failed run
 # too, and the target fails when nothing was recorded.
 
@@ -101,10 +106,18 @@ plots: netlists
 	-signoff sim signoff/nandu_notch.toml tune --corner tt
 	$(PYTHON) scripts/plots.py
 
+# The configurations run side by side, because the drawn core's checks are mostly
+# single-threaded; each one's log is printed whole once both have ended
 test: netlists layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+	@mkdir -p build
+	pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -34,8 +34,8 @@ set devices {
     CG2    mim       20     20     1    {VG2 VSS}                cbias
     C3     mim       30     30     1    {VBIAS3 VSS}             cbias
     C4     mim       30     30     1    {VBIAS4 VSS}             cbias
-    CU0    mim       5.0    5.0    1    {u0 FILT}                array
-    CU1    mim       7.4    7.4    1    {u1 FILT}                array
+    CU0    mim       5.66   5.66   1    {u0 FILT}                array
+    CU1    mim       8.32   8.32   1    {u1 FILT}                array
     CN     mim       15.0   15.0   1    {N1 FILT}                array
     CQ     mim       3.85   3.85   1    {N1 n4}                  array
     MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank

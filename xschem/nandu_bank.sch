@@ -22,8 +22,8 @@ T {0.46 pF notch capacitor, top plate on n1; large for a small branch reactance}
 T {and so a small loss to trim} 20 0 0 0 0.2 0.2 {}
 N 0 -200 0 -30 {lab=FILT}
 N 0 30 0 200 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 2 0 {name=CU0 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
-T {50 fF, one span of the FDAC down, spans overlapping} 320 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 2 0 {name=CU0 model=cap_mim_m3_1 W=5.66 L=5.66 MF=1 spiceprefix=X}
+T {64 fF, one span down} 320 -100 0 0 0.2 0.2 {}
 N 300 -200 300 -110 {lab=FILT}
 N 300 -50 300 -20 {lab=u0}
 N 300 -20 300 30 {lab=u0}
@@ -48,8 +48,8 @@ T {holds u0 at n1's level while the switch is off} 420 30 0 0 0.2 0.2 {}
 N 300 -20 400 -20 {lab=u0}
 N 400 -20 400 10 {lab=u0}
 N 400 70 400 200 {lab=N1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -80 2 0 {name=CU1 model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
-T {0.11 pF, two spans down} 620 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -80 2 0 {name=CU1 model=cap_mim_m3_1 W=8.32 L=8.32 MF=1 spiceprefix=X}
+T {0.14 pF, two spans down} 620 -100 0 0 0.2 0.2 {}
 N 600 -200 600 -110 {lab=FILT}
 N 600 -50 600 -20 {lab=u1}
 N 600 -20 600 30 {lab=u1}

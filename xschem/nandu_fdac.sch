@@ -14,7 +14,7 @@ C {ipin.sym} -300 -220 0 0 {name=p6 lab=FCODE3}
 C {ipin.sym} -300 -190 0 0 {name=p7 lab=FCODE4}
 C {opin.sym} -300 -160 0 0 {name=p8 lab=IOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
-W=18.6 L=1 nf=2 mult=1
+W=14.3 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l9D lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l9G lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l9S lab=sm}
 C {lab_pin.sym} 20 0 0 1 {name=l9B lab=VSS}
-T {master at 20 uA, 1.86 x the unit scale so the LSB gives 2.5 MHz at most on the extracted core} 60 -10 0 0 0.2 0.2 {}
+T {master at 20 uA, 1.43 x the unit scale so the LSB gives 2.5 MHz at most} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSM
 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l10S lab=VSS}
 C {lab_pin.sym} 20 960 0 1 {name=l10B lab=VSS}
 T {always-on copy of the unit switches} 60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=MNB
-W=75.7 L=1 nf=8 mult=1
+W=58.2 L=1 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -72,7 +72,7 @@ C {lab_pin.sym} 820 290 0 1 {name=l12D lab=sum}
 C {lab_pin.sym} 780 320 0 0 {name=l12G lab=IB}
 C {lab_pin.sym} 820 350 0 1 {name=l12S lab=s0}
 C {lab_pin.sym} 820 320 0 1 {name=l12B lab=VSS}
-T {LSB 0.56 uA, 2.5 MHz of notch at the lowest current} 860 310 0 0 0.2 0.2 {}
+T {LSB 0.73 uA, 2.5 MHz of notch at the lowest current} 860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN1
 W=1.05 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
