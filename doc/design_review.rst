@@ -144,8 +144,8 @@ Findings from the first cut's measurements
      - The gyrator and both DACs take constant currents from IREF, and the
        input stage too. The constant-gm generator feeds only the buffer.
      - tune rows at every corner and ``make spread``. K =
-       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 1.018 on the
-       schematic (runs/spread.txt).
+       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 0.943 on the
+       schematic branch (runs/spread.txt).
    * - DR-12
      - M9 and M10 at the triode edge made I7, f_z and the loss follow the
        supply.
@@ -187,8 +187,12 @@ Findings from the first cut's measurements
      - The crossings move f_z further than the locked corners.
      - medium
      - Recorded, not mended: the locked corners stay as they are.
-     - ``make spread`` (runs/spread.txt). The crossings that fail are listed
-       in signoff/pending under keys with no colon.
+     - ``make spread`` (runs/spread.txt) for the branch and ``make
+       crossings`` (runs/crossings.txt) for the whole filter's trim, headroom,
+       servo and ramp benches. The trim finds no code at four crossings and
+       2.4 dB at the fifth, and the two hot crossings with high passives still
+       ring at QCODE 15 after the ramp; all five are listed in signoff/pending
+       under keys with no colon.
 
 Review of the revised plan and feasibility runs
 -----------------------------------------------
@@ -215,11 +219,14 @@ Review of the revised plan and feasibility runs
      - high
      - Constant currents, device capacitance in C_n3, and the MOS capacitor,
        whose threshold raises f_s where the MIM lowers it.
-     - tune rows at every corner; K = 1.018 on the schematic.
+     - tune rows at every corner; K = 0.943 on the schematic branch
+       (runs/spread.txt). The tuning rows stay open at ss_cold and ff_hot.
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.
      - medium
-     - FDAC LSB cut to 0.73 uA (steps under 2.5 MHz at tt); the trim walks
+     - FDAC LSB cut to 0.73 uA (adjacent codes at most 2.12 MHz apart at
+       tt; the tuning_step row reads 3.20 MHz where one code's notch falls
+       under the map's 10 dB, listed in signoff/pending); the trim walks
        every QCODE and tries the neighbouring span near an FCODE end.
      - rejection and tuning_step rows.
    * - DR-20

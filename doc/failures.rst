@@ -55,7 +55,7 @@ were not taken. The corners need a retune of the gyrator itself (a smaller I6
 with a faster M6, a lower I7 with a small M9, a stronger Q DAC). This entry is
 open.
 
-Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q bring K to 1.018 on the schematic (runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
+Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q brought K to 1.018 on the schematic branch when this was closed (0.943 after the later centring on the extracted core, runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
 
 Output still settling 900 ns after the supply ramp
 --------------------------------------------------
@@ -237,3 +237,37 @@ output conductance, and I6, which follows VDD through the FDAC's PMOS output
 mirror (66 ppm per mV). A replica-drain master for M10 was tried on copies and
 dropped, because its PMOS cascode cannot hold a drain above its gate at
 1.98 V. This entry is open.
+
+Tuning map loses codes away from the trimmed span
+-------------------------------------------------
+The tune bench maps every code at the QCODE that trim chose, and a code counts
+only where its notch lies 10 dB below the gain 20 MHz to each side. The loss
+scales with the bank's reactance, so the spans away from the trimmed one are
+shallower: at tt (trimmed at COARSE 1, QCODE 3) COARSE 0 loses FCODE 25 to 31,
+and COARSE 3 FCODE 9 reads 10.0 dB between FCODE 8 and 10 at 10.1 dB
+(``signoff sim ... tune --corner tt``). The step over that missing code is
+3.20 MHz, against at most 2.12 MHz between adjacent codes. At ss_cold and
+ff_hot whole spans lose their notch, which leaves the tuning range short and
+gaps of 18 and 32 MHz. A finer FDAC LSB (0.56 uA) with regraded bank units was
+tried on the extracted core and dropped, because one mismatch sample, whose
+f_s lay 8 % high from bias-mirror mismatch, then fell outside every span. A
+bank whose loss does not scale with its reactance, or a Q DAC with more range,
+is needed. This entry is open.
+
+Crossed corners out of reach, and ringing at QCODE 15
+-----------------------------------------------------
+The whole filter was run once at each crossing of the corners (``make
+crossings``, extracted core, runs/crossings.txt). The temperature term of the
+gyrator is the largest single factor (f_s +14.5 % at -40 C and -11.5 % at
+85 C, ``make spread``); at the locked corners the process and the passives
+cancel it, at the crossings they add to it. The trim found no code at four
+crossings and ended at 2.4 dB at ff, -40 C, 1.98 V, low passives, where every
+span lies above 1227 MHz. At the two hot crossings with high passives the
+output still swings 48 and 33 mV peak-to-peak 2.9 us after the supply ramp at
+QCODE 15, so the Q DAC's top codes take the loss below zero there. Bias
+cascodes (MPN, MPG2C, MPCC) and the buffer's PMOS source leave saturation at
+the hot crossings. The input-stage servo keeps 84 to 86 degrees of phase
+margin and the bias starts at all five. Nothing was changed: the tuning span
+would have to reach 19 % below and 28 % above tt, against 8 % either side of
+the notch at tt now (997 to 1162 MHz). The crossings are listed in
+signoff/pending. This entry is open.

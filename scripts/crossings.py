@@ -88,15 +88,22 @@ def run_bench(point, bench, cells):
         log = result.stdout + result.stderr
         (folder / "command.log").write_text(log)
         if result.returncode != 0:
-            return point.name, bench, None, "\n".join(log.strip().splitlines()[-3:])
+            spans = [line.strip() for line in log.splitlines() if re.match(r"coarse \d: ", line)]
+            return point.name, bench, None, "\n".join([log.strip().splitlines()[-1], *spans])
+    # Lines kept beside the figures: the trim's span map, the ramp's verdict, the least device
+    kept = [line.strip() for line in log.splitlines()
+            if re.match(r"coarse \d: ", line) or "withheld" in line
+            or re.match(r"(drift|swing_last|swing_before) = ", line)]
+    least = [line for line in log.splitlines() if "Vds - Vdsat" in line][:1]
+    kept += [f"least: {line.strip()}" for line in least]
     figures = {}
     for line in log.splitlines():
         match = FIGURE_RE.match(line)
         if match and match.group(1).lower() in FIGURES[bench]:
             figures[match.group(1).lower()] = match.group(2)
     if not figures:
-        return point.name, bench, None, "none of " + ", ".join(FIGURES[bench]) + " was printed"
-    return point.name, bench, figures, ""
+        return point.name, bench, None, "\n".join(["none of " + ", ".join(FIGURES[bench]) + " was printed", *kept])
+    return point.name, bench, figures, "\n".join(kept)
 
 
 def netlist_commit():
@@ -123,11 +130,9 @@ def main(argv=None):
     lines = ["# The whole filter's shortest benches at the crossed corners, outside sign-off",
              f"# Written by scripts/crossings.py (make crossings) on commit {netlist_commit()};",
              "# the core extracted by sign-off, the other cells as schematics. Each point's trim ran",
-             "# its own search there. A bench that failed is written as failed, with its last lines.",
-             "# tt reference (signoff sim headroom --corner tt): "
-             + ", ".join(f"{k} = {v}" for k, v in
-                         ((m.group(1), m.group(2)) for m in map(FIGURE_RE.match, tt_log.splitlines()) if m)
-                         if k in FIGURES["headroom"]),
+             "# its own search there, and its span lines (FCODE 0 to 31 at a start QCODE) are kept.",
+             "# A bench that failed is written as failed, with its last line.",
+             *(f"# tt reference: {line}" for line in tt_log.splitlines() if line.startswith("headroom tt:")),
              ""]
     for point in branch.CROSSINGS:
         lines.append(f"{point.name}: {point.process}, {point.temp:g} C, {point.vdd:g} V, passives {point.passives}")
@@ -140,7 +145,8 @@ def main(argv=None):
                     text += "; not printed: " + ", ".join(missing)
                 lines.append(f"  {bench:9s} {text}")
             else:
-                lines.append(f"  {bench:9s} failed: " + " / ".join(note.splitlines()))
+                lines.append(f"  {bench:9s} failed: {note.splitlines()[0]}")
+            lines.extend(f"  {'':9s} {extra}" for extra in note.splitlines()[0 if figures else 1:])
         lines.append("")
     RECORD.write_text("\n".join(lines))
     print(f"wrote {RECORD.relative_to(ROOT)}")

@@ -9,9 +9,10 @@ RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffe
                                     |
                                     n1
                                     |
-                                    nandu_gyrator: M5..M10, CQ (n1 to n4), CL (n3 to n1)
+                                    nandu_gyrator: M5 sink, M6 follower, M7, M8 cascode, M10 source,
+                                    c_q and a MOS capacitor MV from n1 to n4
                                     M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
-                                    M8 gate    <- Vbias4 <- nandu_qdac <- QCODE[3:0]
+                                    M8 gate    <- Vbias4 = replica of n1 + Vgs8, less the sink of nandu_qdac <- QCODE[3:0]
 
 IREF (10 uA) -> nandu_bias: IREF mirror -> input stage, gyrator, both DACs; IREF + constant-gm share -> buffer
 ```
@@ -61,7 +62,7 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
-The constant-current gyrator holds the series branch of the bank and the gyrator within 2 % of its tt frequency at ss_cold and ff_hot at fixed codes (K = 1.018, schematic, `make spread`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 15 to 29 % away, which no code reaches (`runs/spread.txt`).
+At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 3.3 % of its tt frequency at ss_cold and ff_hot (K = 0.943, schematic branch, `make spread` on commit 9c851c6, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 28 % away, and the whole filter run at each crossing (`make crossings`, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.4 dB at the fifth. At the two hot crossings with high passives the output still swings 33 to 48 mV peak-to-peak 2.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
 
 ## Using it
 
@@ -73,11 +74,11 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## Layout
 
-The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The bias mirrors (MNB with MN10, M10R with MQF) are interdigitated between dummies. A device whose drain is a notch or gyrator node is not interleaved with its master or replica, because the shared straps of an interleaved group would run bias and replica nets alongside n1, n3 and n4. M5 with M5R, M10 with M10R, M7 with M7Q and M8 with M8Q are drawn as neighbouring groups instead, with a dummy at each outer end. c_n, the bank units, c_q and c_L share one MIM array inside a ring of dummies, with c_q and c_L at the end nearest the gyrator. The gyrator's bias capacitors sit with the other decoupling capacitors.
+The core is drawn as one Magic cell, `nandu_core`, by `layout/nandu_core.tcl` from the kit's own device generators. The table at the top of the script holds every device's size and nets, one line each, and the floorplan below it places the devices in groups. The bias mirrors (MNB with MN10, M10R with MQF) are interdigitated between dummies. A device whose drain is a notch or gyrator node is not interleaved with its master or replica, because the shared straps of an interleaved group would run bias and replica nets alongside n1, n3 and n4. M5 with M5R, M10 with M10R, M7 with M7Q and M8 with M8Q are drawn as neighbouring groups instead, with a dummy at each outer end. c_n, the bank units and c_q share one MIM array inside a ring of dummies, with c_q at the end nearest the gyrator. The gyrator's bias capacitors sit with the other decoupling capacitors.
 
 filt, n1, n3, n4 and the bank nodes run in a channel of their own between the array and the devices that drive them, and every other net of those devices leaves on the far side. Each device has its gate contacts at the end where its gate net leaves. M6 sits in its own p-well in deep n-well, tied to n1 by one row of taps, and the p-well is no larger than the diffusion and n-well rules allow. Every substrate tap is on VSS.
 
@@ -85,14 +86,14 @@ The extracted netlist (`signoff extract signoff/nandu_core.toml nandu_core`, wri
 
 | Node | Wiring capacitance | Largest parts |
 |---|---|---|
-| filt | 182 fF | M2, M3 and M4 contacts (to x, s3, VDD), 36 fF to VSS, 25 fF to n1 |
-| n1 | 122 fF | M6 p-well and contacts 33 fF to VDD, M5 contacts 13 fF, 16 fF to VSS, 25 fF to filt, 15 fF to n3, 9 fF to n4 |
-| n3 | 40 fF | M10 drain contacts 11 fF to g10 and VDD, M6 gate 6 fF to VDD, 5 fF to VSS, 15 fF to n1 |
-| n4 | 24 fF | M7 contacts 5 fF to s7, 7 fF to VSS, 9 fF to n1 |
+| filt | 179 fF | 35 fF to VSS, 30 fF to VDD, 32 fF to x and 29 fF to s3 (M2, M3 and M4 contacts), 22 fF to n1 |
+| n1 | 114 fF | 33 fF to VDD (M6 p-well and contacts), 22 fF to filt, 14 fF to VSS, 12 fF to n3, 8 fF to n4, 7 fF to s5 |
+| n3 | 36 fF | 12 fF to n1, 11 fF to VDD and 6 fF to g10 (M10 drain contacts), 4 fF to VSS |
+| n4 | 22 fF | 8 fF to n1, 7 fF to VSS, 5 fF to s7 (M7 contacts) |
 
 Most of what is left to VDD, g10, s5 and s7 lies between a device's contact stripes and its own gate and source, and grows with the device's width, not with the number of fingers. Drawing M6 with 10, 16 or 24 fingers instead of 20 moved n1's capacitance to VDD by less than 1 fF, so M6 keeps the schematic's 20.
 
-Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value between its plates, because it applies its metal 4 to metal 3 overlap rule under the top plate. The top plate shields metal 4 from metal 3 there, so this part is most likely counted twice. It makes up 23 fF of the 25 fF between filt and n1 (across c_n), 1.8 fF across c_L and 1.9 fF across c_q.
+Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value between its plates, because it applies its metal 4 to metal 3 overlap rule under the top plate. The top plate shields metal 4 from metal 3 there, so this part is most likely counted twice. By that ratio it makes up about 21 fF of the 22 fF between filt and n1 (across c_n) and about 1.5 fF of the 8 fF between n1 and n4 (across c_q).
 
 `signoff/nandu_core.toml` checks DRC and LVS of the drawn core against the three cell netlists under `spice/nandu_core.spice`, extracts its capacitance, and plants a floating dummy gate to show that LVS catches it. `make layout-png` redraws the picture below.
 
