@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png trim headroom spread crossings drift tmax levels bias-supply plots test clean
+.PHONY: all netlists layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -63,6 +63,11 @@ spread: netlists
 # corners, on the extracted core, recorded in runs/crossings.txt; gates nothing
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# The notch at the tt trim codes (CODES="1 8 3"), core as schematic against extracted
+fz-compare: netlists layout
+	@test -n "$(CODES)" || { echo 'give the tt trim codes: make fz-compare CODES="C F Q"'; exit 1; }
+	$(PYTHON) scripts/fz_compare.py --codes $(CODES)
 
 # Recorded runs: each keeps the line signoff prints for every run, a failed run
 # too, and the target fails when nothing was recorded.

@@ -271,3 +271,19 @@ margin and the bias starts at all five. Nothing was changed: the tuning span
 would have to reach 19 % below and 28 % above tt, against 8 % either side of
 the notch at tt now (997 to 1162 MHz). The crossings are listed in
 signoff/pending. This entry is open.
+
+Operating point not unique at a few top QCODEs
+----------------------------------------------
+Tried as a way to shorten the AC runs, whose operating point takes about two
+thirds of each run: the operating point solved at reltol 1e-4 from nodesets
+of another code. ``scripts/op_paths.py`` compares that with the benches' way
+(reltol 1e-3 from scratch, ending in gmin stepping) and with reltol 1e-6 from
+scratch (runs/op_paths_ss_cold.txt). At ss_cold the benches' way agrees with
+the tight solve at the trim codes (1089.426 MHz at COARSE 1, FCODE 0,
+QCODE 13) and at five of the six other codes, but at COARSE 3, FCODE 0,
+QCODE 15 the notch lies 0.29 MHz lower. Started from nodesets, the notch moved
+by up to 0.46 MHz, 0.20 MHz at the trim codes. The nodesets were not taken.
+The operating point near the top QCODEs at ss_cold is not pinned to the
+precision that a 30 dB notch needs (about 0.1 MHz); its cause is not yet
+found. At ff_hot the three ways agree at every code that shows a notch, the
+trim codes among them (runs/op_paths_ff_hot.txt). This entry is open.

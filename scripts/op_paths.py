@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Notch centre at a few codes with the operating point reached by three solver paths.
+
+The benches solve each operating point from scratch at ngspice's default
+tolerances (reltol 1e-3), which falls back to gmin stepping on the whole filter.
+This script repeats the same AC sweeps with the operating point solved at
+reltol 1e-6 (vntol 1e-9, abstol 1e-15), and at reltol 1e-4 started from
+nodesets taken from the operating point at COARSE 1, FCODE 16, QCODE 8. Where
+the three centres differ, the operating point itself is not unique to the
+precision the notch needs. The cells and header come from a sign-off run of
+the headroom bench at the corner, which this script starts first; the result
+goes to runs/op_paths_CORNER.txt.
+"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nandu import bench, measure, spice, trim  # noqa: E402
+
+CONFIG = "signoff/nandu_notch.toml"
+CORNERS = {"tt": (1.8, 27.0), "ss_cold": (1.62, -40.0), "ff_hot": (1.98, 85.0)}
+# Both ends of the map, and the trim codes at tt, ss_cold and ff_hot
+CODES = ((0, 0, 0), (0, 31, 0), (2, 16, 8), (3, 0, 15), (3, 31, 15), (1, 8, 3), (1, 0, 13), (0, 15, 9))
+
+
+def session(corner, extra, name):
+    deck = bench.filter_deck(corner, "vsrc src 0 dc 0 ac 1").replace(".end\n", extra + ".end\n")
+    plant = bench.Filter.__new__(bench.Filter)
+    plant.corner, plant.bits, plant.runs = corner, None, 0
+    plant.session = spice.Session(deck, corner.folder, name=name)
+    return plant
+
+
+def centres(corner, extra, name):
+    """{codes: notch centre in MHz or None} with the given deck options."""
+    plant = session(corner, extra, name)
+    found = {}
+    try:
+        for codes in CODES:
+            freq, gain = plant.plant(*codes, *trim.WIDE_SWEEP)
+            try:
+                found[codes] = measure.notch(freq, gain, depth=3.0)[0] / 1e6
+            except measure.NoNotch:
+                found[codes] = None
+    finally:
+        plant.session.close()
+    return found
+
+
+def nodesets(corner):
+    plant = session(corner, "", "nodeset_source")
+    try:
+        plant.set_codes(1, 16, 8)
+        plant.session.command("op")
+        names = [line.split(":")[0].strip() for line in plant.session.command("display").splitlines()
+                 if ": voltage" in line]
+        values = {name: float(np.real(plant.session.vector(name))[0]) for name in names}
+    finally:
+        plant.session.close()
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in values.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="ss_cold")
+    arguments = parser.parse_args(argv)
+    command = ["signoff", "sim", CONFIG, "headroom", "--corner", arguments.corner, "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / "build" / "signoff" / "nandu_notch.sim.headroom" / "spec" / "headroom" / arguments.corner
+    if result.returncode != 0 or not (folder / "cells.spice").is_file():
+        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    vdd, temp = CORNERS[arguments.corner]
+    work = ROOT / "build" / "op_paths" / arguments.corner
+    work.mkdir(parents=True, exist_ok=True)
+    corner = bench.Corner(arguments.corner, vdd, temp, folder / "header.spice", folder / "cells.spice", work)
+    paths = {"default": centres(corner, "", "default"),
+             "tight": centres(corner, ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n", "tight"),
+             "nodeset": centres(corner, ".options reltol=1e-4\n" + nodesets(corner), "nodeset")}
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [f"# Notch centre (MHz) at {arguments.corner} with the operating point reached three ways",
+             f"# Written by scripts/op_paths.py on commit {head}, core extracted; default: reltol 1e-3 from",
+             "# scratch (the benches' way); tight: reltol 1e-6, vntol 1e-9, abstol 1e-15 from scratch;",
+             "# nodeset: reltol 1e-4 from the operating point at COARSE 1, FCODE 16, QCODE 8",
+             f"{'codes':>12} {'default':>10} {'tight':>10} {'nodeset':>10} {'spread':>8}"]
+    for codes in CODES:
+        values = [paths[path][codes] for path in ("default", "tight", "nodeset")]
+        known = [value for value in values if value is not None]
+        spread = f"{max(known) - min(known):8.3f}" if len(known) == 3 else f"{'':>8}"
+        text = " ".join(f"{value:10.3f}" if value is not None else f"{'no notch':>10}" for value in values)
+        lines.append(f"{'%d/%d/%d' % codes:>12} {text} {spread}")
+    record = ROOT / "runs" / f"op_paths_{arguments.corner}.txt"
+    record.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,30 +35,33 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner, unless the table says schematic. "Run" names the command that made the figure; `signoff sim ... BENCH` is `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER --samples 0` on this commit's netlists, and `make test` is the CI run.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from one CI run, `make test` on a clean clone of commit 9e8bf68 (39 minutes), whose bench logs under `build/signoff/` print them; "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
 
-| Figure | Condition | Value | Limit | Status | Run |
+| Figure | Condition | Value | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | {REJ} | at least 30 dB | {REJ_STATUS} | `signoff sim ... trim` |
-| Rejection after trim | 10 mismatch samples at tt | 34.7 to 44.5 dB | at least 30 dB | met | `signoff sim ... trim --samples 10` |
-| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | {GAIN} | at least 2 dB | {GAIN_STATUS} | `signoff sim ... trim` |
-| Noise figure at 947 MHz | tt / ss_cold / ff_hot | {NF} | at most 14 dB | met | `signoff sim ... trim` |
-| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | {TUNE} | 1040 to 1140 MHz | {TUNE_STATUS} | `signoff sim ... tune` |
-| Largest FCODE step, largest gap | tt / ss_cold / ff_hot | {STEP} | at most 3 MHz | {STEP_STATUS} | `signoff sim ... tune` |
-| Input 1 dB compression at 947 MHz | tt | -30.4 dBm | at least -32 dBm | met | `signoff sim ... linearity` |
-| Image tone below channel tone, two -40 dBm tones | tt | 0.1 dB | at least 30 dB | pending | `signoff sim ... twotone` |
-| Image tone below channel tone, two -55 dBm tones | tt | 38.2 dB | at least 30 dB (own row) | met | `signoff sim ... twotone` |
-| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner | under 0.001 mV | at most 1 mV | met | `signoff sim ... ramp` |
-| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 3.4 to 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | `signoff sim ... ramp` |
-| Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | `signoff sim ... power` |
-| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 162 / 57 / 76 mV | at least 50 mV (own row) | met | `signoff sim ... headroom` |
-| Servo phase margin | tt / ss_cold / ff_hot | 84 / 86 / 83 degrees | at least 45 (own row) | met | `signoff sim ... servo` |
-| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.0 / 4.5 dB | at most 0 dB (own row) | pending | `signoff sim ... servo` |
-| Rejection after trim with VDD 10 mV off | tt | 31.6 dB | at least 30 dB (own row) | met | `signoff sim ... drift` |
-| Notch drift after trim (stretch) | tt | 0.12 MHz per mV, -2.3 MHz per C | | | `signoff sim ... drift` |
-| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | {CORE} | at least 30 dB | {CORE_STATUS} | `signoff sim signoff/nandu_core.toml core` |
-| Notch depth (stretch) | tt | {DEPTH} | at least 45 dB | {DEPTH_STATUS} | `signoff sim ... trim` |
-| Noise figure (stretch) | tt | {NFTT} | at most 10 dB | missed | `signoff sim ... trim` |
+| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | 44.3 / 30.7 / 29.1 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | trim |
+| Rejection after trim | 10 mismatch samples at tt | 34.7 to 44.5 dB | at least 30 dB | met | trim, 10 samples |
+| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | 3.20 / 2.28 / 3.48 dB | at least 2 dB | met | trim |
+| Noise figure at 947 MHz | tt / ss_cold / ff_hot | 12.6 / 12.0 / 12.7 dB | at most 14 dB | met | trim |
+| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | 997 to 1162 / 1050 to 1133 / 1062 to 1108 MHz | 1040 to 1140 MHz | met at tt, pending at ss_cold and ff_hot | tune |
+| Largest FCODE step | tt / ss_cold / ff_hot | 3.20 / 2.82 / 2.04 MHz | at most 3 MHz | pending at tt | tune |
+| Largest gap in 1040 to 1140 MHz | tt / ss_cold / ff_hot | 2.12 / 18.3 / 31.9 MHz | at most 3 MHz | met at tt, pending at ss_cold and ff_hot | tune |
+| Input 1 dB compression at 947 MHz | tt | -30.4 dBm | at least -32 dBm | met | linearity |
+| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | 0.1 / -1.1 / 0.0 dB | at least 30 dB | pending | twotone |
+| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 38.2 / 37.1 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
+| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.002 uV | at most 1 mV | met | ramp |
+| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 3.4 / 5.0 / 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | ramp |
+| Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | power |
+| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 162 / 57 / 76 mV | at least 50 mV (own row) | met | headroom |
+| Least Vds - Vdsat of every device (stretch) | tt / ss_cold / ff_hot | 80 mV at tt, -62 mV at ff_hot | at least 50 mV | missed at ff_hot | headroom |
+| Servo phase margin | tt / ss_cold / ff_hot | 84 / 86 / 83 degrees | at least 45 (own row) | met | servo |
+| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.0 / 4.5 dB | at most 0 dB (own row) | pending | servo |
+| Rejection after trim with VDD 10 mV off | tt | 31.6 dB | at least 30 dB (own row) | met | drift |
+| Rejection after trim with VDD 20 mV off, with 3 C off (stretch) | tt | 26.8 dB, 18.7 dB | at least 30 dB | missed | drift |
+| Notch drift after trim | tt | 0.12 MHz per mV, -2.29 MHz per C | | recorded | drift |
+| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | 43.2 / 33.6 / 29.2 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | core (nandu_core) |
+| Notch depth (stretch) | tt | 49.3 dB | at least 45 dB | met | trim |
+| Noise figure (stretch) | tt | 12.6 dB | at most 10 dB | missed | trim |
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
@@ -74,7 +77,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## Layout
 
@@ -101,7 +104,7 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 45 to 75 AC runs on the extracted core.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 45 to 75 AC runs on the extracted core. Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
 
 ## Open items
 
