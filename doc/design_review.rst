@@ -163,8 +163,9 @@ Findings from the first cut's measurements
      - Constant, supply-independent bias currents (7 to 12 ppm per mV) and a
        sinking Q DAC whose output does not see VDD.
      - own row drift at VDD +-10 mV (gating), +-20 mV and +-3 C (stretch).
-       Open: I7 still follows VDD through M10 (see DR-12); the row is listed
-       in signoff/pending with its figure.
+       Met at +-10 mV on the extracted core: 31.6 dB, 0.12 MHz per mV (CI
+       run of commit 9e8bf68). The stretch rows read 26.8 dB at +-20 mV and
+       18.7 dB at +-3 C; I7 still follows VDD through M10 (see DR-12).
    * - DR-14
      - The input stage's DC servo was never shown stable, and the response
        peaked 6.4 dB above the passband at 14 MHz.

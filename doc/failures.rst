@@ -236,7 +236,12 @@ nominal leaves 28.1 dB (schematic, make drift). The bias outputs move only 7 to
 output conductance, and I6, which follows VDD through the FDAC's PMOS output
 mirror (66 ppm per mV). A replica-drain master for M10 was tried on copies and
 dropped, because its PMOS cascode cannot hold a drain above its gate at
-1.98 V. This entry is open.
+1.98 V.
+
+Closed at +-10 mV: on the extracted core, centred again, the notch moves
+0.12 MHz per mV and -2.29 MHz per C, and the drift row reads 31.6 dB (CI run
+of commit 9e8bf68). The stretch rows stay missed: 26.8 dB at +-20 mV and
+18.7 dB at +-3 C.
 
 Tuning map loses codes away from the trimmed span
 -------------------------------------------------

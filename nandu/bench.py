@@ -3,6 +3,10 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -142,16 +146,67 @@ def report(**figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+# Trim results shared by the benches of one sign-off run, keyed by all that the search reads
+SHARED_TRIMS = ROOT / "build" / "trim"
+SEARCH_SOURCES = ("nandu/trim.py", "nandu/measure.py", "nandu/bench.py", "nandu/spice.py")
+
+
+def without_comments(text: str) -> str:
+    """SPICE text less its comment lines, which sign-off fills with the bench's name."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def trim_key(corner: Corner) -> str:
+    """Hash of the header, the cells, the levels above them, the supply, the temperature and
+    the search's own code: two runs with the same key run the same search on the same deck."""
+    digest = hashlib.sha256()
+    for text in (without_comments(corner.header.read_text()), without_comments(corner.netlist.read_text()),
+                 *((ROOT / path).read_text() for path in (*LEVELS, *SEARCH_SOURCES)),
+                 f"{corner.vdd!r} {corner.temp!r}"):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
 def trimmed(corner: Corner):
-    """Trim at this corner and sample; returns the loaded filter and the result."""
+    """Trim at this corner and sample; returns the loaded filter and the result.
+
+    The trim, tune, two-tone, linearity and drift benches all start from the trim at
+    their corner. The first of them to get here runs the search and keeps its result
+    and log under build/trim; the others wait for it and take that result, which is
+    the one their own search would find, since ngspice runs one thread on the same deck.
+    """
+    SHARED_TRIMS.mkdir(parents=True, exist_ok=True)
+    key = trim_key(corner)
     plant = Filter(corner)
     try:
-        result = trim.trim(plant.plant, log=lambda text: print(text, flush=True))
+        with open(SHARED_TRIMS / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            kept = SHARED_TRIMS / f"{key}.json"
+            if kept.is_file():
+                record = json.loads(kept.read_text())
+                result = trim.TrimResult(**record["result"])
+                print(f"the search below ran in {record['folder']} on the same deck; its result is taken", flush=True)
+                print(record["log"], end="", flush=True)
+                runs = record["runs"]
+            else:
+                lines = []
+
+                def log(text):
+                    lines.append(text + "\n")
+                    print(text, flush=True)
+
+                result = trim.trim(plant.plant, log=log)
+                runs = plant.runs
+                temporary = kept.with_suffix(".part")
+                temporary.write_text(json.dumps({"result": dataclasses.asdict(result), "runs": runs,
+                                                 "folder": str(corner.folder), "log": "".join(lines)}))
+                temporary.replace(kept)
     except BaseException:
         plant.close()
         raise
     print(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
-          f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs", flush=True)
+          f"notch {result.centre_hz / 1e6:.3f} MHz after {runs} AC runs", flush=True)
     return plant, result
 
 
