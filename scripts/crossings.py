@@ -29,9 +29,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import branch, spice  # noqa: E402
+from nandu import branch, simfiles, spice  # noqa: E402
 
-CONFIG = "signoff/nandu_notch.toml"
 WORK = ROOT / "build" / "crossings"
 RECORD = ROOT / "runs" / "crossings.txt"
 COMMANDS = {"trim": ["python3", "-m", "nandu.bench", "trim"],
@@ -48,14 +47,8 @@ FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 def tt_cells():
     """The cells file that sign-off writes, the core extracted, from a headroom run at tt."""
-    command = ["signoff", "sim", CONFIG, "headroom", "--corner", "tt", "--samples", "0"]
-    print("running " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / "nandu_notch.sim.headroom" / "spec" / "headroom" / "tt"
-    cells = folder / "cells.spice"
-    if result.returncode != 0 or not cells.is_file():
-        raise SystemExit(f"signoff sim headroom at tt failed or left no cells file:\n{result.stdout}{result.stderr}")
-    return cells, result.stdout
+    folder, printed = simfiles.bench_files("headroom", "tt", WORK / "tt")
+    return folder / "cells.spice", printed
 
 
 def ramp_deck(point, header, cells):

@@ -9,7 +9,6 @@ A QCODE without a notch is written as such.
 """
 
 import argparse
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,29 +16,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import bench, measure, trim  # noqa: E402
+from nandu import bench, measure, simfiles, trim  # noqa: E402
 
-CONFIG = "signoff/nandu_notch.toml"
 WORK = ROOT / "build" / "fz_compare"
 RECORD = ROOT / "runs" / "fz_compare.txt"
 QCODES = (0, 3, 8, 12, 15)
-SIM = ROOT / "build" / "signoff" / "nandu_notch.sim.headroom" / "spec" / "headroom" / "tt"
-
-
-def cells(view):
-    """A copy of the cells file that sign-off writes for the core as view."""
-    command = ["signoff", "sim", CONFIG, "headroom", "--corner", "tt", "--samples", "0"]
-    if view == "schematic":
-        command.append("--schematic")
-    print("running " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not (SIM / "cells.spice").is_file():
-        raise SystemExit(f"{' '.join(command)} failed or left no cells file:\n{result.stdout}{result.stderr}")
-    folder = WORK / view
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("cells.spice", "header.spice"):
-        shutil.copy(SIM / name, folder / name)
-    return folder
 
 
 def measure_view(folder, codes):
@@ -67,7 +48,8 @@ def main(argv=None):
     parser.add_argument("--codes", nargs=3, type=int, metavar=("COARSE", "FCODE", "QCODE"), required=True,
                         help="the tt trim codes")
     arguments = parser.parse_args(argv)
-    views = {view: cells(view) for view in ("schematic", "extracted")}
+    views = {view: simfiles.bench_files("headroom", "tt", WORK / view, schematic=view == "schematic")[0]
+             for view in ("schematic", "extracted")}
     results = {view: measure_view(folder, arguments.codes) for view, folder in views.items()}
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     coarse, fcode, qcode = arguments.codes

@@ -22,9 +22,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import bench, measure, spice, trim  # noqa: E402
+from nandu import bench, measure, simfiles, spice, trim  # noqa: E402
 
-CONFIG = "signoff/nandu_notch.toml"
 CORNERS = {"tt": (1.8, 27.0), "ss_cold": (1.62, -40.0), "ff_hot": (1.98, 85.0)}
 # Both ends of the map, and the trim codes at tt, ss_cold and ff_hot
 CODES = ((0, 0, 0), (0, 31, 0), (2, 16, 8), (3, 0, 15), (3, 31, 15), (1, 8, 3), (1, 0, 13), (0, 15, 9))
@@ -71,14 +70,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", choices=sorted(CORNERS), default="ss_cold")
     arguments = parser.parse_args(argv)
-    command = ["signoff", "sim", CONFIG, "headroom", "--corner", arguments.corner, "--samples", "0"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / "nandu_notch.sim.headroom" / "spec" / "headroom" / arguments.corner
-    if result.returncode != 0 or not (folder / "cells.spice").is_file():
-        raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    vdd, temp = CORNERS[arguments.corner]
     work = ROOT / "build" / "op_paths" / arguments.corner
-    work.mkdir(parents=True, exist_ok=True)
+    folder, _ = simfiles.bench_files("headroom", arguments.corner, work / "files")
+    vdd, temp = CORNERS[arguments.corner]
     corner = bench.Corner(arguments.corner, vdd, temp, folder / "header.spice", folder / "cells.spice", work)
     paths = {"default": centres(corner, "", "default"),
              "tight": centres(corner, ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n", "tight"),

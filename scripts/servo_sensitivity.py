@@ -3,7 +3,6 @@
 
 import dataclasses
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,10 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import servo, spice  # noqa: E402
+from nandu import servo, simfiles, spice  # noqa: E402
 from nandu.bench import Corner  # noqa: E402
 
-CONFIG = "signoff/nandu_notch.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WORK = ROOT / "build" / "servo_sensitivity"
 TABLE = ROOT / "runs" / "servo_sensitivity.txt"
@@ -81,16 +79,7 @@ def resize(text, changes, subcircuit="nandu_input"):
 
 def corner_files(name):
     """Header and cells of the servo bench at one corner, as signoff writes them."""
-    print(f"signoff sim servo at {name}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "servo", "--corner", name, "--samples", "0", "-j", "2"],
-                            cwd=ROOT, capture_output=True, text=True)
-    run = ROOT / "build" / "signoff" / "nandu_notch.sim.servo" / "spec" / "servo" / name
-    if result.returncode != 0 or not (run / "cells.spice").is_file():
-        raise SystemExit(f"signoff sim servo failed at {name}:\n{result.stdout}{result.stderr}")
-    folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for file in ("header.spice", "cells.spice"):
-        shutil.copy(run / file, folder / file)
+    folder, _ = simfiles.bench_files("servo", name, WORK / name, jobs=2)
     header = (folder / "header.spice").read_text()
     vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE).group(1))
     temp = float(re.search(r"^\.temp (\S+)", header, re.MULTILINE).group(1))

@@ -56,22 +56,18 @@ def test_second_bench_takes_the_first_result(shared, capsys):
     assert "its result is taken" in printed
 
 
-def test_changed_netlist_searches_again(shared):
-    print("a changed cell netlist, as a planted fault gives, runs its own search")
+@pytest.mark.parametrize("text, searches_expected, what", [
+    (".subckt nandu_core a b\nr1 a b 1k\n.ends\n", 2, "a changed cell netlist, as a planted fault gives, runs its own search"),
+    ("* The cells of bench tune\n.subckt nandu_core a b\n.ends\n", 1,
+     "the cells file of another bench differs only in its comment lines and shares the search"),
+])
+def test_second_cells_file(shared, text, searches_expected, what):
+    print(what)
     corner, searches = shared
     bench.trimmed(corner)
-    corner.netlist.write_text(".subckt nandu_core a b\nr1 a b 1k\n.ends\n")
+    corner.netlist.write_text(text)
     bench.trimmed(corner)
-    assert len(searches) == 2
-
-
-def test_comment_lines_do_not_count(shared):
-    print("the cells file of another bench differs only in its comment lines and shares the search")
-    corner, searches = shared
-    bench.trimmed(corner)
-    corner.netlist.write_text("* The cells of bench tune\n.subckt nandu_core a b\n.ends\n")
-    bench.trimmed(corner)
-    assert len(searches) == 1
+    assert len(searches) == searches_expected
 
 
 def test_other_temperature_searches_again(shared):
