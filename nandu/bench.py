@@ -328,17 +328,23 @@ def bench_twotone(corner: Corner):
 
 def bench_tmax(corner: Corner):
     codes = trimmed_codes(corner)
-    full = image_ratio(corner, codes)
-    half = image_ratio(corner, codes, tmax=1.5e-12, name="twotone_half")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        full = pool.submit(image_ratio, corner, codes)
+        half = pool.submit(image_ratio, corner, codes, tmax=1.5e-12, name="twotone_half")
+        full, half = full.result(), half.result()
     report(image_db=full, image_half_step_db=half, step_shift_db=abs(full - half))
+
+
+LEVELS_DBM = (-60, -55, -50, -45, -40)
 
 
 def bench_levels(corner: Corner):
     codes = trimmed_codes(corner)
-    figures = {}
-    for level in (-60, -55, -50, -45, -40):
-        figures[f"image_{-level}dbm_db"] = image_ratio(corner, codes, level=level, name=f"twotone_{-level}")
-    report(**figures)
+    # Each level is its own ngspice run, one thread each, run side by side
+    with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:
+        runs = {level: pool.submit(image_ratio, corner, codes, level=level, name=f"twotone_{-level}")
+                for level in LEVELS_DBM}
+        report(**{f"image_{-level}dbm_db": run.result() for level, run in runs.items()})
 
 
 def bench_linearity(corner: Corner):
