@@ -247,17 +247,16 @@ Tuning map loses codes away from the trimmed span
 -------------------------------------------------
 The tune bench maps every code at the QCODE that trim chose, and a code counts
 only where its notch lies 10 dB below the gain 20 MHz to each side. The loss
-scales with the bank's reactance, so the spans away from the trimmed one are
-shallower: at tt (trimmed at COARSE 1, QCODE 3) COARSE 0 loses FCODE 25 to 31,
+left at one QCODE differs from span to span, so the spans away from the
+trimmed one are shallower: at tt (trimmed at COARSE 1, QCODE 3) COARSE 0 loses FCODE 25 to 31,
 and COARSE 3 FCODE 9 reads 10.0 dB between FCODE 8 and 10 at 10.1 dB
 (``signoff sim ... tune --corner tt``). The step over that missing code is
 3.20 MHz, against at most 2.12 MHz between adjacent codes. At ss_cold and
 ff_hot whole spans lose their notch, which leaves the tuning range short and
 gaps of 18 and 32 MHz. A finer FDAC LSB (0.56 uA) with regraded bank units was
 tried on the extracted core and dropped, because one mismatch sample, whose
-f_s lay 8 % high from bias-mirror mismatch, then fell outside every span. A
-bank whose loss does not scale with its reactance, or a Q DAC with more range,
-is needed. This entry is open.
+f_s lay 8 % high from bias-mirror mismatch, then fell outside every span.
+This entry is open.
 
 Crossed corners out of reach, and ringing at QCODE 15
 -----------------------------------------------------
@@ -269,12 +268,12 @@ cancel it, at the crossings they add to it. The trim found no code at four
 crossings and ended at 2.4 dB at ff, -40 C, 1.98 V, low passives, where every
 span lies above 1227 MHz. At the two hot crossings with high passives the
 output still swings 48 and 33 mV peak-to-peak 2.9 us after the supply ramp at
-QCODE 15, so the Q DAC's top codes take the loss below zero there. Bias
+QCODE 15, which points to a net loss below zero at the top codes there. Bias
 cascodes (MPN, MPG2C, MPCC) and the buffer's PMOS source leave saturation at
 the hot crossings. The input-stage servo keeps 84 to 86 degrees of phase
 margin and the bias starts at all five. Nothing was changed: the tuning span
-would have to reach 19 % below and 28 % above tt, against 8 % either side of
-the notch at tt now (997 to 1162 MHz). The crossings are listed in
+would have to reach 19 % below and 28 % above tt, against 8 % below and 7 %
+above the notch at tt now (997 to 1162 MHz). The crossings are listed in
 signoff/pending. This entry is open.
 
 Operating point not unique at a few top QCODEs
@@ -285,7 +284,8 @@ of another code. ``scripts/op_paths.py`` compares that with the benches' way
 (reltol 1e-3 from scratch, ending in gmin stepping) and with reltol 1e-6 from
 scratch (runs/op_paths_ss_cold.txt). At ss_cold the benches' way agrees with
 the tight solve at the trim codes (1089.426 MHz at COARSE 1, FCODE 0,
-QCODE 13) and at five of the six other codes, but at COARSE 3, FCODE 0,
+QCODE 13) and at four of the five other codes that show a notch, but at
+COARSE 3, FCODE 0,
 QCODE 15 the notch lies 0.29 MHz lower. Started from nodesets, the notch moved
 by up to 0.46 MHz, 0.20 MHz at the trim codes. The nodesets were not taken.
 The operating point near the top QCODEs at ss_cold is not pinned to the

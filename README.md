@@ -35,7 +35,7 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit b03bdf1 (`.ci/run` on a clean clone, 35 minutes), whose bench logs under `build/signoff/` print them, and the run of commit 9e8bf68, before the benches shared their trim search, printed the same figures in 39 minutes; "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit b03bdf1 (`.ci/run` on a clean clone, 35 minutes), whose bench logs under `build/signoff/` print them. The runs of commit 9e8bf68, before the benches shared their trim search (39 minutes), and of commit c70a416 (42 minutes) printed the same figures; "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
 
 | Figure | Condition | Value | Limit | Status | Bench |
 |---|---|---|---|---|---|
@@ -108,4 +108,4 @@ The trim search runs in one ngspice session per corner or mismatch sample. It ma
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI takes 35 minutes on 8 cores, more than the 30 it should: 13 trim searches of 43 to 75 AC runs each (three corners and ten mismatch samples), 12 supply-ramp transients of 3 us and three two-tone transients on the extracted core take about four hours of single-thread simulation between them. The model-guided trim of the next step is meant to cut the searches to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI takes 35 to 42 minutes on 8 cores (the same work in the runs of b03bdf1 and c70a416), more than the 30 it should: 13 trim searches of 43 to 75 AC runs each (three corners and ten mismatch samples), 12 supply-ramp transients of 3 us and three two-tone transients on the extracted core take about four hours of single-thread simulation between them. The model-guided trim of the next step is meant to cut the searches to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
