@@ -75,10 +75,11 @@ def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -
 class Filter:
     """One loaded ngspice holding the filter, for AC and noise runs at any codes."""
 
-    def __init__(self, corner: Corner):
+    def __init__(self, corner: Corner, extra: str = "", name: str = "filter"):
+        """extra: deck lines (options, nodesets) placed before .end."""
         self.corner = corner
-        deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1")
-        self.session = spice.Session(deck, corner.folder, name="filter")
+        deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra)
+        self.session = spice.Session(deck, corner.folder, name=name)
         self.bits = None
         self.runs = 0
 

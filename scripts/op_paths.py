@@ -22,24 +22,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import bench, measure, simfiles, spice, trim  # noqa: E402
+from nandu import bench, branch, measure, simfiles, trim  # noqa: E402
 
-CORNERS = {"tt": (1.8, 27.0), "ss_cold": (1.62, -40.0), "ff_hot": (1.98, 85.0)}
+CORNERS = {point.name: point for point in branch.CORNERS}
 # Both ends of the map, and the trim codes at tt, ss_cold and ff_hot
 CODES = ((0, 0, 0), (0, 31, 0), (2, 16, 8), (3, 0, 15), (3, 31, 15), (1, 8, 3), (1, 0, 13), (0, 15, 9))
 
 
-def session(corner, extra, name):
-    deck = bench.filter_deck(corner, "vsrc src 0 dc 0 ac 1").replace(".end\n", extra + ".end\n")
-    plant = bench.Filter.__new__(bench.Filter)
-    plant.corner, plant.bits, plant.runs = corner, None, 0
-    plant.session = spice.Session(deck, corner.folder, name=name)
-    return plant
-
-
 def centres(corner, extra, name):
     """{codes: notch centre in MHz or None} with the given deck options."""
-    plant = session(corner, extra, name)
+    plant = bench.Filter(corner, extra=extra, name=name)
     found = {}
     try:
         for codes in CODES:
@@ -49,12 +41,12 @@ def centres(corner, extra, name):
             except measure.NoNotch:
                 found[codes] = None
     finally:
-        plant.session.close()
+        plant.close()
     return found
 
 
 def nodesets(corner):
-    plant = session(corner, "", "nodeset_source")
+    plant = bench.Filter(corner, name="nodeset_source")
     try:
         plant.set_codes(1, 16, 8)
         plant.session.command("op")
@@ -62,7 +54,7 @@ def nodesets(corner):
                  if ": voltage" in line]
         values = {name: float(np.real(plant.session.vector(name))[0]) for name in names}
     finally:
-        plant.session.close()
+        plant.close()
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in values.items())
 
 
@@ -72,8 +64,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     work = ROOT / "build" / "op_paths" / arguments.corner
     folder, _ = simfiles.bench_files("headroom", arguments.corner, work / "files")
-    vdd, temp = CORNERS[arguments.corner]
-    corner = bench.Corner(arguments.corner, vdd, temp, folder / "header.spice", folder / "cells.spice", work)
+    point = CORNERS[arguments.corner]
+    corner = bench.Corner(point.name, point.vdd, point.temp, folder / "header.spice", folder / "cells.spice", work)
     paths = {"default": centres(corner, "", "default"),
              "tight": centres(corner, ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n", "tight"),
              "nodeset": centres(corner, ".options reltol=1e-4\n" + nodesets(corner), "nodeset")}
