@@ -72,13 +72,47 @@ def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -
     return "\n".join(lines) + "\n" + extra + ".end\n"
 
 
-class Filter:
-    """One loaded ngspice holding the filter, for AC and noise runs at any codes."""
+# The nodes of the bias generator's two self-biased loops (the IREF mirror and the
+# constant-gm core with their cascodes), whose positive feedback keeps Newton from
+# converging from scratch; instance path as in spice/nandu_notch.spice. Nodesets on
+# the cascode midpoints or the start-up nodes as well sent Newton back to gmin stepping.
+BIAS_LOOP_NODES = tuple(f"xdut.xbias.{node}" for node in
+                        ("pg", "nref", "nrefs", "ncas", "pcn", "pc", "pcas", "nr", "pr", "rref"))
 
-    def __init__(self, corner: Corner, extra: str = "", name: str = "filter"):
+
+def bias_nodesets(session) -> str:
+    """.nodeset lines holding the bias generator's loop nodes at the operating point
+    that session has just solved."""
+    return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n"
+                   for name in BIAS_LOOP_NODES)
+
+
+class Filter:
+    """One loaded ngspice holding the filter, for AC and noise runs at any codes.
+
+    From scratch, Newton does not converge on the whole filter within its
+    iteration limit, because of the bias generator's self-biased loops, and
+    every operating point ends in gmin stepping (about two thirds of an AC run).
+    So the deck is first solved once from scratch, and then loaded again with
+    the bias generator's loop nodes given as nodesets from that solution: each
+    later operating point starts with the generator in its on-state and
+    converges by Newton alone. The tolerances stay ngspice's defaults; only the
+    first guess differs (compared with the path from scratch in
+    runs/op_paths_*.txt). bias_start=False keeps the path from scratch.
+    """
+
+    def __init__(self, corner: Corner, extra: str = "", name: str = "filter", bias_start: bool = True):
         """extra: deck lines (options, nodesets) placed before .end."""
         self.corner = corner
         deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra)
+        if bias_start:
+            first = spice.Session(deck, corner.folder, name=f"{name}_bias_start")
+            try:
+                first.command("op")
+                nodesets = bias_nodesets(first)
+            finally:
+                first.close()
+            deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra + nodesets)
         self.session = spice.Session(deck, corner.folder, name=name)
         self.bits = None
         self.runs = 0

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Notch centre at a few codes with the operating point reached by three solver paths.
+"""Notch centre at a few codes with the operating point reached by four solver paths.
 
-The benches solve each operating point from scratch at ngspice's default
-tolerances (reltol 1e-3), which falls back to gmin stepping on the whole filter.
-This script repeats the same AC sweeps with the operating point solved at
-reltol 1e-6 (vntol 1e-9, abstol 1e-15), and at reltol 1e-4 started from
-nodesets taken from the operating point at COARSE 1, FCODE 16, QCODE 8. Where
-the three centres differ, the operating point itself is not unique to the
-precision the notch needs. The cells and header come from a sign-off run of
+From scratch at ngspice's default tolerances (reltol 1e-3), each operating
+point falls back to gmin stepping on the whole filter. This script repeats the
+same AC sweeps with the operating point solved from scratch at reltol 1e-6
+(vntol 1e-9, abstol 1e-15); at reltol 1e-4 started from nodesets on every node,
+taken from the operating point at COARSE 1, FCODE 16, QCODE 8; and at the
+default tolerances with nodesets on the bias generator's inner nodes alone,
+which is how the benches' Filter starts (nandu.bench.bias_nodesets). Where the
+centres differ, the operating point itself is not unique to the precision the
+notch needs. The cells and header come from a sign-off run of
 the headroom bench at the corner, which this script starts first; the result
 goes to runs/op_paths_CORNER.txt.
 """
@@ -29,9 +31,9 @@ CORNERS = {point.name: point for point in branch.CORNERS}
 CODES = ((0, 0, 0), (0, 31, 0), (2, 16, 8), (3, 0, 15), (3, 31, 15), (1, 8, 3), (1, 0, 13), (0, 15, 9))
 
 
-def centres(corner, extra, name):
+def centres(corner, extra, name, bias_start=False):
     """{codes: notch centre in MHz or None} with the given deck options."""
-    plant = bench.Filter(corner, extra=extra, name=name)
+    plant = bench.Filter(corner, extra=extra, name=name, bias_start=bias_start)
     found = {}
     try:
         for codes in CODES:
@@ -46,7 +48,7 @@ def centres(corner, extra, name):
 
 
 def nodesets(corner):
-    plant = bench.Filter(corner, name="nodeset_source")
+    plant = bench.Filter(corner, name="nodeset_source", bias_start=False)
     try:
         plant.set_codes(1, 16, 8)
         plant.session.command("op")
@@ -68,17 +70,20 @@ def main(argv=None):
     corner = bench.Corner(point.name, point.vdd, point.temp, folder / "header.spice", folder / "cells.spice", work)
     paths = {"default": centres(corner, "", "default"),
              "tight": centres(corner, ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n", "tight"),
-             "nodeset": centres(corner, ".options reltol=1e-4\n" + nodesets(corner), "nodeset")}
+             "nodeset": centres(corner, ".options reltol=1e-4\n" + nodesets(corner), "nodeset"),
+             "bias": centres(corner, "", "bias", bias_start=True)}
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    lines = [f"# Notch centre (MHz) at {arguments.corner} with the operating point reached three ways",
+    names = ("default", "tight", "nodeset", "bias")
+    lines = [f"# Notch centre (MHz) at {arguments.corner} with the operating point reached four ways",
              f"# Written by scripts/op_paths.py on commit {head}, core extracted; default: reltol 1e-3 from",
-             "# scratch (the benches' way); tight: reltol 1e-6, vntol 1e-9, abstol 1e-15 from scratch;",
-             "# nodeset: reltol 1e-4 from the operating point at COARSE 1, FCODE 16, QCODE 8",
-             f"{'codes':>12} {'default':>10} {'tight':>10} {'nodeset':>10} {'spread':>8}"]
+             "# scratch; tight: reltol 1e-6, vntol 1e-9, abstol 1e-15 from scratch; nodeset: reltol 1e-4",
+             "# from the operating point at COARSE 1, FCODE 16, QCODE 8 on every node; bias: reltol 1e-3",
+             "# from nodesets on the bias generator's inner nodes (the benches' way); spread: all four",
+             f"{'codes':>12} " + " ".join(f"{name:>10}" for name in names) + f" {'spread':>8}"]
     for codes in CODES:
-        values = [paths[path][codes] for path in ("default", "tight", "nodeset")]
+        values = [paths[path][codes] for path in names]
         known = [value for value in values if value is not None]
-        spread = f"{max(known) - min(known):8.3f}" if len(known) == 3 else f"{'':>8}"
+        spread = f"{max(known) - min(known):8.3f}" if len(known) == len(names) else f"{'':>8}"
         text = " ".join(f"{value:10.3f}" if value is not None else f"{'no notch':>10}" for value in values)
         lines.append(f"{'%d/%d/%d' % codes:>12} {text} {spread}")
     record = ROOT / "runs" / f"op_paths_{arguments.corner}.txt"
