@@ -278,17 +278,44 @@ signoff/pending. This entry is open.
 
 Operating point not unique at a few top QCODEs
 ----------------------------------------------
-Tried as a way to shorten the AC runs, whose operating point takes about two
+Tried as a way to shorten the AC runs, whose operating point took about two
 thirds of each run: the operating point solved at reltol 1e-4 from nodesets
-of another code. ``scripts/op_paths.py`` compares that with the benches' way
-(reltol 1e-3 from scratch, ending in gmin stepping) and with reltol 1e-6 from
-scratch (runs/op_paths_ss_cold.txt). At ss_cold the benches' way agrees with
-the tight solve at the trim codes (1089.426 MHz at COARSE 1, FCODE 0,
-QCODE 13) and at four of the five other codes that show a notch, but at
-COARSE 3, FCODE 0,
-QCODE 15 the notch lies 0.29 MHz lower. Started from nodesets, the notch moved
-by up to 0.46 MHz, 0.20 MHz at the trim codes. The nodesets were not taken.
-The operating point near the top QCODEs at ss_cold is not pinned to the
-precision that a 30 dB notch needs (about 0.1 MHz); its cause is not yet
-found. At ff_hot the three ways agree at every code that shows a notch, the
-trim codes among them (runs/op_paths_ff_hot.txt). This entry is open.
+on every node, taken at another code. ``scripts/op_paths.py`` compares that with
+the path from scratch (reltol 1e-3, ending in gmin stepping) and with reltol
+1e-6 from scratch (runs/op_paths_ss_cold.txt). At ss_cold the path from
+scratch agrees with the tight solve at the trim codes and at four of the five
+other codes that show a notch, but at COARSE 3, FCODE 0, QCODE 15 the notch
+lies 0.29 MHz lower. Started from nodesets on every node, the notch moved by up
+to 0.46 MHz. Those nodesets were not taken, and the cause of the spread at the
+top QCODEs at ss_cold is not found. This entry is open.
+
+What was taken instead: Newton fails from scratch because of the bias
+generator's two self-biased loops (the bias cell alone needs gmin stepping
+too). The benches now solve the deck once from scratch and then hold only the
+generator's ten loop nodes as nodesets, at ngspice's default tolerances
+(nandu.bench.Filter). Each operating point then converges by Newton alone, and
+an AC run takes about 0.7 s instead of 3.5 s at tt. Nodesets on the cascode
+midpoints or the start-up nodes as well sent Newton back to gmin stepping. The
+notch centre from this path equals the path from scratch to 0.001 MHz at every
+code that shows a notch at tt, ss_cold and ff_hot (runs/op_paths_*.txt,
+commit f2a56c5).
+
+DAC units of mixed finger widths
+--------------------------------
+Found with the Q DAC's currents printed at every code on the extracted core at
+ff_hot: QCODE 8 gave 13.39 uA against 13.38 uA at QCODE 7, so that step was
+missing, and the depth at QCODE 7 and 8 read the same at every COARSE. The
+units were W = 1, 2, 4 and 8 um (the last as two 4 um fingers) from a 13.3 um
+master, and the FDAC's 0.525 to 8.4 um from a 14.3 um master. The kit scales
+its corner threshold shift with the total width of an instance (as the entry on
+fingered mirrors above found in the bias block), so the units moved apart at
+the corners: per LSB 2.10 / 1.97 / 1.86 / 1.67 uA in the Q DAC at ff_hot, and
+1.07 against 0.92 uA in the FDAC, whose steps were 0.28 uA at FCODE 15 to 16
+against 1.07 uA at the LSB. Fix: every unit, master and base of both DACs is
+now made of 1 x 1 um fingers given as mult (FDAC master 23, base 130; Q DAC
+master 12), each with one unit switch per finger. The binary ratios are then
+exact at every corner (FDAC LSB 0.890 / 0.836 / 0.937 uA and Q DAC LSB
+1.709 / 1.717 / 1.713 uA at tt / ss_cold / ff_hot, probe on the extracted
+core). The mult form shares one mismatch draw per unit, scaled by its whole
+area as the kit's mismatch terms divide by sqrt(l*w*mult).
+

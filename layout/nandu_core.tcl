@@ -38,8 +38,8 @@ set devices {
     CU1    mim       8.32   8.32   1    {u1 FILT}                array
     CN     mim       15.0   15.0   1    {N1 FILT}                array
     CQ     mim       3.85   3.85   1    {N1 n4}                  array
-    MS0    nfet      18     0.15   4    {u0 COARSE0 N1 VSS}      bank
-    MS1    nfet      36     0.15   8    {u1 COARSE1 N1 VSS}      bank
+    MS0    nfet_lvt  18     0.15   4    {u0 COARSE0 N1 VSS}      bank
+    MS1    nfet_lvt  36     0.15   8    {u1 COARSE1 N1 VSS}      bank
     RU0    res       0.35   50     1    {N1 u0 VSS}              ru
     RU1    res       0.35   50     1    {N1 u1 VSS}              ru
     M5R    nfet      16     0.5    1    {VBIAS3 VBIAS3 s5r VSS}  m5r

@@ -27,7 +27,7 @@ T {64 fF, one span down} 320 -100 0 0 0.2 0.2 {}
 N 300 -200 300 -110 {lab=FILT}
 N 300 -50 300 -20 {lab=u0}
 N 300 -20 300 30 {lab=u0}
-C {sky130_fd_pr/nfet_01v8.sym} 280 60 0 0 {name=MS0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 60 0 0 {name=MS0
 W=18 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,10 +35,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 300 60 0 1 {name=l1 lab=VSS}
-T {switch, on-resistance well under the unit's reactance} 320 80 0 0 0.2 0.2 {}
+T {switch, on-resistance well under the unit's reactance; low Vt, because its source sits at n1 (0.5 to 0.7 V)} 320 80 0 0 0.2 0.2 {}
 C {ipin.sym} 200 60 0 0 {name=p2 lab=COARSE0}
 N 200 60 260 60 {lab=COARSE0}
 N 300 90 300 200 {lab=N1}
@@ -53,7 +53,7 @@ T {0.14 pF, two spans down} 620 -100 0 0 0.2 0.2 {}
 N 600 -200 600 -110 {lab=FILT}
 N 600 -50 600 -20 {lab=u1}
 N 600 -20 600 30 {lab=u1}
-C {sky130_fd_pr/nfet_01v8.sym} 580 60 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 60 0 0 {name=MS1
 W=36 L=0.15 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,10 +61,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 600 60 0 1 {name=l3 lab=VSS}
-T {switch, twice MS0 for the twice larger unit} 620 80 0 0 0.2 0.2 {}
+T {switch, twice MS0 for the twice larger unit, low Vt as MS0} 620 80 0 0 0.2 0.2 {}
 C {ipin.sym} 500 60 0 0 {name=p3 lab=COARSE1}
 N 500 60 560 60 {lab=COARSE1}
 N 600 90 600 200 {lab=N1}

@@ -11,7 +11,7 @@ C {iopin.sym} -100 100 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -100 200 0 1 {name=p1 lab=VSS}
 C {opin.sym} 900 -100 0 0 {name=p7 lab=IOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
-W=13.3 L=1 nf=2 mult=1
+W=1 L=1 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -21,14 +21,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VSS}
-T {master, 20 uA in; 1.33 x the unit scale gives a 1.5 uA LSB} 40 10 0 0 0.2 0.2 {}
+T {master, 20 uA in: 12 unit fingers (1 x 1 um, as mult) give a 1.7 uA LSB} 40 10 0 0 0.2 0.2 {}
 N -100 -60 -20 -60 {lab=IB}
 N -20 -60 -20 0 {lab=IB}
 N -20 -60 20 -60 {lab=IB}
 N 20 -60 20 -30 {lab=IB}
 N 20 30 20 70 {lab=sm}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSM
-W=1 L=0.15 nf=1 mult=1
+W=1 L=0.15 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 100 0 1 {name=l2 lab=VSS}
-T {always-on copy of the unit switches} 40 110 0 0 0.2 0.2 {}
+T {always-on copy of the unit switches, one per master finger} 40 110 0 0 0.2 0.2 {}
 N -100 100 -20 100 {lab=VDD}
 N 20 130 20 200 {lab=VSS}
 N -100 200 20 200 {lab=VSS}
@@ -69,7 +69,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l3 lab=VSS}
-T {LSB, 1.5 uA} 240 10 0 0 0.2 0.2 {}
+T {LSB, one unit finger, 1.7 uA} 240 10 0 0 0.2 0.2 {}
 N 220 -30 220 -100 {lab=IOUT}
 N 220 30 220 70 {lab=s0}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MS0
@@ -83,12 +83,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-T {source switch, full supply drive} 240 110 0 0 0.2 0.2 {}
+T {source switch, one unit switch per finger, so every finger sees the same drop} 240 110 0 0 0.2 0.2 {}
 C {ipin.sym} 140 100 0 0 {name=p3 lab=QCODE0}
 N 140 100 180 100 {lab=QCODE0}
 N 220 130 220 200 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
-W=2 L=1 nf=1 mult=1
+W=1 L=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -102,7 +102,7 @@ T {2 LSB} 440 10 0 0 0.2 0.2 {}
 N 420 -30 420 -100 {lab=IOUT}
 N 420 30 420 70 {lab=s1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1
-W=1 L=0.15 nf=1 mult=1
+W=1 L=0.15 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -116,7 +116,7 @@ C {ipin.sym} 340 100 0 0 {name=p4 lab=QCODE1}
 N 340 100 380 100 {lab=QCODE1}
 N 420 130 420 200 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2
-W=4 L=1 nf=1 mult=1
+W=1 L=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -130,7 +130,7 @@ T {4 LSB} 640 10 0 0 0.2 0.2 {}
 N 620 -30 620 -100 {lab=IOUT}
 N 620 30 620 70 {lab=s2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MS2
-W=1 L=0.15 nf=1 mult=1
+W=1 L=0.15 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {ipin.sym} 540 100 0 0 {name=p5 lab=QCODE2}
 N 540 100 580 100 {lab=QCODE2}
 N 620 130 620 200 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3
-W=8 L=1 nf=2 mult=1
+W=1 L=1 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ T {8 LSB} 840 10 0 0 0.2 0.2 {}
 N 820 -30 820 -100 {lab=IOUT}
 N 820 30 820 70 {lab=s3}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MS3
-W=1 L=0.15 nf=1 mult=1
+W=1 L=0.15 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
