@@ -83,9 +83,11 @@ First review
        steps.
      - medium
      - Graded bank units, FDAC LSB sized for the lowest current.
-     - tuning rows. Met at tt: 960.9 to 1184.8 MHz, largest step and gap
-       2.90 MHz, with bank units graded for overlapping spans. Open at the
-       other corners.
+     - tuning rows. DAC units are now one finger geometry given as mult, so
+       equal units give equal steps at every corner (largest step 1.61 to
+       2.89 MHz). Met at tt and ss_cold; at ff_hot tuning_high and
+       tuning_gap stay open (signoff/pending, failures note on the tuning
+       map).
 
 Second review
 -------------
@@ -163,9 +165,13 @@ Findings from the first cut's measurements
      - Constant, supply-independent bias currents (7 to 12 ppm per mV) and a
        sinking Q DAC whose output does not see VDD.
      - own row drift at VDD +-10 mV (gating), +-20 mV and +-3 C (stretch).
-       Met at +-10 mV on the extracted core: 31.6 dB, 0.12 MHz per mV (CI
-       run of commit 9e8bf68). The stretch rows read 26.8 dB at +-20 mV and
-       18.7 dB at +-3 C; I7 still follows VDD through M10 (see DR-12).
+       Met at +-10 mV on the extracted core with the old FDAC: 31.6 dB,
+       0.12 MHz per mV (CI run of commit 9e8bf68). Reopened by the FDAC of
+       unit fingers, whose output follows VDD through its summing node: 28.6
+       dB. Longer FDAC fingers cost the ss_cold gain and two cascodes lacked
+       headroom, so the row stands in signoff/pending after three recorded
+       attempts (failures note on the supply). I7 still follows VDD through
+       M10 (see DR-12).
    * - DR-14
      - The input stage's DC servo was never shown stable, and the response
        peaked 6.4 dB above the passband at 14 MHz.
@@ -221,15 +227,17 @@ Review of the revised plan and feasibility runs
      - Constant currents, device capacitance in C_n3, and the MOS capacitor,
        whose threshold raises f_s where the MIM lowers it.
      - tune rows at every corner; K = 0.943 on the schematic branch
-       (runs/spread.txt). The tuning rows stay open at ss_cold and ff_hot.
+       (runs/spread.txt). With low-Vt bank switches the tuning rows are met
+       at ss_cold; tuning_high and tuning_gap stay open at ff_hot.
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.
      - medium
-     - FDAC LSB cut to 0.73 uA (adjacent codes at most 2.12 MHz apart at
-       tt; the tuning_step row reads 3.20 MHz where one code's notch falls
-       under the map's 10 dB, listed in signoff/pending); the trim walks
+     - FDAC units of one finger geometry, LSB 0.89 uA at tt (largest step
+       2.89 / 1.91 / 1.61 MHz at tt / ss_cold / ff_hot, met); the trim walks
        every QCODE and tries the neighbouring span near an FCODE end.
-     - rejection and tuning_step rows.
+     - rejection and tuning_step rows. Rejection stays open at ff_hot
+       (29.0 dB), where the FCODE and QCODE steps leave no code pair near
+       both nulls.
    * - DR-20
      - At ss and -40 C the first cut's stack did not fit.
      - high

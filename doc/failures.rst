@@ -228,6 +228,16 @@ A finer step needs a Q range wider than the 4 bits give, because the supply
 term of I7 (178 ppm per mV through M10's output conductance) spreads the
 nulling code from QCODE 3 at tt to 13 at ss_cold. This entry is open.
 
+Since then the Q DAC's QCODE 7 to 8 step, which was missing at ff_hot, was
+restored (DAC units of mixed finger widths, below): 29.4 dB at ff_hot with the
+DAC change alone, and 29.0 dB with the low-Vt bank switches as well
+(``signoff sim signoff/nandu_notch.toml trim`` on commit 7ddd934, which also
+gave 40.5 dB at tt, 34.9 dB at ss_cold and 33.6 to 49.0 dB over the 10
+mismatch samples). At ff_hot one FCODE step moves the notch 1.2 MHz and one
+QCODE step 4.4 MHz, so the code pairs near 1089 MHz lie too far apart to put
+both the frequency and the loss within what 30 dB allows. These are not
+counted as attempts.
+
 Notch follows the supply after trim
 -----------------------------------
 After trim at tt the notch moves 0.14 MHz per mV of VDD, so 10 mV below
@@ -243,20 +253,74 @@ Closed at +-10 mV: on the extracted core, centred again, the notch moves
 of commit 9e8bf68). The stretch rows stay missed: 26.8 dB at +-20 mV and
 18.7 dB at +-3 C.
 
+Reopened by the FDAC of unit fingers (commit 7ddd934): the notch then moved
+0.166 MHz per mV and the drift row read 28.6 dB (``signoff run
+signoff/nandu_notch.toml`` on that commit). The FDAC output went from 44 to
+226 ppm per mV at tt. The old master's single narrow switch, gated by VDD,
+had dropped about 9 mV at 20 uA; that drop fell as VDD rose, which lowered
+every output about as much as the outputs' channel-length modulation raised
+it. This was a side effect of the master's sizing, not a design choice.
+With one switch per finger the drop is 0.4 mV, and the outputs follow VDD
+through the summing node, which sits a PMOS gate drop below VDD. Three
+attempts are recorded, each on a copy of the extracted netlist at tt,
+ss_cold and ff_hot (probes, not committed on their own):
+
+1. FDAC fingers and the PMOS output mirror at L = 2 um: 0.142 MHz per mV and
+   29.1 dB at +-10 mV after trim at tt, in a ``signoff run`` of the whole
+   configuration on that change. The FDAC output still moved 198 / 217 / 101
+   ppm per mV at tt / ss_cold / ff_hot. The same run moved the ss_cold spans
+   so that trim chose COARSE 2, where the gain at 947 MHz is 1.60 dB against
+   the 2 dB of the gain row, so the change was not kept.
+2. An NMOS low-Vt cascode on the units, its gate on the master's diode with a
+   matching low-Vt cascode above the master: the cascode's Vgs exceeds the
+   units' threshold, and the units and master sit 58 to 121 mV into triode.
+3. A cascode mirror with stacked diodes (cascode gate one low-Vt Vgs above
+   the master's): the units hold 0.48 V of Vds, but the output cascode has
+   14 mV of margin at tt and sits 209 mV into triode at ss_cold, 1.62 V,
+   where the summing node is only a PMOS gate drop below VDD.
+
+The drift row stays in signoff/pending with 28.6 dB, the figure of the
+``signoff run`` on commit 7ddd934. A cascode with headroom at 1.62 V needs a bias level that
+the single 20 uA FDAC input does not give; that is the next step.
+
 Tuning map loses codes away from the trimmed span
 -------------------------------------------------
 The tune bench maps every code at the QCODE that trim chose, and a code counts
 only where its notch lies 10 dB below the gain 20 MHz to each side. The loss
 left at one QCODE differs from span to span, so the spans away from the
-trimmed one are shallower: at tt (trimmed at COARSE 1, QCODE 3) COARSE 0 loses FCODE 25 to 31,
-and COARSE 3 FCODE 9 reads 10.0 dB between FCODE 8 and 10 at 10.1 dB
-(``signoff sim ... tune --corner tt``). The step over that missing code is
-3.20 MHz, against at most 2.12 MHz between adjacent codes. At ss_cold and
-ff_hot whole spans lose their notch, which leaves the tuning range short and
-gaps of 18 and 32 MHz. A finer FDAC LSB (0.56 uA) with regraded bank units was
-tried on the extracted core and dropped, because one mismatch sample, whose
-f_s lay 8 % high from bias-mirror mismatch, then fell outside every span.
-This entry is open.
+trimmed one are shallower. On the extracted core before the attempts below
+(CI run of commit b03bdf1): at tt COARSE 3 FCODE 9 read 10.0 dB, so the step
+over it was 3.20 MHz; at ss_cold and ff_hot whole spans lost their notch, which
+left the range at 1050 to 1133 and 1062 to 1108 MHz and gaps of 18 and 32 MHz.
+A probe of the depth at FCODE 16 over every COARSE and QCODE showed the QCODE
+of the deepest notch moving by about 1.7 codes per COARSE step, upward at
+ss_cold and downward at tt and ff_hot. Three attempts are recorded:
+
+1. A finer FDAC LSB (0.56 uA) with regraded bank units, extracted core:
+   dropped, because one mismatch sample, whose f_s lay 8 % high from
+   bias-mirror mismatch, then fell outside every span.
+2. DAC units of one finger geometry (entry above), extracted core: every FCODE
+   step now 1.6 to 1.9 MHz, and the map at ss_cold 1073 to 1165 MHz with a
+   33 MHz gap, at ff_hot 1028 to 1113 MHz with a 27 MHz gap
+   (``signoff sim ... tune --samples 0`` on the DAC change alone, run before
+   the bank change of attempt 3 and not committed on its own).
+3. Low-Vt bank switches. Their source sits at n1, 0.52 to 0.68 V above VSS, so
+   the standard device had little gate drive at ss_cold, 1.62 V, and its
+   on-resistance added loss with every unit switched in. With nfet_01v8_lvt
+   the deepest QCODE at ss_cold is 9 or 10 at every COARSE. ``signoff sim
+   signoff/nandu_notch.toml tune --samples 0`` on commit 7ddd934: tt 1033.3 to
+   1150.3 MHz, largest step 2.89 MHz, gap 1.82 MHz; ss_cold 1005.5 to
+   1178.2 MHz, 1.91 and 1.91 MHz; ff_hot 1030.9 to 1112.5 MHz, step 1.61 MHz
+   and a 27.5 MHz gap. tuning_low and tuning_step are met at every corner,
+   and ss_cold meets all four rows.
+
+Left open: at ff_hot (trimmed at COARSE 0, QCODE 8) the spans below need up
+to 4 QCODEs less, because the negative resistance that c_q and the MOS
+capacitor give rises as the frequency falls, and the switch resistance that
+offsets it at ss_cold is small at ff_hot. COARSE 2 FCODE 0 to 20 and all of
+COARSE 3 lose their notch there, and tuning_high (1112.5 MHz) and tuning_gap
+(27.5 MHz) stay in signoff/pending. A loss in series with each unit that
+follows the same corner as c_q's negative resistance would be the next lever.
 
 Crossed corners out of reach, and ringing at QCODE 15
 -----------------------------------------------------

@@ -382,11 +382,19 @@ def bench_levels(corner: Corner):
         report(**{f"image_{-level}dbm_db": run.result() for level, run in runs.items()})
 
 
-def bench_linearity(corner: Corner):
-    codes = trimmed_codes(corner)
-    # Steps span the expected compression point; each dwells 8 ns with the last 4 ns
-    # (four periods) fitted, which keeps the 3 ps transient short on the extracted core
-    powers = np.arange(-38.0, -21.0, 1.0)
+# The linearity steps span the expected compression point; they are split into
+# runs of a few steps each that go side by side
+LINEARITY_DBM = np.arange(-38.0, -21.0, 1.0)
+LINEARITY_RUNS = 4
+
+
+def level_steps(corner: Corner, codes, powers, name):
+    """Output level in dBV at 947 MHz for each input power in one transient.
+
+    Each step dwells 8 ns with the last 4 ns (four periods) fitted, which keeps
+    the 3 ps transient short on the extracted core. The first step starts from
+    the operating point, as the first step of one long run would.
+    """
     dwell, ramp, settle = 8e-9, 0.5e-9, 4e-9
     points = ["0 0"]
     for index, power in enumerate(powers):
@@ -395,14 +403,27 @@ def bench_linearity(corner: Corner):
     stop = len(powers) * dwell
     source = (f"vlevel level 0 pwl({' '.join(points)})\n"
               f"bsrc src 0 v=v(level)*sin(2*pi*{measure.PASSBAND_HZ:.6g}*time)")
-    time, out = transient(corner, codes, source, stop, "linearity")
+    time, out = transient(corner, codes, source, stop, name)
     output = []
-    for index, power in enumerate(powers):
+    for index in range(len(powers)):
         end = (index + 1) * dwell
         (amplitude,) = measure.tone_amplitudes(time, out, [measure.PASSBAND_HZ], end - settle, end)
         output.append(20 * math.log10(amplitude))
-        print(f"{power:.0f} dBm in: {output[-1] - power:.2f} dB", flush=True)
-    report(p1db_dbm=measure.p1db_dbm(powers, np.array(output)))
+    return output
+
+
+def bench_linearity(corner: Corner):
+    codes = trimmed_codes(corner)
+    # One long run of all steps took about 800 s on the extracted core; its steps
+    # are split into a few runs of one ngspice thread each, side by side
+    parts = np.array_split(LINEARITY_DBM, LINEARITY_RUNS)
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = [pool.submit(level_steps, corner, codes, part, f"linearity_{index}")
+                for index, part in enumerate(parts)]
+        output = [value for run in runs for value in run.result()]
+    for power, level in zip(LINEARITY_DBM, output):
+        print(f"{power:.0f} dBm in: {level - power:.2f} dB", flush=True)
+    report(p1db_dbm=measure.p1db_dbm(LINEARITY_DBM, np.array(output)))
 
 
 SWITCH = re.compile(r"\.xms(\d+|m)\.m")

@@ -58,10 +58,17 @@ class _Probe:
         self.target = target
         self.cache = {}
         self.calls = 0
-        low = min(PASSBAND_HZ, target - WINDOW_HALF)
-        high = max(PASSBAND_HZ, target + WINDOW_HALF)
-        points = int(round((high - low) / WINDOW_STEP)) + 1
-        self.window_sweep = (low, low + (points - 1) * WINDOW_STEP, points)
+        # The passband gain and the image window come from two short sweeps, three
+        # points around 947 MHz and the window at WINDOW_STEP, joined: the points
+        # between them, which a single sweep at WINDOW_STEP would also compute,
+        # carry nothing that the figures use. Overlapping bands take one sweep.
+        window_points = int(round(2 * WINDOW_HALF / WINDOW_STEP)) + 1
+        self.window_sweeps = ((PASSBAND_HZ - WINDOW_STEP, PASSBAND_HZ + WINDOW_STEP, 3),
+                              (target - WINDOW_HALF, target + WINDOW_HALF, window_points))
+        if abs(target - PASSBAND_HZ) <= WINDOW_HALF + 2 * WINDOW_STEP:
+            low = min(PASSBAND_HZ, target) - WINDOW_HALF
+            points = int(round((max(PASSBAND_HZ, target) + WINDOW_HALF - low) / WINDOW_STEP)) + 1
+            self.window_sweeps = ((low, low + (points - 1) * WINDOW_STEP, points),)
 
     def sweep(self, coarse, fcode, qcode, start, stop, points):
         key = (coarse, fcode, qcode, round(start), round(stop), points)
@@ -86,13 +93,19 @@ class _Probe:
         middle = round(rough / 0.25e6) * 0.25e6
         return notch(*self.sweep(coarse, fcode, qcode, middle - FINE_SPAN, middle + FINE_SPAN, FINE_POINTS))
 
+    def window(self, coarse, fcode, qcode):
+        """(freq, gain) holding the passband frequency and the image window, in rising order."""
+        parts = sorted((self.sweep(coarse, fcode, qcode, *band) for band in self.window_sweeps),
+                       key=lambda part: part[0][0])
+        return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
+
     def rejection(self, coarse, fcode, qcode):
-        freq, gain = self.sweep(coarse, fcode, qcode, *self.window_sweep)
+        freq, gain = self.window(coarse, fcode, qcode)
         window = (self.target - WINDOW_HALF, self.target + WINDOW_HALF)
         return rejection_db(freq, gain, window=window)
 
     def passband_gain(self, coarse, fcode, qcode):
-        return gain_at(*self.sweep(coarse, fcode, qcode, *self.window_sweep), PASSBAND_HZ)
+        return gain_at(*self.window(coarse, fcode, qcode), PASSBAND_HZ)
 
 
 def _nearest_fcode(probe: _Probe, coarse, qcode, guess, log):
@@ -289,10 +302,10 @@ def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = p
     """Search COARSE, FCODE and QCODE for the largest rejection at target.
 
     plant(coarse, fcode, qcode, start_hz, stop_hz, points) returns (freq, gain_db)
-    of a linear AC sweep. Three sweeps are asked for: a wide one (850 to 1350 MHz)
+    of a linear AC sweep. Four sweeps are asked for: a wide one (850 to 1350 MHz)
     to find the notch, a fine one (+-25 MHz at 0.25 MHz) around it for the final
-    centre, and one from 947 MHz to target + 0.1 MHz at 0.1 MHz steps that holds
-    both the passband gain and the image window in a single call. Every coarse
+    centre, and two short ones at 0.1 MHz steps, three points around 947 MHz and
+    the image window, that give the passband gain and the rejection. Every coarse
     code whose span holds the target is searched, because the loss left after
     the Q trim differs between them; without one, the code with the least
     shortfall is. rounds bounds the FCODE and QCODE refinements after the first

@@ -104,7 +104,7 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 45 to 75 AC runs on the extracted core. Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 29 to 82 AC runs on the extracted core (`signoff sim signoff/nandu_notch.toml trim` on commit 7ddd934, three corners and ten mismatch samples). From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): Newton converges alone, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s at tt. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, as the path from scratch at every code that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
 
 ## Open items
 
