@@ -35,32 +35,32 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit b03bdf1 (`.ci/run` on a clean clone, 35 minutes), whose bench logs under `build/signoff/` print them. The runs of commit 9e8bf68, before the benches shared their trim search (39 minutes), and of commit c70a416 (42 minutes) printed the same figures; "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit 47a5020 (`.ci/run` on a clean clone, 31 minutes), whose bench logs under `build/signoff/` print them. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
 
 | Figure | Condition | Value | Limit | Status | Bench |
 |---|---|---|---|---|---|
-| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | 44.3 / 30.7 / 29.1 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | trim |
-| Rejection after trim | 10 mismatch samples at tt | 34.7 to 44.5 dB | at least 30 dB | met | trim, 10 samples |
-| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | 3.20 / 2.28 / 3.48 dB | at least 2 dB | met | trim |
+| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | 40.5 / 34.9 / 29.0 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | trim |
+| Rejection after trim | 10 mismatch samples at tt | 33.6 to 49.0 dB | at least 30 dB | met | trim, 10 samples |
+| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | 3.18 / 2.21 / 3.43 dB | at least 2 dB | met | trim |
 | Noise figure at 947 MHz | tt / ss_cold / ff_hot | 12.6 / 12.0 / 12.7 dB | at most 14 dB | met | trim |
-| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | 997 to 1162 / 1050 to 1133 / 1062 to 1108 MHz | 1040 to 1140 MHz | met at tt, pending at ss_cold and ff_hot | tune |
-| Largest FCODE step | tt / ss_cold / ff_hot | 3.20 / 2.82 / 2.04 MHz | at most 3 MHz | pending at tt | tune |
-| Largest gap in 1040 to 1140 MHz | tt / ss_cold / ff_hot | 2.12 / 18.3 / 31.9 MHz | at most 3 MHz | met at tt, pending at ss_cold and ff_hot | tune |
-| Input 1 dB compression at 947 MHz | tt | -30.4 dBm | at least -32 dBm | met | linearity |
-| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | 0.1 / -1.1 / 0.0 dB | at least 30 dB | pending | twotone |
-| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 38.2 / 37.1 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
-| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.002 uV | at most 1 mV | met | ramp |
-| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 3.4 / 5.0 / 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | ramp |
+| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | 1033 to 1150 / 1006 to 1178 / 1031 to 1112 MHz | 1040 to 1140 MHz | met at tt and ss_cold; at ff_hot the low end is met and the high end is pending | tune |
+| Largest FCODE step | tt / ss_cold / ff_hot | 2.89 / 1.91 / 1.61 MHz | at most 3 MHz | met | tune |
+| Largest gap in 1040 to 1140 MHz | tt / ss_cold / ff_hot | 1.82 / 1.91 / 27.5 MHz | at most 3 MHz | met at tt and ss_cold, pending at ff_hot | tune |
+| Input 1 dB compression at 947 MHz | tt | -30.5 dBm | at least -32 dBm | met | linearity |
+| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | 0.03 / 0.11 / 1.20 dB | at least 30 dB | pending | twotone |
+| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 32.4 / 31.6 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
+| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.001 uV | at most 1 mV | met | ramp |
+| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 5.0 / 3.4 / 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | ramp |
 | Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | power |
-| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 162 / 57 / 76 mV | at least 50 mV (own row) | met | headroom |
+| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 163 / 57 / 62 mV | at least 50 mV (own row) | met | headroom |
 | Least Vds - Vdsat of every device (stretch) | tt / ss_cold / ff_hot | 80 mV at tt, -62 mV at ff_hot | at least 50 mV | missed at ff_hot | headroom |
 | Servo phase margin | tt / ss_cold / ff_hot | 84 / 86 / 83 degrees | at least 45 (own row) | met | servo |
-| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.0 / 4.5 dB | at most 0 dB (own row) | pending | servo |
-| Rejection after trim with VDD 10 mV off | tt | 31.6 dB | at least 30 dB (own row) | met | drift |
-| Rejection after trim with VDD 20 mV off, with 3 C off (stretch) | tt | 26.8 dB, 18.7 dB | at least 30 dB | missed | drift |
-| Notch drift after trim | tt | 0.12 MHz per mV, -2.29 MHz per C | | recorded | drift |
-| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | 43.2 / 33.6 / 29.2 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | core (nandu_core) |
-| Notch depth (stretch) | tt | 49.3 dB | at least 45 dB | met | trim |
+| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.1 / 4.4 dB | at most 0 dB (own row) | pending | servo |
+| Rejection after trim with VDD 10 mV off | tt | 28.6 dB | at least 30 dB (own row) | pending | drift |
+| Rejection after trim with VDD 20 mV off, with 3 C off (stretch) | tt | 23.6 dB, 17.8 dB | at least 30 dB | missed | drift |
+| Notch drift after trim | tt | 0.166 MHz per mV, -2.31 MHz per C | | recorded | drift |
+| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | 38.5 / 34.0 / 29.4 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | core (nandu_core) |
+| Notch depth (stretch) | tt | 75.0 dB | at least 45 dB | met | trim |
 | Noise figure (stretch) | tt | 12.6 dB | at most 10 dB | missed | trim |
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
@@ -104,8 +104,8 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 29 to 82 AC runs on the extracted core (`signoff sim signoff/nandu_notch.toml trim` on commit 7ddd934, three corners and ten mismatch samples). From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): Newton converges alone, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s at tt. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, as the path from scratch at every code that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 34 to 128 AC runs on the extracted core (CI run of commit 47a5020, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): Newton converges alone, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s at tt. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, as the path from scratch at every code that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI takes 35 to 42 minutes on 8 cores (the same work in the runs of b03bdf1 and c70a416), more than the 30 it should: 13 trim searches of 43 to 75 AC runs each (three corners and ten mismatch samples), 12 supply-ramp transients of 3 us and three two-tone transients on the extracted core take about four hours of single-thread simulation between them. The model-guided trim of the next step is meant to cut the searches to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 31 minutes on 8 cores for commit 47a5020 (1863 s, against 33 to 42 minutes for the same kind of run before), one minute over the 30 it should take. The AC runs are now about five times faster than before (operating points started from the bias generator's nodes, and short sweeps for the rejection), so the 13 trim searches no longer dominate: the tune maps (128 wide sweeps at each corner, 12 to 14 minutes each on the loaded machine), the two-tone transients and the 12 supply-ramp transients of 3 us now make most of the time. The model-guided trim and map of the next step are meant to cut the searches and the maps to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
