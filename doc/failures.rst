@@ -230,10 +230,10 @@ nulling code from QCODE 3 at tt to 13 at ss_cold. This entry is open.
 
 Since then the Q DAC's QCODE 7 to 8 step, which was missing at ff_hot, was
 restored (DAC units of mixed finger widths, below): 29.4 dB at ff_hot with the
-DAC change alone, and 29.0 dB with the low-Vt bank switches as well
-(``signoff sim signoff/nandu_notch.toml trim`` on commit 7ddd934, which also
-gave 40.5 dB at tt, 34.9 dB at ss_cold and 33.6 to 49.0 dB over the 10
-mismatch samples). At ff_hot one FCODE step moves the notch 1.2 MHz and one
+DAC change alone (``signoff sim signoff/nandu_notch.toml trim --samples 0``
+before the bank change), and 29.0 dB with the low-Vt bank switches as well
+(the same bench with its samples on commit 7ddd934, which also gave 40.5 dB at
+tt, 34.9 dB at ss_cold and 33.6 to 49.0 dB over the 10 mismatch samples). At ff_hot one FCODE step moves the notch 1.2 MHz and one
 QCODE step 4.4 MHz, so the code pairs near 1089 MHz lie too far apart to put
 both the frequency and the loss within what 30 dB allows. These are not
 counted as attempts.
@@ -262,13 +262,14 @@ every output about as much as the outputs' channel-length modulation raised
 it. This was a side effect of the master's sizing, not a design choice.
 With one switch per finger the drop is 0.4 mV, and the outputs follow VDD
 through the summing node, which sits a PMOS gate drop below VDD. Three
-attempts are recorded, each on a copy of the extracted netlist at tt,
-ss_cold and ff_hot (probes, not committed on their own):
+attempts are recorded, none committed: the first as a schematic change, the
+other two as probes on copies of the extracted netlist at tt, ss_cold and
+ff_hot:
 
 1. FDAC fingers and the PMOS output mirror at L = 2 um: 0.142 MHz per mV and
    29.1 dB at +-10 mV after trim at tt, in a ``signoff run`` of the whole
-   configuration on that change. The FDAC output still moved 198 / 217 / 101
-   ppm per mV at tt / ss_cold / ff_hot. The same run moved the ss_cold spans
+   configuration on that change. On a copy of the netlist the FDAC output
+   still moved 198 / 217 / 101 ppm per mV at tt / ss_cold / ff_hot. The run moved the ss_cold spans
    so that trim chose COARSE 2, where the gain at 947 MHz is 1.60 dB against
    the 2 dB of the gain row, so the change was not kept.
 2. An NMOS low-Vt cascode on the units, its gate on the master's diode with a
