@@ -62,10 +62,11 @@ class _Probe:
         # points around 947 MHz and the window at WINDOW_STEP, joined: the points
         # between them, which a single sweep at WINDOW_STEP would also compute,
         # carry nothing that the figures use. Overlapping bands take one sweep.
-        window_points = int(round(2 * WINDOW_HALF / WINDOW_STEP)) + 1
-        self.window_sweeps = ((PASSBAND_HZ - WINDOW_STEP, PASSBAND_HZ + WINDOW_STEP, 3),
-                              (target - WINDOW_HALF, target + WINDOW_HALF, window_points))
-        if abs(target - PASSBAND_HZ) <= WINDOW_HALF + 2 * WINDOW_STEP:
+        if abs(target - PASSBAND_HZ) > WINDOW_HALF + 2 * WINDOW_STEP:
+            window_points = int(round(2 * WINDOW_HALF / WINDOW_STEP)) + 1
+            self.window_sweeps = ((PASSBAND_HZ - WINDOW_STEP, PASSBAND_HZ + WINDOW_STEP, 3),
+                                  (target - WINDOW_HALF, target + WINDOW_HALF, window_points))
+        else:
             low = min(PASSBAND_HZ, target) - WINDOW_HALF
             points = int(round((max(PASSBAND_HZ, target) + WINDOW_HALF - low) / WINDOW_STEP)) + 1
             self.window_sweeps = ((low, low + (points - 1) * WINDOW_STEP, points),)

@@ -6,7 +6,7 @@ point falls back to gmin stepping on the whole filter. This script repeats the
 same AC sweeps with the operating point solved from scratch at reltol 1e-6
 (vntol 1e-9, abstol 1e-15); at reltol 1e-4 started from nodesets on every node,
 taken from the operating point at COARSE 1, FCODE 16, QCODE 8; and at the
-default tolerances with nodesets on the bias generator's inner nodes alone,
+default tolerances with nodesets on the bias generator's loop nodes alone,
 which is how the benches' Filter starts (nandu.bench.bias_nodesets). Where the
 centres differ, the operating point itself is not unique to the precision the
 notch needs. The cells and header come from a sign-off run of

@@ -45,7 +45,7 @@ def exhaustive(plant):
 def searches(calls):
     """The plant calls less the 3-point passband sweeps: the passband and the image
     window are two short AC runs that count once, as the single long sweep did"""
-    return [call for call in calls if not (call[5] == 3 and call[4] < 1e9)]
+    return [call for call in calls if not (call[5] == 3 and call[3] < trimming.PASSBAND_HZ < call[4])]
 
 
 def test_trim_reaches_best_qcode():
