@@ -83,9 +83,10 @@ define record_tt
 	grep -qv '^#' runs/$(1).txt
 endef
 
-# The two-tone run at half the largest step, recorded for the datasheet
+# The two-tone runs at both levels and the compression point, each again at half
+# its largest step, recorded to show that the benches' steps are fine enough
 tmax: netlists
-	$(call record_tt,tmax,two-tone image ratio at tmax 3 ps and 1.5 ps$(comma) tt)
+	$(call record_tt,tmax,two-tone image ratio at tmax 3 ps and 1.5 ps and P1dB at 6 ps and 3 ps$(comma) tt)
 
 # The image ratio against tone level at tt, recorded for the datasheet
 levels: netlists

@@ -72,19 +72,18 @@ def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -
     return "\n".join(lines) + "\n" + extra + ".end\n"
 
 
-# The nodes of the bias generator's two self-biased loops (the IREF mirror and the
-# constant-gm core with their cascodes), whose positive feedback keeps Newton from
-# converging from scratch; instance path as in spice/nandu_notch.spice. Nodesets on
-# the cascode midpoints or the start-up nodes as well sent Newton back to gmin stepping.
-BIAS_LOOP_NODES = tuple(f"xdut.xbias.{node}" for node in
-                        ("pg", "nref", "nrefs", "ncas", "pcn", "pc", "pcas", "nr", "pr", "rref"))
+# Operating points after the first are solved from a warm start to these
+# tolerances, tighter than ngspice's defaults (reltol 1e-3, vntol 1e-6, abstol 1e-12)
+WARM_OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n"
 
 
-def bias_nodesets(session) -> str:
-    """.nodeset lines holding the bias generator's loop nodes at the operating point
-    that session has just solved."""
-    return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n"
-                   for name in BIAS_LOOP_NODES)
+def node_nodesets(session) -> str:
+    """.nodeset lines holding every node at the operating point that session has just solved."""
+    names = [line.split(":")[0].strip() for line in session.command("display").splitlines()
+             if ": voltage" in line]
+    if not names:
+        raise spice.SpiceError("the operating point gave no node voltages to start from")
+    return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n" for name in names)
 
 
 class Filter:
@@ -92,27 +91,27 @@ class Filter:
 
     From scratch, Newton does not converge on the whole filter within its
     iteration limit, because of the bias generator's self-biased loops, and
-    every operating point ends in gmin stepping (about two thirds of an AC run).
-    So the deck is first solved once from scratch, and then loaded again with
-    the bias generator's loop nodes given as nodesets from that solution: each
-    later operating point starts with the generator in its on-state and
-    converges by Newton alone. The tolerances stay ngspice's defaults; only the
-    first guess differs (compared with the path from scratch in
-    runs/op_paths_*.txt). bias_start=False keeps the path from scratch.
+    every operating point ends in gmin stepping, 400 to 500 Newton iterations
+    at ss_cold. So the deck is first solved once from scratch, and then loaded
+    again with every node given as a nodeset from that solution and with the
+    tighter WARM_OPTIONS: each later operating point starts near its answer and
+    converges by Newton alone, in 10 to 80 iterations. The notch centres this
+    path gives are compared with those from scratch in runs/op_paths_*.txt.
+    warm_start=False keeps the path from scratch with the deck's own options.
     """
 
-    def __init__(self, corner: Corner, extra: str = "", name: str = "filter", bias_start: bool = True):
+    def __init__(self, corner: Corner, extra: str = "", name: str = "filter", warm_start: bool = True):
         """extra: deck lines (options, nodesets) placed before .end."""
         self.corner = corner
         deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra)
-        if bias_start:
-            first = spice.Session(deck, corner.folder, name=f"{name}_bias_start")
+        if warm_start:
+            first = spice.Session(deck, corner.folder, name=f"{name}_cold_start")
             try:
                 first.command("op")
-                nodesets = bias_nodesets(first)
+                nodesets = node_nodesets(first)
             finally:
                 first.close()
-            deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra + nodesets)
+            deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra + WARM_OPTIONS + nodesets)
         self.session = spice.Session(deck, corner.folder, name=name)
         self.bits = None
         self.runs = 0
@@ -277,11 +276,11 @@ def bench_tune(corner: Corner):
     try:
         for coarse in trim.COARSE_CODES:
             for fcode in range(trim.FCODE_MAX + 1):
-                freq, gain = plant.plant(coarse, fcode, qcode, *trim.WIDE_SWEEP)
-                try:
-                    centres[coarse, fcode] = measure.notch_centre(freq, gain)
-                except measure.NoNotch:
+                centre = locate(plant, (coarse, fcode, qcode), next_centre(centres, coarse, fcode))
+                if centre is None:
                     print(f"coarse {coarse} fcode {fcode}: no notch", flush=True)
+                else:
+                    centres[coarse, fcode] = centre
             reached = [centres[coarse, f] / 1e6 for f in range(trim.FCODE_MAX + 1) if (coarse, f) in centres]
             if reached:
                 print(f"coarse {coarse}: {min(reached):.1f} to {max(reached):.1f} MHz", flush=True)
@@ -293,6 +292,30 @@ def bench_tune(corner: Corner):
     write_columns(corner.folder / "centres.csv", ["coarse", "fcode", "centre_hz"],
                   [[key[0] for key in keys], [key[1] for key in keys], [centres[key] for key in keys]])
     report(**tuning_figures(centres))
+
+
+def next_centre(centres, coarse, fcode):
+    """The notch centre at fcode extended from the two nearest lower FCODEs of this coarse
+    code that have one, or from the one there is; None with none."""
+    below = sorted(f for c, f in centres if c == coarse and f < fcode)[-2:]
+    if not below:
+        return None
+    if len(below) == 1:
+        return centres[coarse, below[0]]
+    (f1, f2), (c1, c2) = below, (centres[coarse, below[0]], centres[coarse, below[1]])
+    return c2 + (c2 - c1) / (f2 - f1) * (fcode - f2)
+
+
+def locate(plant, codes, guess):
+    """Centre of a notch of full depth at codes, or None: from a narrow sweep around guess
+    when it shows the notch, else from the wide sweep (the same points, see trim.narrow_sweep)."""
+    bands = ([trim.narrow_sweep(guess)] if guess is not None else []) + [trim.WIDE_SWEEP]
+    for band in bands:
+        try:
+            return measure.notch_centre(*plant.plant(*codes, *band))
+        except measure.NoNotch:
+            continue
+    return None
 
 
 def tuning_figures(centres, low=1040e6, high=1140e6):
@@ -339,12 +362,14 @@ def transient(corner: Corner, codes, source, stop, name, tmax=3e-12):
 
 
 def image_ratio(corner: Corner, codes, level=TONE_DBM, tmax=3e-12, name="twotone"):
-    """Channel over image tone at the output in dB, two equal tones of level dBm, last 60 ns of 120 ns."""
+    """Channel over image tone at the output in dB, two equal tones of level dBm, last 30 ns of 60 ns."""
     tones = [(measure.PASSBAND_HZ, level), (trim.TARGET_HZ, level)]
-    # The extracted core makes each 3 ps step dear. At the trimmed codes the filter's
-    # poles have a Q near 2, so 60 ns of settling is ample, and 60 ns holds eight
-    # periods of the 142 MHz tone spacing for the fit
-    stop, window = 120e-9, 60e-9
+    # The extracted core makes each 3 ps step dear. Refitted over 30 to 60 ns, the
+    # 120 ns runs of the CI run of commit 47a5020 moved the -55 dBm figure by 0.03 dB
+    # or less from their 60 to 120 ns value at tt, ss_cold and ff_hot
+    # (runs/twotone_window.txt), so 30 ns settle and 30 ns (four periods of the
+    # 142 MHz tone spacing) are fitted
+    stop, window = 60e-9, 30e-9
     time, out = transient(corner, codes, tone_source(tones), stop, name, tmax=tmax)
     channel, image = measure.tone_amplitudes(time, out, [f for f, _ in tones], stop - window, stop)
     print(f"{level:g} dBm tones, tmax {tmax * 1e12:g} ps: channel {1e3 * channel:.4f} mV, "
@@ -362,12 +387,21 @@ def bench_twotone(corner: Corner):
 
 
 def bench_tmax(corner: Corner):
+    """The two-tone figures at both levels and the compression point, each again at half
+    its largest step, to show that the steps the benches use are fine enough."""
     codes = trimmed_codes(corner)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        full = pool.submit(image_ratio, corner, codes)
-        half = pool.submit(image_ratio, corner, codes, tmax=1.5e-12, name="twotone_half")
-        full, half = full.result(), half.result()
-    report(image_db=full, image_half_step_db=half, step_shift_db=abs(full - half))
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        large = [pool.submit(image_ratio, corner, codes, tmax=tmax, name=f"twotone_{index}")
+                 for index, tmax in enumerate((3e-12, 1.5e-12))]
+        small = [pool.submit(image_ratio, corner, codes, level=SMALL_TONE_DBM, tmax=tmax, name=f"twotone_small_{index}")
+                 for index, tmax in enumerate((3e-12, 1.5e-12))]
+        # p1db waits here for its parts, which run in the pool beside the two-tone runs
+        p1db_full, p1db_half = (p1db(corner, codes, pool, tmax, f"linearity_{index}")
+                                for index, tmax in enumerate((LINEARITY_TMAX, LINEARITY_TMAX / 2)))
+        (full, half), (small_full, small_half) = ([run.result() for run in runs] for runs in (large, small))
+    report(image_db=full, image_half_step_db=half, image_55dbm_db=small_full, image_55dbm_half_step_db=small_half,
+           step_shift_db=max(abs(full - half), abs(small_full - small_half)), p1db_dbm=p1db_full,
+           p1db_half_step_dbm=p1db_half, p1db_shift_db=abs(p1db_full - p1db_half))
 
 
 LEVELS_DBM = (-60, -55, -50, -45, -40)
@@ -386,13 +420,16 @@ def bench_levels(corner: Corner):
 # runs of a few steps each that go side by side
 LINEARITY_DBM = np.arange(-38.0, -21.0, 1.0)
 LINEARITY_RUNS = 4
+# The compression point needs the channel tone's amplitude only, not the image
+# residue that holds the two-tone runs at 3 ps; make tmax compares it at half this step
+LINEARITY_TMAX = 6e-12
 
 
-def level_steps(corner: Corner, codes, powers, name):
+def level_steps(corner: Corner, codes, powers, name, tmax=LINEARITY_TMAX):
     """Output level in dBV at 947 MHz for each input power in one transient.
 
     Each step dwells 8 ns with the last 4 ns (four periods) fitted, which keeps
-    the 3 ps transient short on the extracted core. The first step starts from
+    the transient short on the extracted core. The first step starts from
     the operating point, as the first step of one long run would.
     """
     dwell, ramp, settle = 8e-9, 0.5e-9, 4e-9
@@ -403,7 +440,7 @@ def level_steps(corner: Corner, codes, powers, name):
     stop = len(powers) * dwell
     source = (f"vlevel level 0 pwl({' '.join(points)})\n"
               f"bsrc src 0 v=v(level)*sin(2*pi*{measure.PASSBAND_HZ:.6g}*time)")
-    time, out = transient(corner, codes, source, stop, name)
+    time, out = transient(corner, codes, source, stop, name, tmax=tmax)
     output = []
     for index in range(len(powers)):
         end = (index + 1) * dwell
@@ -412,18 +449,24 @@ def level_steps(corner: Corner, codes, powers, name):
     return output
 
 
+def p1db(corner: Corner, codes, pool, tmax=LINEARITY_TMAX, name="linearity", log=lambda text: None):
+    """Input compression point in dBm from the LINEARITY_DBM steps, run as LINEARITY_RUNS
+    transients in pool. One long run of all steps took about 800 s on the extracted core."""
+    parts = np.array_split(LINEARITY_DBM, LINEARITY_RUNS)
+    runs = [pool.submit(level_steps, corner, codes, part, f"{name}_{index}", tmax)
+            for index, part in enumerate(parts)]
+    output = [value for run in runs for value in run.result()]
+    for power, level in zip(LINEARITY_DBM, output):
+        log(f"{power:.0f} dBm in: {level - power:.2f} dB")
+    return measure.p1db_dbm(LINEARITY_DBM, np.array(output))
+
+
 def bench_linearity(corner: Corner):
     codes = trimmed_codes(corner)
-    # One long run of all steps took about 800 s on the extracted core; its steps
-    # are split into a few runs of one ngspice thread each, side by side
-    parts = np.array_split(LINEARITY_DBM, LINEARITY_RUNS)
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        runs = [pool.submit(level_steps, corner, codes, part, f"linearity_{index}")
-                for index, part in enumerate(parts)]
-        output = [value for run in runs for value in run.result()]
-    for power, level in zip(LINEARITY_DBM, output):
-        print(f"{power:.0f} dBm in: {level - power:.2f} dB", flush=True)
-    report(p1db_dbm=measure.p1db_dbm(LINEARITY_DBM, np.array(output)))
+    # Each part is one ngspice thread, side by side
+    with ThreadPoolExecutor(max_workers=LINEARITY_RUNS) as pool:
+        figure = p1db(corner, codes, pool, log=lambda text: print(text, flush=True))
+    report(p1db_dbm=figure)
 
 
 SWITCH = re.compile(r"\.xms(\d+|m)\.m")

@@ -26,10 +26,28 @@ END_CODES = 2
 
 # Sweeps as (start, stop, points)
 WIDE_SWEEP = (850e6, 1350e6, 501)
+# Half width of the narrow sweep that is tried before the wide one; a notch is
+# located only 20 MHz or more inside a sweep's ends, so a guess within 20 MHz is found
+NARROW_HALF = 40e6
 FINE_SPAN = 25e6
 FINE_POINTS = 201
 WINDOW_STEP = 0.1e6
 WINDOW_HALF = 0.1e6
+
+def narrow_sweep(guess):
+    """(start, stop, points) of NARROW_HALF either side of guess, on the wide sweep's
+    own points and inside it.
+
+    The notch found there is the one the wide sweep finds, from the same points,
+    as long as the filter has one notch in the wide sweep; a narrow sweep with no
+    notch in it says nothing, and the wide sweep follows.
+    """
+    start, stop, points = WIDE_SWEEP
+    step = (stop - start) / (points - 1)
+    half = int(round(NARROW_HALF / step))
+    first = int(np.clip(round((guess - start) / step) - half, 0, points - 1 - 2 * half))
+    return start + first * step, start + (first + 2 * half) * step, 2 * half + 1
+
 
 Plant = Callable[[int, int, int, float, float, int], tuple[np.ndarray, np.ndarray]]
 
@@ -58,6 +76,8 @@ class _Probe:
         self.target = target
         self.cache = {}
         self.calls = 0
+        # Notch centres, {(coarse, fcode, qcode): centre or None}, each found once
+        self.located = {}
         # The passband gain and the image window come from two short sweeps, three
         # points around 947 MHz and the window at WINDOW_STEP, joined: the points
         # between them, which a single sweep at WINDOW_STEP would also compute,
@@ -79,15 +99,49 @@ class _Probe:
             self.cache[key] = (np.asarray(freq, dtype=float), np.asarray(gain, dtype=float))
         return self.cache[key]
 
-    def centre(self, coarse, fcode, qcode):
-        """Notch centre from the wide sweep, or None when not even a shallow notch shows."""
-        try:
-            return notch(*self.sweep(coarse, fcode, qcode, *WIDE_SWEEP), depth=LOCATE_DEPTH)[0]
-        except NoNotch:
+    def guess(self, coarse, fcode, qcode):
+        """Notch centre expected from those located at this coarse code, or None.
+
+        A plane in FCODE and QCODE fitted to them, moved to pass through the nearest;
+        a slope that the points cannot give is taken as zero only where it is not needed.
+        """
+        known = [(f, q, centre) for (c, f, q), centre in self.located.items()
+                 if c == coarse and centre is not None]
+        if not known:
             return None
+        f0, q0, c0 = min(known, key=lambda point: abs(point[0] - fcode) + 2 * abs(point[1] - qcode))
+        slopes = []
+        for axis, delta in ((0, fcode - f0), (1, qcode - q0)):
+            if delta == 0:
+                slopes.append(0.0)
+                continue
+            # Slope along this axis from pairs that differ only along it
+            pairs = [(b[2] - a[2]) / (b[axis] - a[axis]) for a in known for b in known
+                     if a[1 - axis] == b[1 - axis] and b[axis] != a[axis]]
+            if not pairs:
+                return None
+            slopes.append(float(np.median(pairs)))
+        return c0 + slopes[0] * (fcode - f0) + slopes[1] * (qcode - q0)
+
+    def centre(self, coarse, fcode, qcode):
+        """Notch centre, or None when not even a shallow notch shows: from a narrow sweep
+        around the guessed centre when it shows the notch, else from the wide sweep."""
+        key = (coarse, fcode, qcode)
+        if key in self.located:
+            return self.located[key]
+        guess = self.guess(coarse, fcode, qcode)
+        sweeps = ([narrow_sweep(guess)] if guess is not None else []) + [WIDE_SWEEP]
+        self.located[key] = None
+        for band in sweeps:
+            try:
+                self.located[key] = notch(*self.sweep(coarse, fcode, qcode, *band), depth=LOCATE_DEPTH)[0]
+                break
+            except NoNotch:
+                continue
+        return self.located[key]
 
     def fine(self, coarse, fcode, qcode):
-        """(centre, least gain) from a sweep of +-FINE_SPAN around the wide-sweep centre."""
+        """(centre, least gain) from a sweep of +-FINE_SPAN around the located centre."""
         rough = self.centre(coarse, fcode, qcode)
         if rough is None:
             raise TrimError(f"no notch at coarse {coarse} fcode {fcode} qcode {qcode}")

@@ -113,3 +113,43 @@ def test_trim_fails_when_no_qcode_shows_a_notch():
     plant, calls, centre = make_plant(best_qcode=40, depth_slope=2)
     with pytest.raises(trimming.TrimError):
         trimming.trim(plant)
+
+
+def test_narrow_sweeps_find_what_the_wide_sweep_finds(monkeypatch):
+    print("the same search with every notch located from the wide sweep alone")
+    plant, calls, centre = make_plant()
+    result = trimming.trim(plant, log=lambda text: None)
+    points = sum(call[5] for call in calls)
+    monkeypatch.setattr(trimming._Probe, "guess", lambda self, coarse, fcode, qcode: None)
+    calls.clear()
+    wide = trimming.trim(plant, log=lambda text: None)
+    wide_points = sum(call[5] for call in calls)
+    print(f"  narrow first: {result.calls} AC runs, {points} points; wide only: {wide.calls} AC runs, {wide_points} points")
+    assert (result.coarse, result.fcode, result.qcode) == (wide.coarse, wide.fcode, wide.qcode)
+    assert result.centre_hz == pytest.approx(wide.centre_hz, abs=1.0)
+    assert result.rejection_db == pytest.approx(wide.rejection_db, abs=1e-9)
+    assert points < wide_points
+
+
+def test_a_wrong_guess_falls_back_to_the_wide_sweep(monkeypatch):
+    print("a guess 100 MHz off shows no notch in the narrow sweep, and the wide sweep finds it")
+    plant, calls, centre = make_plant()
+    probe = trimming._Probe(plant, trimming.TARGET_HZ)
+    monkeypatch.setattr(trimming._Probe, "guess", lambda self, coarse, fcode, qcode: centre(coarse, fcode, qcode) + 100e6)
+    found = probe.centre(1, 20, 12)
+    assert [call[3:] for call in calls][-1] == trimming.WIDE_SWEEP and len(calls) == 2
+    assert found == pytest.approx(centre(1, 20, 12), abs=0.05e6)
+    # A code located once is not swept again
+    assert probe.centre(1, 20, 12) == found and len(calls) == 2
+
+
+def test_narrow_sweep_lies_on_the_wide_sweep_points():
+    print("narrow sweeps share the wide sweep's 1 MHz points and stay inside it")
+    start, stop, points = trimming.WIDE_SWEEP
+    grid = np.linspace(start, stop, points)
+    for guess in (700e6, 851.3e6, 1089.4e6, 1349e6, 1500e6):
+        low, high, count = trimming.narrow_sweep(guess)
+        narrow = np.linspace(low, high, count)
+        assert start <= low and high <= stop
+        assert np.allclose(narrow, grid[np.searchsorted(grid, low - 1):][:count], rtol=0, atol=1e-3)
+        assert high - low == pytest.approx(2 * trimming.NARROW_HALF)

@@ -2,7 +2,11 @@
 
 import math
 
-from nandu.bench import device_of, tuning_figures
+import numpy as np
+
+from conftest import biquad_db
+from nandu import trim
+from nandu.bench import device_of, locate, next_centre, tuning_figures
 
 
 def test_tuning_range_step_and_gap():
@@ -44,3 +48,39 @@ def test_noise_vector_names():
     assert device_of("onoise_rsrc") == "rsrc"
     assert device_of("onoise_rsrc_thermal") is None
     assert device_of("onoise_spectrum") is None
+
+
+def test_next_centre_extends_the_two_codes_below():
+    print("the guess for the next FCODE follows the last two located codes of the same coarse code")
+    centres = {(0, 3): 1000e6, (0, 5): 1004e6, (0, 6): 1006e6, (1, 7): 1200e6}
+    assert math.isclose(next_centre(centres, 0, 8), 1010e6)
+    assert math.isclose(next_centre(centres, 1, 9), 1200e6)
+    assert next_centre(centres, 2, 0) is None
+
+
+def test_locate_falls_back_to_the_wide_sweep():
+    print("a narrow sweep that misses the notch is followed by the wide one; no notch gives None")
+    calls = []
+
+    def plant(coarse, fcode, qcode, start, stop, points):
+        calls.append((start, stop, points))
+        freq = np.linspace(start, stop, points)
+        return freq, biquad_db(freq, 1100e6, 4.0 * 100, 4.0, 2.0)
+
+    assert abs(locate(Plant(plant), (0, 0, 8), 1250e6) - 1100e6) < 0.05e6
+    assert len(calls) == 2 and calls[-1] == trim.WIDE_SWEEP
+    calls.clear()
+    assert abs(locate(Plant(plant), (0, 0, 8), 1105e6) - 1100e6) < 0.05e6
+    assert len(calls) == 1 and calls[0][2] < trim.WIDE_SWEEP[2]
+
+    def flat(coarse, fcode, qcode, start, stop, points):
+        return np.linspace(start, stop, points), np.zeros(points)
+
+    assert locate(Plant(flat), (0, 0, 8), 1100e6) is None
+
+
+class Plant:
+    """The plant method of a Filter, over a function."""
+
+    def __init__(self, function):
+        self.plant = function
