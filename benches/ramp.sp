@@ -43,16 +43,19 @@ set vbias4_op = $&vbias4_op
 set rref_op = $&rref_op
 
 * ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
-* about 0.1 us, so the run lasts 3 us and the windows sit at its end
-tran 0.2n 3u 0 0.2n
-meas tran n1_end find v(xdut.n1) at=2.9u
-meas tran filt_end find v(xdut.filt) at=2.9u
-meas tran vbias3_end find v(xdut.vbias3) at=2.9u
-meas tran vbias4_end find v(xdut.vbias4) at=2.9u
-meas tran rref_end find v(xdut.xbias.rref) at=3u
-meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=3u
-meas tran swing_last pp v(out) from=2.9u to=3u
-meas tran swing_before pp v(out) from=2.8u to=2.9u
+* about 80 ns, so the run lasts 2 us and the windows sit at its end. In 3 us runs
+* of the CI run of commit 47a5020, written out whole at tt and ff_hot with COARSE 3
+* and FCODE 0 (the largest late swing), the output swing fell below 0.01 uV and the
+* nodes came within 0.004 mV of their 3 us values by 2 us
+tran 0.2n 2u 0 0.2n
+meas tran n1_end find v(xdut.n1) at=1.9u
+meas tran filt_end find v(xdut.filt) at=1.9u
+meas tran vbias3_end find v(xdut.vbias3) at=1.9u
+meas tran vbias4_end find v(xdut.vbias4) at=1.9u
+meas tran rref_end find v(xdut.xbias.rref) at=2u
+meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=2u
+meas tran swing_last pp v(out) from=1.9u to=2u
+meas tran swing_before pp v(out) from=1.8u to=1.9u
 
 * start-up of the R-referenced generator, with its current, because an operating point
 * in the zero-current state would also read 100 %
@@ -75,7 +78,7 @@ if drift < 0.02
     echo "output swing still growing, so osc_mv is withheld"
   end
 else
-  echo "loop not back at its operating point by 2.9 us, so osc_mv is withheld"
+  echo "loop not back at its operating point by 1.9 us, so osc_mv is withheld"
 end
 .endc
 .end

@@ -72,18 +72,19 @@ def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -
     return "\n".join(lines) + "\n" + extra + ".end\n"
 
 
-# Operating points after the first are solved from a warm start to these
-# tolerances, tighter than ngspice's defaults (reltol 1e-3, vntol 1e-6, abstol 1e-12)
-WARM_OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-15\n"
+# The nodes of the bias generator's two self-biased loops (the IREF mirror and the
+# constant-gm core with their cascodes), whose positive feedback keeps Newton from
+# converging from scratch; instance path as in spice/nandu_notch.spice. Nodesets on
+# the cascode midpoints or the start-up nodes as well sent Newton back to gmin stepping.
+BIAS_LOOP_NODES = tuple(f"xdut.xbias.{node}" for node in
+                        ("pg", "nref", "nrefs", "ncas", "pcn", "pc", "pcas", "nr", "pr", "rref"))
 
 
-def node_nodesets(session) -> str:
-    """.nodeset lines holding every node at the operating point that session has just solved."""
-    names = [line.split(":")[0].strip() for line in session.command("display").splitlines()
-             if ": voltage" in line]
-    if not names:
-        raise spice.SpiceError("the operating point gave no node voltages to start from")
-    return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n" for name in names)
+def bias_nodesets(session) -> str:
+    """.nodeset lines holding the bias generator's loop nodes at the operating point
+    that session has just solved."""
+    return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n"
+                   for name in BIAS_LOOP_NODES)
 
 
 class Filter:
@@ -91,27 +92,31 @@ class Filter:
 
     From scratch, Newton does not converge on the whole filter within its
     iteration limit, because of the bias generator's self-biased loops, and
-    every operating point ends in gmin stepping, 400 to 500 Newton iterations
-    at ss_cold. So the deck is first solved once from scratch, and then loaded
-    again with every node given as a nodeset from that solution and with the
-    tighter WARM_OPTIONS: each later operating point starts near its answer and
-    converges by Newton alone, in 10 to 80 iterations. The notch centres this
-    path gives are compared with those from scratch in runs/op_paths_*.txt.
-    warm_start=False keeps the path from scratch with the deck's own options.
+    every operating point ends in gmin stepping. So the deck is first solved
+    once from scratch, and then loaded again with the bias generator's loop
+    nodes given as nodesets from that solution: each later operating point
+    starts with the generator in its on-state. At tt and ff_hot Newton then
+    converges alone; at ss_cold it still ends in gmin stepping. The tolerances
+    stay ngspice's defaults; only the first guess differs, and the notch
+    centres equal those from scratch (runs/op_paths_*.txt). Nodesets on more
+    nodes are not a faster start: they changed the AC result itself although
+    the operating point stayed within 11 uV (failure note 'Nodesets on more
+    nodes change the AC result').
+    bias_start=False keeps the path from scratch.
     """
 
-    def __init__(self, corner: Corner, extra: str = "", name: str = "filter", warm_start: bool = True):
+    def __init__(self, corner: Corner, extra: str = "", name: str = "filter", bias_start: bool = True):
         """extra: deck lines (options, nodesets) placed before .end."""
         self.corner = corner
         deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra)
-        if warm_start:
-            first = spice.Session(deck, corner.folder, name=f"{name}_cold_start")
+        if bias_start:
+            first = spice.Session(deck, corner.folder, name=f"{name}_bias_start")
             try:
                 first.command("op")
-                nodesets = node_nodesets(first)
+                nodesets = bias_nodesets(first)
             finally:
                 first.close()
-            deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra + WARM_OPTIONS + nodesets)
+            deck = filter_deck(corner, "vsrc src 0 dc 0 ac 1", extra=extra + nodesets)
         self.session = spice.Session(deck, corner.folder, name=name)
         self.bits = None
         self.runs = 0
