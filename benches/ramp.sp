@@ -43,10 +43,10 @@ set vbias4_op = $&vbias4_op
 set rref_op = $&rref_op
 
 * ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
-* about 80 ns, so the run lasts 2 us and the windows sit at its end. In 3 us runs
-* of the CI run of commit 47a5020, written out whole at tt and ff_hot with COARSE 3
-* and FCODE 0 (the largest late swing), the output swing fell below 0.01 uV and the
-* nodes came within 0.004 mV of their 3 us values by 2 us
+* 80 to 100 ns, so the run lasts 2 us and the windows sit at its end. The decks of
+* the CI run of commit 47a5020 with the largest late swings, run 3 us and written
+* out whole (runs/ramp_settling.txt), swung at most 0.054 uV over the 0.1 us before
+* 2 us, and their nodes lay within 0.0034 mV of their 3 us values there
 tran 0.2n 2u 0 0.2n
 meas tran n1_end find v(xdut.n1) at=1.9u
 meas tran filt_end find v(xdut.filt) at=1.9u

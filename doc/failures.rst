@@ -341,29 +341,40 @@ would have to reach 19 % below and 28 % above tt, against 8 % below and 7 %
 above the notch at tt now (997 to 1162 MHz). The crossings are listed in
 signoff/pending. This entry is open.
 
-Operating point not unique at a few top QCODEs
-----------------------------------------------
-Tried as a way to shorten the AC runs, whose operating point took about two
-thirds of each run: the operating point solved at reltol 1e-4 from nodesets
-on every node, taken at another code. ``scripts/op_paths.py`` compares that with
-the path from scratch (reltol 1e-3, ending in gmin stepping) and with reltol
-1e-6 from scratch (runs/op_paths_ss_cold.txt). At ss_cold the path from
-scratch agrees with the tight solve at the trim codes and at four of the five
-other codes that show a notch, but at COARSE 3, FCODE 0, QCODE 15 the notch
-lies 0.29 MHz lower. Started from nodesets on every node, the notch moved by up
-to 0.46 MHz. Those nodesets were not taken, and the cause of the spread at the
-top QCODEs at ss_cold is not found. This entry is open.
+Nodesets on more nodes change the AC result
+-------------------------------------------
+Tried twice as a faster start for the AC runs. First (commit f2a56c5):
+nodesets on every node, taken at another code, at reltol 1e-4.
+``scripts/op_paths.py`` then put the notch up to 0.46 MHz away from both paths
+from scratch at ss_cold, and the cause was taken to be an operating point that
+is not unique. Second (commit 2ecaca1): nodesets on every node at the first
+solution and reltol 1e-6, which took each operating point in 10 to 80 Newton
+iterations. The tune map at tt then gained two notches at COARSE 3 and its
+largest step read 15.3 MHz, and at ss_cold the centres moved by up to
+0.12 MHz. At ss_cold, COARSE 2, FCODE 0, QCODE 9, the operating point of that
+path lay within 11 uV of the one from scratch at every node, yet the notch sat
+0.116 MHz higher and 6.6 dB shallower (-33.2 against -39.8 dB). With nodesets
+on the plain nodes alone (no device-internal nodes) it moved 0.45 MHz there
+and 5.4 MHz at COARSE 0, FCODE 11. The paths from scratch at reltol 1e-3 and
+1e-6 agree at those codes to 1 Hz, and so does the path from the bias
+generator's loop nodes. So the operating point is unique to the precision the
+notch needs; it is the AC result that depends on the nodesets, by a mechanism
+inside ngspice that was not looked into. The figures of the second attempt
+come from the sign-off tune runs of commit 2ecaca1 and from probes with the
+same Filter that are not kept under runs/. Fix: the benches keep
+nodesets on the bias generator's ten loop nodes alone, and the faster start is
+not taken; ``scripts/op_paths.py`` now also runs the codes where the notch
+moved (runs/op_paths_*.txt).
 
-What was taken instead: Newton fails from scratch because of the bias
+What the benches use: Newton fails from scratch because of the bias
 generator's two self-biased loops (the bias cell alone needs gmin stepping
-too). The benches now solve the deck once from scratch and then hold only the
+too). The benches solve the deck once from scratch and then hold only the
 generator's ten loop nodes as nodesets, at ngspice's default tolerances
-(nandu.bench.Filter). Each operating point then converges by Newton alone, and
-an AC run takes about 0.7 s instead of 3.5 s at tt. Nodesets on the cascode
-midpoints or the start-up nodes as well sent Newton back to gmin stepping. The
-notch centre from this path equals the path from scratch to 0.001 MHz at every
-code that shows a notch at tt, ss_cold and ff_hot (runs/op_paths_*.txt,
-commit f2a56c5).
+(nandu.bench.Filter). At tt and ff_hot each operating point then converges by
+Newton alone, and an AC run takes about 0.7 s instead of 3.5 s at tt. At
+ss_cold it still ends in gmin stepping (370 to 510 iterations, about 1.5 s of
+each run). Nodesets on the cascode midpoints or the start-up nodes as well sent
+Newton back to gmin stepping at tt.
 
 DAC units of mixed finger widths
 --------------------------------
