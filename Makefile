@@ -77,7 +77,7 @@ comma := ,
 # One recorded bench at tt: $(1) is the bench, $(2) the title of its record
 define record_tt
 	mkdir -p runs
-	{ echo "# Written by make $(1): $(2)"; \
+	{ echo "# Written by make $(1) on commit $$(git rev-parse --short HEAD): $(2)"; \
 	  signoff sim signoff/nandu_notch.toml $(1) --corner tt --samples 0 2>&1 | grep "^$(1) " || true; } > runs/$(1).txt
 	cat runs/$(1).txt
 	grep -qv '^#' runs/$(1).txt
@@ -100,7 +100,7 @@ drift: netlists
 # bias block alone driving copies of its masters
 bias-supply: netlists
 	mkdir -p runs
-	{ echo "# Written by make bias-supply: bias_ramp at VDD 1.62$(comma) 1.8 and 1.98 V$(comma) tt$(comma) ss_cold and ff_hot"; \
+	{ echo "# Written by make bias-supply on commit $$(git rev-parse --short HEAD): bias_ramp at VDD 1.62$(comma) 1.8 and 1.98 V$(comma) tt$(comma) ss_cold and ff_hot"; \
 	  signoff sim signoff/nandu_notch.toml bias_ramp --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --samples 0 -j 2 2>&1 | grep "^bias_ramp " || true; } > runs/bias_supply.txt
 	cat runs/bias_supply.txt
 	grep -qv '^#' runs/bias_supply.txt
