@@ -35,7 +35,7 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit 47a5020 (`.ci/run` on a clean clone, 31 minutes), whose bench logs under `build/signoff/` print them. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit dbb7d6a (`.ci/run` on a clean clone, 21 minutes), whose bench logs under `build/signoff/` print them. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
 
 | Figure | Condition | Value | Limit | Status | Bench |
 |---|---|---|---|---|---|
@@ -47,9 +47,9 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 | Largest FCODE step | tt / ss_cold / ff_hot | 2.89 / 1.91 / 1.61 MHz | at most 3 MHz | met | tune |
 | Largest gap in 1040 to 1140 MHz | tt / ss_cold / ff_hot | 1.82 / 1.91 / 27.5 MHz | at most 3 MHz | met at tt and ss_cold, pending at ff_hot | tune |
 | Input 1 dB compression at 947 MHz | tt | -30.5 dBm | at least -32 dBm | met | linearity |
-| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | 0.03 / 0.11 / 1.20 dB | at least 30 dB | pending | twotone |
-| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 32.4 / 31.6 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
-| Output swing 2.9 to 3 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.001 uV | at most 1 mV | met | ramp |
+| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | -0.09 / -0.04 / 1.14 dB | at least 30 dB | pending | twotone |
+| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 32.5 / 31.6 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
+| Output swing 1.9 to 2 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.06 uV | at most 1 mV | met | ramp |
 | Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 5.0 / 3.4 / 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | ramp |
 | Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | power |
 | Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 163 / 57 / 62 mV | at least 50 mV (own row) | met | headroom |
@@ -65,7 +65,7 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
-At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 3.3 % of its tt frequency at ss_cold and ff_hot (K = 0.943, schematic branch, `make spread` on commit 9c851c6, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 28 % away, and the whole filter run at each crossing (`make crossings`, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.4 dB at the fifth. At the two hot crossings with high passives the output still swings 33 to 48 mV peak-to-peak 2.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
+At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 1.4 % of its tt frequency at ss_cold and ff_hot (K = 0.977, schematic branch, `make spread` on commit dbb7d6a, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 30 % away, and the whole filter run at each crossing (`make crossings`, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.4 dB at the fifth. At the two hot crossings with high passives the output still swings 33 to 48 mV peak-to-peak 2.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
 
 ## Using it
 
@@ -77,7 +77,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (two-tone run at half the step), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## Layout
 
@@ -94,6 +94,8 @@ The extracted netlist (`signoff extract signoff/nandu_core.toml nandu_core`, wri
 | n3 | 36 fF | 12 fF to n1, 11 fF to VDD and 6 fF to g10 (M10 drain contacts), 4 fF to VSS |
 | n4 | 22 fF | 8 fF to n1, 7 fF to VSS, 5 fF to s7 (M7 contacts) |
 
+At the tt trim codes (COARSE 1, FCODE 6) the notch of the whole filter lies 13.4 % lower with the core extracted than with its schematic, 1088.5 against 1257.5 MHz at QCODE 3 (`make fz-compare` on commit dd04fc4, `runs/fz_compare.txt`); the trim at each corner is run on the extracted core, so the codes absorb this shift.
+
 Most of what is left to VDD, g10, s5 and s7 lies between a device's contact stripes and its own gate and source, and grows with the device's width, not with the number of fingers. Drawing M6 with 10, 16 or 24 fingers instead of 20 moved n1's capacitance to VDD by less than 1 fF, so M6 keeps the schematic's 20.
 
 Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value between its plates, because it applies its metal 4 to metal 3 overlap rule under the top plate. The top plate shields metal 4 from metal 3 there, so this part is most likely counted twice. By that ratio it makes up about 21 fF of the 22 fF between filt and n1 (across c_n) and about 1.5 fF of the 8 fF between n1 and n4 (across c_q).
@@ -104,8 +106,8 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 34 to 128 AC runs on the extracted core (CI run of commit 47a5020, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): Newton converges alone, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s at tt. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, as the path from scratch at every code that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 37 to 132 AC runs on the extracted core (CI run of commit dbb7d6a, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. A notch is located from an 81-point sweep of 40 MHz either side of where the notches already found at that coarse code put it, on the 1 MHz points of the wide 850 to 1350 MHz sweep, and from the wide sweep only when the narrow one shows none; the tune map does the same from the two FCODEs below. Both give the notch the wide sweep gives, from the same points; the unit tests check this on a synthetic plant, and the tune maps of commit 38bb6b6 at tt, ss_cold and ff_hot equal those of commit 47a5020 to the last digit. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): at tt and ff_hot Newton then converges alone, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s at tt; at ss_cold it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch at reltol 1e-3 and 1e-6 and from the loop nodes, at every code it runs that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used: they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 31 minutes on 8 cores for commit 47a5020 (1863 s, against 33 to 42 minutes for the same kind of run before), one minute over the 30 it should take. The AC runs are now about five times faster than before (operating points started from the bias generator's nodes, and short sweeps for the rejection), so the 13 trim searches no longer dominate: the tune maps (128 wide sweeps at each corner, 12 to 14 minutes each on the loaded machine), the two-tone transients and the 12 supply-ramp transients of 3 us now make most of the time. The model-guided trim and map of the next step are meant to cut the searches and the maps to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 20.5 minutes on 8 cores for commit dbb7d6a (1233 s, against 31 minutes for commit 47a5020). What was cut, each with the run that shows it changes no figure beyond what is stated: notches located from 81-point sweeps before the 501-point one (the tune maps equal those before in every digit), two-tone transients of 60 ns fitted over their last 30 ns instead of 120 ns and 60 ns (the -55 dBm figure moves by 0.03 dB or less, `runs/twotone_window.txt`; the -40 dBm one, which is pending at about 0 dB, by up to 0.15 dB), the compression point at a 6 ps step instead of 3 ps (`make tmax` compares the two), and supply-ramp transients of 2 us instead of 3 us (`runs/ramp_settling.txt`). The trim searches (13 of them) and the tune maps at ss_cold, where every operating point still ends in gmin stepping, now take most of the time; the model-guided trim and map of the next step are meant to cut them to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
