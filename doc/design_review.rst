@@ -76,8 +76,11 @@ First review
      - A coarse transient step shifts the notch.
      - medium
      - tmax 3 ps and reltol 1e-4, a DC term in the tone fit.
-     - function rows use these settings. ``make tmax`` recorded image_db of
-       7.157 dB at 3 ps and 7.184 dB at 1.5 ps at tt, a shift of 0.03 dB.
+     - function rows use these settings, on 60 ns runs fitted over their
+       last 30 ns. ``make tmax`` on commit dd04fc4 recorded at tt the -55 dBm
+       ratio at 32.46 dB at 3 ps and 32.62 dB at 1.5 ps (0.16 dB), the
+       -40 dBm ratio at -0.09 and -0.10 dB, and P1dB at -30.481 dBm at 6 ps
+       and -30.477 dBm at 3 ps.
    * - DR-10
      - The coarse and fine spans did not add up, and equal units give unequal
        steps.
@@ -146,8 +149,8 @@ Findings from the first cut's measurements
      - The gyrator and both DACs take constant currents from IREF, and the
        input stage too. The constant-gm generator feeds only the buffer.
      - tune rows at every corner and ``make spread``. K =
-       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 0.943 on the
-       schematic branch (runs/spread.txt).
+       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 0.977 on the
+       schematic branch (runs/spread.txt, commit dbb7d6a).
    * - DR-12
      - M9 and M10 at the triode edge made I7, f_z and the loss follow the
        supply.
@@ -188,7 +191,8 @@ Findings from the first cut's measurements
      - A MOS capacitor (LVT, in inversion) across c_q, biased by n1 - n4. A
        replica of M7 and M8 sets Vbias4 so that the sinking Q DAC alone sets
        n4 - n1. The capacitor's threshold moves with the corner the loss
-       moves with, and its reach is 29 to 89 ohm on the schematic.
+       moves with, and its reach is 34 to 96 ohm on the schematic branch
+       at the tt trim codes (commit dbb7d6a).
      - rejection rows and ``make spread`` (runs/rs_table.txt).
    * - DR-16
      - The crossings move f_z further than the locked corners.
@@ -196,9 +200,10 @@ Findings from the first cut's measurements
      - Recorded, not mended: the locked corners stay as they are.
      - ``make spread`` (runs/spread.txt) for the branch and ``make
        crossings`` (runs/crossings.txt) for the whole filter's trim, headroom,
-       servo and ramp benches. The trim finds no code at four crossings and
-       2.4 dB at the fifth, and the two hot crossings with high passives still
-       ring at QCODE 15 after the ramp; all five are listed in signoff/pending
+       servo and ramp benches (commit 8801000). The trim finds no code at
+       four crossings and 2.0 dB at the fifth, and the two hot crossings with
+       high passives still ring at QCODE 15 after the ramp; all five are
+       listed in signoff/pending
        under keys with no colon.
 
 Review of the revised plan and feasibility runs
@@ -226,8 +231,8 @@ Review of the revised plan and feasibility runs
      - high
      - Constant currents, device capacitance in C_n3, and the MOS capacitor,
        whose threshold raises f_s where the MIM lowers it.
-     - tune rows at every corner; K = 0.943 on the schematic branch
-       (runs/spread.txt). With low-Vt bank switches the tuning rows are met
+     - tune rows at every corner; K = 0.977 on the schematic branch
+       (runs/spread.txt, commit dbb7d6a). With low-Vt bank switches the tuning rows are met
        at ss_cold; tuning_high and tuning_gap stay open at ff_hot.
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.

@@ -55,7 +55,7 @@ were not taken. The corners need a retune of the gyrator itself (a smaller I6
 with a faster M6, a lower I7 with a small M9, a stronger Q DAC). This entry is
 open.
 
-Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q brought K to 1.018 on the schematic branch when this was closed (0.943 after the later centring on the extracted core, runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
+Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q brought K to 1.018 on the schematic branch when this was closed (0.943 after the later centring on the extracted core, and 0.977 on commit dbb7d6a after the DAC and bank-switch changes, runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
 
 Output still settling 900 ns after the supply ramp
 --------------------------------------------------
@@ -326,20 +326,23 @@ follows the same corner as c_q's negative resistance would be the next lever.
 Crossed corners out of reach, and ringing at QCODE 15
 -----------------------------------------------------
 The whole filter was run once at each crossing of the corners (``make
-crossings``, extracted core, runs/crossings.txt). The temperature term of the
-gyrator is the largest single factor (f_s +14.5 % at -40 C and -11.5 % at
-85 C, ``make spread``); at the locked corners the process and the passives
-cancel it, at the crossings they add to it. The trim found no code at four
-crossings and ended at 2.4 dB at ff, -40 C, 1.98 V, low passives, where every
-span lies above 1227 MHz. At the two hot crossings with high passives the
-output still swings 48 and 33 mV peak-to-peak 2.9 us after the supply ramp at
-QCODE 15, which points to a net loss below zero at the top codes there. Bias
-cascodes (MPN, MPG2C, MPCC) and the buffer's PMOS source leave saturation at
-the hot crossings. The input-stage servo keeps 84 to 86 degrees of phase
-margin and the bias starts at all five. Nothing was changed: the tuning span
-would have to reach 19 % below and 28 % above tt, against 8 % below and 7 %
-above the notch at tt now (997 to 1162 MHz). The crossings are listed in
-signoff/pending. This entry is open.
+crossings``, extracted core, runs/crossings.txt, last on commit 8801000). The
+temperature term of the gyrator is the largest single factor (f_s +14.7 % at
+-40 C and -11.6 % at 85 C, ``make spread`` on commit dbb7d6a); at the locked
+corners the process and the passives cancel it, at the crossings they add to
+it. The trim found no code at four crossings and ended at 2.0 dB at ff, -40 C,
+1.98 V, low passives, where every span lies above 1253 MHz. At the two hot
+crossings with high passives the output still swings 45 and 31 mV
+peak-to-peak 1.9 us after the supply ramp at QCODE 15 (48 and 33 mV at 2.9 us
+on the 3 us ramp of commit 9c851c6), which points to a net loss below zero
+at the top codes there. Bias cascodes (MPN, MPG2C) and the buffer's PMOS
+source leave saturation at the hot crossings, and at ff, 85 C, 1.98 V, high
+passives the gyrator's least Vds - Vdsat is -14 mV. The input-stage servo
+keeps 84 to 86 degrees of phase margin and the bias starts at all five.
+Nothing was changed: the tuning span would have to reach about 20 % below and
+30 % above tt (f_s at the tt trim codes, ``make spread``), against the 5 %
+below and 6 % above 1089 MHz that the map reaches at tt now (1033 to
+1150 MHz). The crossings are listed in signoff/pending. This entry is open.
 
 Nodesets on more nodes change the AC result
 -------------------------------------------

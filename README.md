@@ -65,7 +65,7 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
-At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 1.4 % of its tt frequency at ss_cold and ff_hot (K = 0.977, schematic branch, `make spread` on commit dbb7d6a, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 30 % away, and the whole filter run at each crossing (`make crossings`, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.4 dB at the fifth. At the two hot crossings with high passives the output still swings 33 to 48 mV peak-to-peak 2.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
+At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 1.4 % of its tt frequency at ss_cold and ff_hot (K = 0.977, schematic branch, `make spread` on commit dbb7d6a, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 30 % away, and the whole filter run at each crossing (`make crossings` on commit 8801000, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.0 dB at the fifth. At the two hot crossings with high passives the output still swings 31 and 45 mV peak-to-peak 1.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
 
 ## Using it
 
