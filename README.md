@@ -65,6 +65,8 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 
 Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
 
+The image ratio falls with the tone level because the image current detunes the gyrator: at tt it reads 37.8, 32.5, 24.2, 13.4 and -0.1 dB with equal tones of -60, -55, -50, -45 and -40 dBm (`make levels` on commit 0842de7, `runs/levels.txt`, extracted core).
+
 At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 1.4 % of its tt frequency at ss_cold and ff_hot (K = 0.977, schematic branch, `make spread` on commit dbb7d6a, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 30 % away, and the whole filter run at each crossing (`make crossings` on commit 8801000, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.0 dB at the fifth. At the two hot crossings with high passives the output still swings 31 and 45 mV peak-to-peak 1.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
 
 ## Using it
@@ -110,4 +112,4 @@ The trim search runs in one ngspice session per corner or mismatch sample. It ma
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 20.5 minutes on 8 cores for commit dbb7d6a (1233 s, against 31 minutes for commit 47a5020). What was cut, each with the run that shows it changes no figure beyond what is stated: notches located from 81-point sweeps before the 501-point one (the tune maps equal those before in every digit), two-tone transients of 60 ns fitted over their last 30 ns instead of 120 ns and 60 ns (the -55 dBm figure moves by 0.03 dB or less, `runs/twotone_window.txt`; the -40 dBm one, which is pending at about 0 dB, by up to 0.15 dB), the compression point at a 6 ps step instead of 3 ps (`make tmax` compares the two), and supply-ramp transients of 2 us instead of 3 us (`runs/ramp_settling.txt`). The trim searches (13 of them) and the tune maps at ss_cold, where every operating point still ends in gmin stepping, now take most of the time; the model-guided trim and map of the next step are meant to cut them to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 20.5 minutes on 8 cores for commit dbb7d6a (1233 s, against 31 minutes for commit 47a5020). What was cut, each with the run that shows it changes no figure beyond what is stated: notches located from 81-point sweeps before the 501-point one (the tune maps equal those before in every digit), two-tone transients of 60 ns fitted over their last 30 ns instead of 120 ns and 60 ns (the -55 dBm figure moves by 0.03 dB or less, `runs/twotone_window.txt`; the -40 dBm one, which is pending at about 0 dB, by up to 0.15 dB), the compression point at a 6 ps step instead of 3 ps (0.004 dB apart, `make tmax` on commit dd04fc4, `runs/tmax.txt`, which also finds the -55 dBm two-tone ratio 0.16 dB higher at half its 3 ps step), and supply-ramp transients of 2 us instead of 3 us (`runs/ramp_settling.txt`). The trim searches (13 of them) and the tune maps at ss_cold, where every operating point still ends in gmin stepping, now take most of the time; the model-guided trim and map of the next step are meant to cut them to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
