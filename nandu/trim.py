@@ -34,6 +34,7 @@ FINE_POINTS = 201
 WINDOW_STEP = 0.1e6
 WINDOW_HALF = 0.1e6
 
+
 def narrow_sweep(guess):
     """(start, stop, points) of NARROW_HALF either side of guess, on the wide sweep's
     own points and inside it.
@@ -102,8 +103,9 @@ class _Probe:
     def guess(self, coarse, fcode, qcode):
         """Notch centre expected from those located at this coarse code, or None.
 
-        A plane in FCODE and QCODE fitted to them, moved to pass through the nearest;
-        a slope that the points cannot give is taken as zero only where it is not needed.
+        The nearest located centre, moved along FCODE and QCODE by the median slope
+        of the located pairs that differ along that axis alone; None where a slope
+        is needed and no such pair gives it.
         """
         known = [(f, q, centre) for (c, f, q), centre in self.located.items()
                  if c == coarse and centre is not None]
@@ -357,8 +359,9 @@ def trim(plant: Plant, target: float = TARGET_HZ, log: Callable[[str], None] = p
     """Search COARSE, FCODE and QCODE for the largest rejection at target.
 
     plant(coarse, fcode, qcode, start_hz, stop_hz, points) returns (freq, gain_db)
-    of a linear AC sweep. Four sweeps are asked for: a wide one (850 to 1350 MHz)
-    to find the notch, a fine one (+-25 MHz at 0.25 MHz) around it for the final
+    of a linear AC sweep. Five sweeps are asked for: a wide one (850 to 1350 MHz)
+    to find the notch, or first a narrow one on its points (+-40 MHz) around where
+    the notches found so far put it, a fine one (+-25 MHz at 0.25 MHz) around it for the final
     centre, and two short ones at 0.1 MHz steps, three points around 947 MHz and
     the image window, that give the passband gain and the rejection. Every coarse
     code whose span holds the target is searched, because the loss left after
