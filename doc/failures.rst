@@ -357,10 +357,10 @@ largest step read 15.3 MHz, and at ss_cold the centres moved by up to
 0.12 MHz. At ss_cold, COARSE 2, FCODE 0, QCODE 9, the operating point of that
 path lay within 11 uV of the one from scratch at every node, yet the notch sat
 0.116 MHz higher and 6.6 dB shallower (-33.2 against -39.8 dB). With nodesets
-on the plain nodes alone (no device-internal nodes) it moved 0.45 MHz there
-and 5.4 MHz at COARSE 0, FCODE 11. The paths from scratch at reltol 1e-3 and
-1e-6 agree at those codes to 1 Hz, and so does the path from the bias
-generator's loop nodes. So the operating point is unique to the precision the
+on the plain nodes alone (no device-internal nodes, default tolerances) it
+moved 0.45 MHz there and 5.4 MHz at COARSE 0, FCODE 11. The paths from
+scratch at reltol 1e-3 and 1e-6 agree at those codes to 0.001 MHz, and so does
+the path from the bias generator's loop nodes (runs/op_paths_ss_cold.txt). So the operating point is unique to the precision the
 notch needs; it is the AC result that depends on the nodesets, by a mechanism
 inside ngspice that was not looked into. The figures of the second attempt
 come from the sign-off tune runs of commit 2ecaca1 and from probes with the
@@ -375,7 +375,7 @@ too). The benches solve the deck once from scratch and then hold only the
 generator's ten loop nodes as nodesets, at ngspice's default tolerances
 (nandu.bench.Filter). At tt and ff_hot each operating point then converges by
 Newton alone, and an AC run takes about 0.7 s instead of 3.5 s at tt. At
-ss_cold it still ends in gmin stepping (370 to 510 iterations, about 1.5 s of
+ss_cold it still ends in gmin stepping (350 to 510 iterations, about 1.5 s of
 each run). Nodesets on the cascode midpoints or the start-up nodes as well sent
 Newton back to gmin stepping at tt.
 
