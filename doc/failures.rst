@@ -373,10 +373,11 @@ What the benches use: Newton fails from scratch because of the bias
 generator's two self-biased loops (the bias cell alone needs gmin stepping
 too). The benches solve the deck once from scratch and then hold only the
 generator's ten loop nodes as nodesets, at ngspice's default tolerances
-(nandu.bench.Filter). At tt and ff_hot each operating point then converges by
-Newton alone, and an AC run takes about 0.7 s instead of 3.5 s at tt. At
-ss_cold it still ends in gmin stepping (350 to 510 iterations, about 1.5 s of
-each run). Nodesets on the cascode midpoints or the start-up nodes as well sent
+(nandu.bench.Filter). At tt each operating point then converges by Newton
+alone at nearly every code (about 40 iterations), and an AC run takes about
+0.7 s instead of 3.5 s. At ss_cold and ff_hot it still ends in gmin stepping
+(350 to 510 iterations at ss_cold, about 1.5 s of each run, and about 250 at
+ff_hot). Nodesets on the cascode midpoints or the start-up nodes as well sent
 Newton back to gmin stepping at tt.
 
 DAC units of mixed finger widths

@@ -95,8 +95,9 @@ class Filter:
     every operating point ends in gmin stepping. So the deck is first solved
     once from scratch, and then loaded again with the bias generator's loop
     nodes given as nodesets from that solution: each later operating point
-    starts with the generator in its on-state. At tt and ff_hot Newton then
-    converges alone; at ss_cold it still ends in gmin stepping. The tolerances
+    starts with the generator in its on-state. At tt Newton then converges
+    alone at nearly every code (about 40 iterations); at ss_cold and ff_hot it
+    still ends in gmin stepping (about 250 and 350 to 510). The tolerances
     stay ngspice's defaults; only the first guess differs, and the notch
     centres equal those from scratch (runs/op_paths_*.txt). Nodesets on more
     nodes are not a faster start: they changed the AC result itself although
