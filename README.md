@@ -108,7 +108,7 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 37 to 132 AC runs on the extracted core (CI run of commit dbb7d6a, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. A notch is located from an 81-point sweep of 40 MHz either side of where the notches already found at that coarse code put it, on the 1 MHz points of the wide 850 to 1350 MHz sweep, and from the wide sweep only when the narrow one shows none; the tune map does the same from the two FCODEs below. Both give the notch the wide sweep gives, from the same points; the unit tests check this on a synthetic plant, and the tune maps of commit 38bb6b6 at tt, ss_cold and ff_hot equal those of commit 47a5020 to the last digit. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): at tt Newton then converges alone at nearly every code, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s; at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch at reltol 1e-3 and 1e-6 and from the loop nodes, at every code it runs that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used: they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
+The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 37 to 132 AC runs on the extracted core (CI run of commit dbb7d6a, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. A notch is located from an 81-point sweep of 40 MHz either side of where the notches already found at that coarse code put it, on the 1 MHz points of the wide 850 to 1350 MHz sweep, and from the wide sweep only when the narrow one shows none; the tune map does the same from the two FCODEs below. Both give the notch the wide sweep gives, from the same points, as long as the filter shows one notch in the wide sweep; the unit tests check this on a synthetic plant, and the tune maps of commit 38bb6b6 at tt, ss_cold and ff_hot equal those of commit 47a5020 to the last digit. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): at tt Newton then converges alone at nearly every code, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s; at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch at reltol 1e-3 and 1e-6 and from the loop nodes, at every code it runs that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used: they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
 
 ## Open items
 
