@@ -314,14 +314,8 @@ def next_centre(centres, coarse, fcode):
 
 def locate(plant, codes, guess):
     """Centre of a notch of full depth at codes, or None: from a narrow sweep around guess
-    when it shows the notch, else from the wide sweep (the same points, see trim.narrow_sweep)."""
-    bands = ([trim.narrow_sweep(guess)] if guess is not None else []) + [trim.WIDE_SWEEP]
-    for band in bands:
-        try:
-            return measure.notch_centre(*plant.plant(*codes, *band))
-        except measure.NoNotch:
-            continue
-    return None
+    when it shows the notch, else from the wide sweep (trim.locate)."""
+    return trim.locate(lambda *band: plant.plant(*codes, *band), guess)
 
 
 def tuning_figures(centres, low=1040e6, high=1140e6):

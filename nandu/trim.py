@@ -50,6 +50,19 @@ def narrow_sweep(guess):
     return start + first * step, start + (first + 2 * half) * step, 2 * half + 1
 
 
+def locate(sweep, guess, **options):
+    """Notch centre from sweep(start, stop, points) -> (freq, gain_db), or None: from the
+    narrow sweep around guess when it shows the notch, else from the wide sweep.
+    options go to measure.notch (depth)."""
+    bands = ([narrow_sweep(guess)] if guess is not None else []) + [WIDE_SWEEP]
+    for band in bands:
+        try:
+            return notch(*sweep(*band), **options)[0]
+        except NoNotch:
+            continue
+    return None
+
+
 Plant = Callable[[int, int, int, float, float, int], tuple[np.ndarray, np.ndarray]]
 
 
@@ -129,17 +142,9 @@ class _Probe:
         """Notch centre, or None when not even a shallow notch shows: from a narrow sweep
         around the guessed centre when it shows the notch, else from the wide sweep."""
         key = (coarse, fcode, qcode)
-        if key in self.located:
-            return self.located[key]
-        guess = self.guess(coarse, fcode, qcode)
-        sweeps = ([narrow_sweep(guess)] if guess is not None else []) + [WIDE_SWEEP]
-        self.located[key] = None
-        for band in sweeps:
-            try:
-                self.located[key] = notch(*self.sweep(coarse, fcode, qcode, *band), depth=LOCATE_DEPTH)[0]
-                break
-            except NoNotch:
-                continue
+        if key not in self.located:
+            self.located[key] = locate(lambda *band: self.sweep(coarse, fcode, qcode, *band),
+                                       self.guess(coarse, fcode, qcode), depth=LOCATE_DEPTH)
         return self.located[key]
 
     def fine(self, coarse, fcode, qcode):
