@@ -9,13 +9,13 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply plots test clean
+.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists model
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/nandu_core.spice
 
@@ -24,6 +24,14 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# The behavioural model, compiled for ngspice
+model: build/model/nandu_notch.osdi
+
+build/model/nandu_notch.osdi: models/nandu_notch.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	test -s $@
 
 # The drawn core and its schematic: the three cell netlists under nandu_core.spice.
 # The drawn wires replace the estimated ones, so the cwire lines are left out.
@@ -63,6 +71,18 @@ spread: netlists
 # corners, on the extracted core, recorded in runs/crossings.txt; gates nothing
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Every code on the model at each corner, recorded in runs/map_CORNER.csv
+MAP_FOLDER := build/signoff/nandu_notch.sim.map/spec/map
+map: netlists model layout
+	mkdir -p runs
+	signoff sim signoff/nandu_notch.toml map --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	for corner in tt ss_cold ff_hot; do \
+		test -s $(MAP_FOLDER)/$$corner/map.csv || exit 1; \
+		{ echo "# Written by make map on commit $$(git rev-parse --short HEAD): every code on the model at $$corner;" \
+		       "notch centre in MHz and depth below the 947 MHz gain in dB, or none"; \
+		  cat $(MAP_FOLDER)/$$corner/map.csv; } > runs/map_$$corner.csv; \
+	done
 
 # The notch at the tt trim codes (CODES="1 8 3"), core as schematic against extracted
 fz-compare: netlists layout
@@ -114,7 +134,7 @@ plots: netlists
 
 # The configurations run side by side, because the drawn core's checks are mostly
 # single-threaded; each one's log is printed whole once both have ended
-test: netlists layout
+test: netlists model layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	@mkdir -p build
 	pids=""; for config in $(CONFIGS); do \

@@ -3,50 +3,24 @@
 from __future__ import annotations
 
 import argparse
-import dataclasses
-import fcntl
-import hashlib
-import json
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, model, spice, trim
+from .trim import COARSE_CODES
+from .corner import ROOT, SOURCE_OHMS, Corner, report
 
-ROOT = Path(__file__).resolve().parent.parent
 # nandu_core comes with the cells, extracted or as its schematic
 LEVELS = ("spice/nandu_notch.spice",)
 CODE_SOURCES = ["vcoarse0", "vcoarse1", *(f"vfcode{bit}" for bit in range(5)), *(f"vqcode{bit}" for bit in range(4))]
 CODE_NODES = ["coarse0", "coarse1", *(f"fcode{bit}" for bit in range(5)), *(f"qcode{bit}" for bit in range(4))]
 TONE_DBM = -40.0
 SMALL_TONE_DBM = -55.0
-SOURCE_OHMS = 50.0
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
-        if missing:
-            raise SystemExit(f"bench needs {', '.join(missing)}; run it through signoff")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
 def code_bits(coarse, fcode, qcode):
@@ -181,84 +155,36 @@ def write_columns(path, names, columns):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def report(**figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-# Trim results shared by the benches of one sign-off run, keyed by all that the search reads
-SHARED_TRIMS = ROOT / "build" / "trim"
-SEARCH_SOURCES = ("nandu/trim.py", "nandu/measure.py", "nandu/bench.py", "nandu/spice.py")
-
-
-def without_comments(text: str) -> str:
-    """SPICE text less its comment lines, which sign-off fills with the bench's name."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
-def trim_key(corner: Corner) -> str:
-    """Hash of the header, the cells, the levels above them, the supply, the temperature and
-    the search's own code: two runs with the same key run the same search on the same deck."""
-    digest = hashlib.sha256()
-    for text in (without_comments(corner.header.read_text()), without_comments(corner.netlist.read_text()),
-                 *((ROOT / path).read_text() for path in (*LEVELS, *SEARCH_SOURCES)),
-                 f"{corner.vdd!r} {corner.temp!r}"):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
+def say(text):
+    print(text, flush=True)
 
 
 def trimmed(corner: Corner):
-    """Trim at this corner and sample; returns the loaded filter and the result.
-
-    The trim, tune, two-tone, linearity and drift benches all start from the trim at
-    their corner. The first of them to get here runs the search and keeps its result
-    and log under build/trim; the others wait for it and take that result, which is
-    the one their own search would find, since ngspice runs one thread on the same deck.
-    """
-    SHARED_TRIMS.mkdir(parents=True, exist_ok=True)
-    key = trim_key(corner)
-    plant = Filter(corner)
+    """Trim at this corner and sample: the model fitted at the core's ports in the whole
+    filter and mapped over every code, then refined on the filter. Returns the loaded
+    filter, the result and the model's map."""
+    plant = Filter(corner, extra=model.IN_FILTER.source())
     try:
-        with open(SHARED_TRIMS / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            kept = SHARED_TRIMS / f"{key}.json"
-            if kept.is_file():
-                record = json.loads(kept.read_text())
-                result = trim.TrimResult(**record["result"])
-                print(f"the search below ran in {record['folder']} on the same deck; its result is taken", flush=True)
-                print(record["log"], end="", flush=True)
-                runs = record["runs"]
-            else:
-                lines = []
-
-                def log(text):
-                    lines.append(text + "\n")
-                    print(text, flush=True)
-
-                result = trim.trim(plant.plant, log=log)
-                runs = plant.runs
-                temporary = kept.with_suffix(".part")
-                temporary.write_text(json.dumps({"result": dataclasses.asdict(result), "runs": runs,
-                                                 "folder": str(corner.folder), "log": "".join(lines)}))
-                temporary.replace(kept)
+        fit, model_map = model.fitted(plant, corner.netlist.read_text(), model.IN_FILTER, corner.folder, log=say)
+        result = trim.search(model_map, lambda codes: plant.plant(*codes, *trim.REFINE_SWEEP), log=say)
     except BaseException:
         plant.close()
         raise
-    print(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
-          f"notch {result.centre_hz / 1e6:.3f} MHz after {runs} AC runs", flush=True)
-    return plant, result
+    say(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
+        f"notch {result.centre_hz / 1e6:.3f} MHz; model fitted from {fit.runs} AC runs of the core, "
+        f"refined with {result.runs} AC runs of the filter")
+    return plant, result, model_map
 
 
 def trimmed_codes(corner: Corner):
     """(coarse, fcode, qcode) after trim, for the benches that go on to a transient."""
-    plant, result = trimmed(corner)
+    plant, result, _ = trimmed(corner)
     plant.close()
     return result.coarse, result.fcode, result.qcode
 
 
 def bench_trim(corner: Corner):
-    plant, result = trimmed(corner)
+    plant, result, _ = trimmed(corner)
     try:
         figure, ranked = plant.noise(result.coarse, result.fcode, result.qcode)
         freq, gain = plant.plant(result.coarse, result.fcode, result.qcode, 800e6, 1300e6, 1001)
@@ -267,29 +193,33 @@ def bench_trim(corner: Corner):
     write_columns(corner.folder / "response.csv", ["frequency_hz", "gain_db"], [freq, gain])
     total = sum(value for _, value in ranked)
     for name, value in ranked[:3]:
-        print(f"noise contributor {name}: {100 * value / total:.1f} % of the output noise", flush=True)
+        say(f"noise contributor {name}: {100 * value / total:.1f} % of the output noise")
     report(rejection_db=result.rejection_db, gain_db=result.gain_db, nf_db=figure, depth_db=result.depth_db,
            notch_mhz=result.centre_hz / 1e6, coarse_code=result.coarse, fcode_code=result.fcode,
-           qcode_code=result.qcode)
+           qcode_code=result.qcode, model_rejection_db=result.predicted_db, transistor_runs=result.runs)
 
 
 def bench_tune(corner: Corner):
     # The Q trim moves the notch, so the map is taken at the QCODE that trim chose here
-    plant, result = trimmed(corner)
+    plant, result, model_map = trimmed(corner)
     qcode = result.qcode
-    print(f"tuning map at qcode {qcode}", flush=True)
+    # The model's notch, scaled as the trim's runs measured it, is each code's first guess
+    scale = result.centre_hz / model_map.centres[result.coarse, result.fcode, qcode]
+    say(f"tuning map at qcode {qcode}")
     centres = {}
     try:
-        for coarse in trim.COARSE_CODES:
+        for coarse in COARSE_CODES:
             for fcode in range(trim.FCODE_MAX + 1):
-                centre = locate(plant, (coarse, fcode, qcode), next_centre(centres, coarse, fcode))
+                guess = model_map.centres[coarse, fcode, qcode]
+                guess = next_centre(centres, coarse, fcode) if guess is None else guess * scale
+                centre = locate(plant, (coarse, fcode, qcode), guess)
                 if centre is None:
-                    print(f"coarse {coarse} fcode {fcode}: no notch", flush=True)
+                    say(f"coarse {coarse} fcode {fcode}: no notch")
                 else:
                     centres[coarse, fcode] = centre
             reached = [centres[coarse, f] / 1e6 for f in range(trim.FCODE_MAX + 1) if (coarse, f) in centres]
             if reached:
-                print(f"coarse {coarse}: {min(reached):.1f} to {max(reached):.1f} MHz", flush=True)
+                say(f"coarse {coarse}: {min(reached):.1f} to {max(reached):.1f} MHz")
     finally:
         plant.close()
     if not centres:
@@ -493,11 +423,11 @@ def transistors(texts, top="nandu_notch", prefix="xdut"):
     found, pending = [], [(prefix, top)]
     while pending:
         path, name = pending.pop()
-        for instance, model in subcircuits.get(name, []):
-            if re.match(r"sky130_fd_pr__[np]fet_", model):
-                found.append(f"m.{path}.{instance}.m{model}")
-            elif model in subcircuits:
-                pending.append((f"{path}.{instance}", model))
+        for instance, cell in subcircuits.get(name, []):
+            if re.match(r"sky130_fd_pr__[np]fet_", cell):
+                found.append(f"m.{path}.{instance}.m{cell}")
+            elif cell in subcircuits:
+                pending.append((f"{path}.{instance}", cell))
     return sorted(found)
 
 

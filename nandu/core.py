@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import spice, trim
-from .bench import ROOT, SOURCE_OHMS, Corner, report
+from .corner import ROOT, SOURCE_OHMS, Corner, report
 
 BIAS_AMPS = 20e-6
 IREF_AMPS = 10e-6
@@ -261,10 +261,10 @@ def netlist(cell):
     return path.read_text()
 
 
-def design_dacs():
-    """The frequency and Q DACs at their width ratios."""
-    fdac = read_dac(netlist("nandu_fdac"), "nandu_fdac", "FCODE")
-    qdac = read_dac(netlist("nandu_qdac"), "nandu_qdac", "QCODE")
+def design_dacs(text=None):
+    """The frequency and Q DACs at their width ratios, from text or the netlist folder."""
+    fdac = read_dac(text or netlist("nandu_fdac"), "nandu_fdac", "FCODE")
+    qdac = read_dac(text or netlist("nandu_qdac"), "nandu_qdac", "QCODE")
     if not fdac.sources or qdac.sources:
         raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
     if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
@@ -272,18 +272,19 @@ def design_dacs():
     return fdac, qdac
 
 
-def measured_dac(corner: Corner, cell, code_prefix, hold_volts, reference_amps, sources):
-    deck, codes = dac_deck(corner, netlist(cell), cell, code_prefix, hold_volts, reference_amps)
+def measured_dac(corner: Corner, cell, code_prefix, hold_volts, reference_amps, sources, text=None):
+    deck, codes = dac_deck(corner, text or netlist(cell), cell, code_prefix, hold_volts, reference_amps)
     return dac_amps(spice.run(deck, corner.folder, name=cell), codes, sources)
 
 
-def measured_bias(corner: Corner, hold_volts):
-    deck, outputs = bias_deck(corner, netlist("nandu_bias"), hold_volts)
+def measured_bias(corner: Corner, hold_volts, text=None):
+    deck, outputs = bias_deck(corner, text or netlist("nandu_bias"), hold_volts)
     return bias_amps(spice.run(deck, corner.folder, name="nandu_bias"), outputs)
 
 
-def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES, buffer=""):
-    """The core deck; buffer is the text of the buffer's netlist when the signoff netlist lacks it."""
+def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES, buffer="", extra=""):
+    """The core deck; buffer is the text of the buffer's netlist when the signoff netlist lacks it,
+    extra holds more deck lines."""
     coarse, fcode, qcode = codes
     lines = [f"* nandu-notch core {corner.name}",
              f'.include "{corner.header}"',
@@ -301,16 +302,16 @@ def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES, buffer="
              f"iqdac vbias4 0 {qdac.current(qcode):.6g}",
              f"vcoarse0 coarse0 0 dc {corner.vdd * (coarse & 1):g}",
              f"vcoarse1 coarse1 0 dc {corner.vdd * (coarse >> 1 & 1):g}"]
-    return "\n".join(lines) + "\n.end\n"
+    return "\n".join(lines) + "\n" + extra + ".end\n"
 
 
 class Core:
     """One loaded ngspice holding the core, with the bias and DAC stand-ins altered between runs."""
 
-    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac, buffer=""):
+    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac, buffer="", extra="", name="core"):
         self.corner, self.fdac, self.qdac = corner, fdac, qdac
         self.bias = {pin: BIAS_AMPS for pin in BIAS_PINS}
-        self.session = spice.Session(core_deck(corner, fdac, qdac, buffer=buffer), corner.folder, name="core")
+        self.session = spice.Session(core_deck(corner, fdac, qdac, buffer=buffer, extra=extra), corner.folder, name=name)
         self.settings = {}
         self.runs = 0
 
@@ -352,11 +353,12 @@ def say(text):
     print(text, flush=True)
 
 
-def stand_ins(corner: Corner, plant: Core):
+def stand_ins(corner: Corner, plant: Core, text=None):
     """Set the bench sources to what the bias and DAC cells give at this corner, fed and loaded as in the core.
 
     The first pass starts from the design currents. Each DAC output moves with VBIAS3 or
     VBIAS4, which the previous pass set, so a few passes settle them to well under an LSB.
+    text holds the cells' netlist; without it they are read from the netlist folder.
     """
     nodes = ("vbias3", "vbias4", *BIAS_PINS)
     references = {"ib_fdac": None, "ib_qdac": None}
@@ -365,11 +367,11 @@ def stand_ins(corner: Corner, plant: Core):
         # The DAC references sit at the core's own diode voltage until a DAC run has measured theirs
         hold = {pin: volts[pin] for pin in BIAS_PINS}
         hold.update({pin: value if value is not None else volts["ib_gyr"] for pin, value in references.items()})
-        bias = measured_bias(corner, hold)
+        bias = measured_bias(corner, hold, text)
         plant.fdac, references["ib_fdac"] = measured_dac(corner, "nandu_fdac", "FCODE", volts["vbias3"],
-                                                          bias["ib_fdac"], sources=True)
+                                                          bias["ib_fdac"], sources=True, text=text)
         plant.qdac, references["ib_qdac"] = measured_dac(corner, "nandu_qdac", "QCODE", volts["vbias4"],
-                                                          bias["ib_qdac"], sources=False)
+                                                          bias["ib_qdac"], sources=False, text=text)
         plant.bias = {pin: bias[pin] for pin in BIAS_PINS}
     return bias, volts, plant.volts(*MIDDLE_CODES, nodes)
 
@@ -385,8 +387,11 @@ def bench_core(corner: Corner):
         if "nandu_buffer" not in subcircuits(buffer):
             raise CoreError(f"{where} defines no subcircuit nandu_buffer")
     say(f"core at {corner.name}: nandu_core from the {view} netlist, loaded by nandu_buffer from {where}")
+    # The model imports this module for its netlist readers
+    from . import model
+
     design = design_dacs()
-    plant = Core(corner, *design, buffer=buffer)
+    plant = Core(corner, *design, buffer=buffer, extra=model.ALONE.source())
     try:
         bias, held, settled = stand_ins(corner, plant)
 
@@ -403,23 +408,27 @@ def bench_core(corner: Corner):
         shifts = ", ".join(f"{pin.upper()} {1e3 * (settled[pin] - held[pin]):+.1f} mV" for pin in settled)
         say(f"  Pin voltages at FCODE {MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]} moved by {shifts} after the last pass")
 
-        # Trim in the same session
-        result = trim.trim(plant.plant, log=say)
+        # Fit the model at the core's ports, map it and refine on the core, in the same session
+        fitted_model, model_map = model.fitted(plant, text, model.ALONE, corner.folder, node="filt", log=say)
+        result = trim.search(model_map, lambda codes: plant.plant(*codes, *trim.REFINE_SWEEP), log=say)
     finally:
         plant.close()
     say(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
-        f"notch {result.centre_hz / 1e6:.3f} MHz after {plant.runs} AC runs")
+        f"notch {result.centre_hz / 1e6:.3f} MHz; model fitted from {fitted_model.runs} AC runs of the core, "
+        f"refined with {result.runs}")
     report(rejection_db=result.rejection_db, notch_mhz=result.centre_hz / 1e6, gain_db=result.gain_db,
            depth_db=result.depth_db, coarse_code=result.coarse, fcode_code=result.fcode, qcode_code=result.qcode,
            fdac_ua=1e6 * plant.fdac.current(result.fcode), qdac_ua=1e6 * plant.qdac.current(result.qcode),
-           ac_runs=plant.runs)
+           model_rejection_db=result.predicted_db, transistor_runs=result.runs, ac_runs=plant.runs)
 
 
 def main():
+    from .model import ModelError
+
     corner = Corner.from_environment()
     try:
         bench_core(corner)
-    except (CoreError, trim.TrimError, spice.SpiceError) as error:
+    except (CoreError, ModelError, trim.TrimError, spice.SpiceError) as error:
         say(f"core at {corner.name} failed: {error}")
         return 1
     return 0

@@ -6,7 +6,7 @@ import dataclasses
 import math
 import sys
 
-from . import measure, spice, trim
+from . import measure, model, spice, trim
 from .bench import Corner, Filter, report, trimmed
 
 SUPPLY_STEPS_MV = (-10, 10, -20, 20)
@@ -60,15 +60,12 @@ def drift_figures(supply, temperature):
 
 
 def measured(plant: Filter, codes):
-    """(rejection, notch centre) at codes, taken over the trim's own sweeps."""
-    probe = trim._Probe(plant.plant, trim.TARGET_HZ)
-    rejection = probe.rejection(*codes)
-    try:
-        centre, _ = probe.fine(*codes)
-    except (trim.TrimError, measure.NoNotch) as lost:
-        print(f"  notch lost: {lost}", flush=True)
-        centre = math.nan
-    return rejection, centre
+    """(rejection, notch centre) at codes, from one sweep as the trim's runs take it."""
+    found = trim.measurement(codes, *plant.plant(*codes, *trim.REFINE_SWEEP))
+    if found.centre_hz is None:
+        print("  notch lost: no notch of full depth in the sweep", flush=True)
+        return found.rejection_db, math.nan
+    return found.rejection_db, found.centre_hz
 
 
 def show(label, point, nominal):
@@ -78,7 +75,7 @@ def show(label, point, nominal):
 
 
 def run(corner: Corner):
-    plant, result = trimmed(corner)
+    plant, result, _ = trimmed(corner)
     codes = (result.coarse, result.fcode, result.qcode)
     nominal = (result.rejection_db, result.centre_hz)
     show(f"trimmed at {corner.vdd:g} V, {corner.temp:g} C", nominal, nominal)
@@ -112,7 +109,7 @@ def main():
     print(f"drift at {corner.name}", flush=True)
     try:
         figures = run(corner)
-    except (spice.SpiceError, trim.TrimError) as failure:
+    except (spice.SpiceError, trim.TrimError, model.ModelError) as failure:
         print(f"drift bench failed: {failure}", flush=True)
         return 1
     report(**figures)

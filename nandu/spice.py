@@ -31,6 +31,7 @@ ERROR_PATTERNS = [
     r"Too few parameters",
     r"assumes default parameter",
     r"cannot recover",
+    r"too many args",
 ]
 ERROR_RE = re.compile("|".join(f"(?:{pattern})" for pattern in ERROR_PATTERNS))
 MEASURE_FAILED_RE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\b.*failed!", re.IGNORECASE)
@@ -171,6 +172,58 @@ def read_table(path: Path, names: Iterable[str], rows: int | None = None) -> dic
     for name in wanted:
         where = columns[name]
         table[name] = data[:, where[0]] if len(where) == 1 else data[:, where[0]] + 1j * data[:, where[1]]
+    return table
+
+
+def read_raw(path: Path, names: Iterable[str]) -> dict[str, np.ndarray]:
+    """Read the vectors names and the scale from a binary rawfile of one plot.
+
+    Complex plots come back complex. Names are matched without regard to case.
+    A file cut short, with a garbled header or with values that are not finite raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such rawfile")
+    data = path.read_bytes()
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise SpiceError(f"{path}: no binary section")
+    head, body = data.split(marker, 1)
+    fields, variables, listing = {}, [], False
+    for line in head.decode(errors="replace").splitlines():
+        if listing:
+            words = line.split()
+            if len(words) < 3 or not words[0].isdigit() or int(words[0]) != len(variables):
+                raise SpiceError(f"{path}: garbled variable line '{line.strip()}'")
+            variables.append(words[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            listing = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: header lacks the variable or point count") from None
+    if len(variables) != count or count < 1:
+        raise SpiceError(f"{path}: {len(variables)} variables listed, header says {count}")
+    width = 2 if "complex" in fields.get("Flags", "").lower() else 1
+    expected = 8 * width * count * points
+    if len(body) != expected:
+        raise SpiceError(f"{path}: {len(body)} bytes of values, expected {expected}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count, width)
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: a value is not finite")
+    columns = values[:, :, 0] + 1j * values[:, :, 1] if width == 2 else values[:, :, 0]
+
+    wanted = [name.lower() for name in names]
+    missing = [name for name in wanted if name not in variables]
+    if missing:
+        raise SpiceError(f"{path}: no vector {', '.join(missing[:5])}")
+    table = {variables[0]: np.real(columns[:, 0]).copy()}
+    for name in wanted:
+        table[name] = columns[:, variables.index(name)].copy()
     return table
 
 

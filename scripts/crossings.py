@@ -81,11 +81,11 @@ def run_bench(point, bench, cells):
         log = result.stdout + result.stderr
         (folder / "command.log").write_text(log)
         if result.returncode != 0:
-            spans = [line.strip() for line in log.splitlines() if re.match(r"coarse \d: ", line)]
+            spans = [line.strip() for line in log.splitlines() if re.match(r"(model: |run \d+: )", line)]
             return point.name, bench, None, "\n".join([log.strip().splitlines()[-1], *spans])
-    # Lines kept beside the figures: the trim's span map, the ramp's verdict, the least device
+    # Lines kept beside the figures: the trim's runs, the ramp's verdict, the least device
     kept = [line.strip() for line in log.splitlines()
-            if re.match(r"coarse \d: ", line) or "withheld" in line
+            if re.match(r"(model: |run \d+: |trim: )", line) or "withheld" in line
             or re.match(r"(drift|swing_last|swing_before) = ", line)]
     least = [line for line in log.splitlines() if "Vds - Vdsat" in line][:1]
     kept += [f"least: {line.strip()}" for line in least]
@@ -123,7 +123,7 @@ def main(argv=None):
     lines = ["# The whole filter's shortest benches at the crossed corners, outside sign-off",
              f"# Written by scripts/crossings.py (make crossings) on commit {netlist_commit()};",
              "# the core extracted by sign-off, the other cells as schematics. Each point's trim ran",
-             "# its own search there, and its span lines (FCODE 0 to 31 at a start QCODE) are kept.",
+             "# its own search there, and its model summary and transistor runs are kept.",
              "# A bench that failed is written as failed, with its last line.",
              *(f"# tt reference: {line}" for line in tt_log.splitlines() if line.startswith("headroom tt:")),
              ""]

@@ -1,155 +1,159 @@
-"""Trim search on synthetic plants"""
+"""Trim search on a synthetic model and synthetic transistors"""
 
 import numpy as np
 import pytest
 
 from conftest import biquad_db
-from nandu import trim as trimming
-from nandu.measure import NoNotch, notch_centre, rejection_db
+from nandu import trim
+from nandu.measure import notch_centre, rejection_db
+from nandu.model import MAP_SWEEPS, ModelMap
 
-BEST_QCODE = 12
+CODES = [(coarse, fcode, qcode) for coarse in range(4) for fcode in range(32) for qcode in range(16)]
 
 
-def make_plant(qcode_shift=3e6, coupling=0.02, best_qcode=BEST_QCODE, offset=0.2e6, depth_slope=4):
-    """Biquad notch whose centre moves 1.5 FCODE steps per QCODE step (a little more
-    at high FCODE) and whose depth peaks at best_qcode."""
+def centre_of(codes, offset=0.0):
+    """Notch centre that rises 1.6 MHz a FCODE step, falls 40 MHz a COARSE step and 3 MHz a QCODE step."""
+    coarse, fcode, qcode = codes
+    return (1089e6 + 1.6e6 * (fcode - 16) - 40e6 * (coarse - 1) - 3e6 * (qcode - 6)) * (1 + offset)
+
+
+def response(freq, codes, offset=0.0, best_qcode=6, floor_db=60.0):
+    """Gain of a biquad notch whose depth peaks at best_qcode and falls 6 dB a QCODE step."""
+    depth = floor_db - 6.0 * abs(codes[2] - best_qcode)
+    q_pole = 4.0
+    return biquad_db(freq, centre_of(codes, offset), q_pole * 10 ** (depth / 20), q_pole, 2.0)
+
+
+def model_map(offset=0.0, best_qcode=6, floor_db=60.0, codes=CODES):
+    """A ModelMap of the synthetic notch, built from the same sweeps as the model's."""
+    swept = {}
+    for name, (start, stop, points) in MAP_SWEEPS.items():
+        freq = np.linspace(start, stop, points)
+        swept[name] = (freq, {code: response(freq, code, offset, best_qcode, floor_db) for code in codes})
+    centres, depths = {}, {}
+    wide_freq, wide = swept["wide"]
+    for code in codes:
+        try:
+            centres[code] = notch_centre(wide_freq, wide[code])
+            depths[code] = 40.0
+        except ValueError:
+            centres[code], depths[code] = None, None
+    return ModelMap(centres, depths, swept["image"], swept["passband"])
+
+
+def transistors(offset, best_qcode=6, floor_db=60.0):
     calls = []
 
-    def centre(coarse, fcode, qcode):
-        q_steps = qcode - best_qcode
-        return (1089e6 + offset + 2e6 * (fcode - 20) - 50e6 * (coarse - 1)
-                + qcode_shift * q_steps * (1 + coupling * (fcode - 20)))
+    def run(codes):
+        calls.append(codes)
+        freq = np.linspace(*trim.REFINE_SWEEP)
+        return freq, response(freq, codes, offset, best_qcode, floor_db)
 
-    def plant(coarse, fcode, qcode, start, stop, points):
-        calls.append((coarse, fcode, qcode, start, stop, points))
-        freq = np.linspace(start, stop, points)
-        depth = 60 - depth_slope * abs(qcode - best_qcode)
-        q_pole = 4.0
-        return freq, biquad_db(freq, centre(coarse, fcode, qcode), q_pole * 10 ** (depth / 20), q_pole, 2.0)
-
-    return plant, calls, centre
+    return run, calls
 
 
-def exhaustive(plant):
-    freq = np.concatenate([np.linspace(946e6, 948e6, 3), np.linspace(1088.9e6, 1089.1e6, 5)])
-    table = {}
-    for coarse in range(4):
-        for fcode in range(32):
-            for qcode in range(16):
-                gain = np.concatenate([plant(coarse, fcode, qcode, 946e6, 948e6, 3)[1],
-                                       plant(coarse, fcode, qcode, 1088.9e6, 1089.1e6, 5)[1]])
-                table[(coarse, fcode, qcode)] = rejection_db(freq, gain, max_gap=1e9)
-    return table
+def best_rejection(offset, best_qcode, codes):
+    freq = np.linspace(*trim.REFINE_SWEEP)
+    return max(rejection_db(freq, response(freq, code, offset, best_qcode), window=(1088.9e6, 1089.1e6))
+               for code in codes)
 
 
-def searches(calls):
-    """The plant calls less the 3-point passband sweeps: the passband and the image
-    window are two short AC runs that count once, as the single long sweep did"""
-    return [call for call in calls if not (call[5] == 3 and call[3] < trimming.PASSBAND_HZ < call[4])]
+@pytest.fixture(scope="module")
+def nominal():
+    print("mapping the synthetic model")
+    return model_map()
 
 
-def test_trim_reaches_best_qcode():
-    plant, calls, centre = make_plant()
-    table = exhaustive(plant)
-    ranked = sorted(table, key=table.get, reverse=True)
-    print(f"exhaustive best {ranked[0]} at {table[ranked[0]]:.2f} dB, next {ranked[1]} at {table[ranked[1]]:.2f} dB")
-    assert ranked[0][2] == BEST_QCODE and table[ranked[0]] - table[ranked[1]] > 0.5
-
-    calls.clear()
-    result = trimming.trim(plant)
-    print(f"trim: {result}")
-    assert (result.coarse, result.fcode, result.qcode) == ranked[0]
-    assert abs(result.centre_hz - 1089e6) < 0.5e6
-    assert abs(result.centre_hz - centre(result.coarse, result.fcode, result.qcode)) < 0.05e6
-    assert result.rejection_db == pytest.approx(table[ranked[0]], abs=0.1)
-    assert result.calls == len(calls) == len(set(calls))
-    assert len(searches(calls)) <= 60
-
-    # Without the refinement rounds the same plant ends elsewhere
-    single = trimming.trim(plant, rounds=0, log=lambda text: None)
-    print(f"single pass: coarse {single.coarse} fcode {single.fcode} qcode {single.qcode}, "
-          f"{single.centre_hz / 1e6:.2f} MHz, {single.rejection_db:.1f} dB")
-    assert single.qcode != BEST_QCODE
-    assert single.rejection_db < result.rejection_db - 1
+def test_measurement_reads_centre_and_rejection():
+    freq = np.linspace(*trim.REFINE_SWEEP)
+    gain = response(freq, (1, 16, 6))
+    found = trim.measurement((1, 16, 6), freq, gain)
+    print(f"centre {found.centre_hz / 1e6:.3f} MHz, rejection {found.rejection_db:.2f} dB, gain {found.gain_db:.2f} dB")
+    assert found.centre_hz == pytest.approx(1089e6, abs=0.02e6)
+    assert found.gain_db == pytest.approx(np.interp(947e6, freq, gain), abs=1e-9)
+    assert found.rejection_db > 55
+    shifted = trim.measurement((1, 17, 6), freq, response(freq, (1, 17, 6)))
+    assert shifted.centre_hz == pytest.approx(1090.6e6, abs=0.02e6)
+    assert shifted.rejection_db < found.rejection_db - 15
 
 
-def test_trim_without_qcode_shift():
-    print("notch that ignores QCODE: nearest FCODE and the depth peak")
-    plant, calls, centre = make_plant(qcode_shift=0.0, best_qcode=5, offset=-0.7e6)
-    result = trimming.trim(plant, log=lambda text: None)
-    print(f"  {result}")
-    assert (result.coarse, result.fcode, result.qcode) == (1, 20, 5)
-    assert result.centre_hz == pytest.approx(1088.3e6, abs=0.05e6)
-    assert result.calls == len(calls)
-    assert len(searches(calls)) <= 60
+def test_search_finds_the_best_codes_with_an_exact_model(nominal):
+    run, calls = transistors(0.0)
+    result = trim.search(nominal, run)
+    print(f"codes {result.coarse} {result.fcode} {result.qcode}, {result.rejection_db:.1f} dB in {result.runs} runs")
+    assert (result.coarse, result.fcode, result.qcode) == (1, 16, 6)
+    assert result.runs == len(calls) == 1
+    assert result.predicted_db == pytest.approx(result.rejection_db, abs=1.0)
 
 
-def test_trim_without_notch():
-    print("a flat plant has no notch and must raise")
-
-    def flat(coarse, fcode, qcode, start, stop, points):
-        freq = np.linspace(start, stop, points)
-        return freq, np.full(points, 6.0)
-
-    with pytest.raises(trimming.TrimError):
-        trimming.trim(flat, log=lambda text: None)
-
-
-def test_trim_starts_from_a_qcode_end_when_qcode_8_hides_the_notch():
-    print("notch 4 dB deep at QCODE 8 and 60 dB at QCODE 15")
-    plant, calls, centre = make_plant(best_qcode=15, depth_slope=8)
-    freq, gain = plant(1, 20, 8, *trimming.WIDE_SWEEP)
-    with pytest.raises(NoNotch):
-        notch_centre(freq, gain)
-    result = trimming.trim(plant)
-    print(f"trim: {result}")
-    assert result.qcode == 15
-    assert abs(result.centre_hz - 1089e6) < 0.5e6
-    assert result.rejection_db > 45
+def test_search_corrects_a_model_off_in_frequency_and_loss(nominal):
+    # The transistors sit 0.4 % higher (one FCODE step is 0.15 %) and null their loss one
+    # QCODE away from the model
+    offset, best_qcode = 0.004, 7
+    run, calls = transistors(offset, best_qcode)
+    result = trim.search(nominal, run)
+    best = best_rejection(offset, best_qcode, CODES)
+    print(f"codes {result.coarse} {result.fcode} {result.qcode}, {result.rejection_db:.1f} dB "
+          f"(exhaustive best {best:.1f} dB) in {result.runs} runs: {calls}")
+    assert len(calls) == result.runs <= trim.TRANSISTOR_RUNS
+    assert len(set(calls)) == len(calls)
+    assert result.rejection_db >= 40.0
+    assert result.rejection_db > best - 10.0
+    assert result.centre_hz == pytest.approx(1089e6, abs=0.5e6)
+    # The first run alone, taken at the model's codes, misses by the offset
+    first = result.measured[calls[0]]
+    assert abs(first.centre_hz - 1089e6) > 3e6
 
 
-def test_trim_fails_when_no_qcode_shows_a_notch():
-    print("notch too shallow at every QCODE")
-    plant, calls, centre = make_plant(best_qcode=40, depth_slope=2)
-    with pytest.raises(trimming.TrimError):
-        trimming.trim(plant)
+def test_search_spends_every_run_below_enough(nominal):
+    # Loss nowhere nulled: no code reaches ENOUGH_DB, so every run is used
+    run, calls = transistors(0.0, floor_db=30.0)
+    result = trim.search(nominal, run)
+    print(f"{result.rejection_db:.1f} dB after {result.runs} runs")
+    assert result.runs == trim.TRANSISTOR_RUNS
+    assert result.rejection_db < trim.ENOUGH_DB
 
 
-def test_narrow_sweeps_find_what_the_wide_sweep_finds(monkeypatch):
-    print("the same search with every notch located from the wide sweep alone")
-    plant, calls, centre = make_plant()
-    result = trimming.trim(plant, log=lambda text: None)
-    points = sum(call[5] for call in calls)
-    monkeypatch.setattr(trimming._Probe, "guess", lambda self, coarse, fcode, qcode: None)
-    calls.clear()
-    wide = trimming.trim(plant, log=lambda text: None)
-    wide_points = sum(call[5] for call in calls)
-    print(f"  narrow first: {result.calls} AC runs, {points} points; wide only: {wide.calls} AC runs, {wide_points} points")
-    assert (result.coarse, result.fcode, result.qcode) == (wide.coarse, wide.fcode, wide.qcode)
-    assert result.centre_hz == pytest.approx(wide.centre_hz, abs=1.0)
-    assert result.rejection_db == pytest.approx(wide.rejection_db, abs=1e-9)
-    assert points < wide_points
+def test_model_without_a_code_fails():
+    far = model_map(codes=[code for code in CODES if code[0] == 3 and code[1] < 4])
+    print("model whose notches all lie below 1089 MHz by more than the reach")
+    run, calls = transistors(0.0)
+    with pytest.raises(trim.TrimError, match="no code"):
+        trim.search(far, run)
+    assert not calls
 
 
-def test_a_wrong_guess_falls_back_to_the_wide_sweep(monkeypatch):
-    print("a guess 100 MHz off shows no notch in the narrow sweep, and the wide sweep finds it")
-    plant, calls, centre = make_plant()
-    probe = trimming._Probe(plant, trimming.TARGET_HZ)
-    monkeypatch.setattr(trimming._Probe, "guess", lambda self, coarse, fcode, qcode: centre(coarse, fcode, qcode) + 100e6)
-    found = probe.centre(1, 20, 12)
-    assert [call[3:] for call in calls][-1] == trimming.WIDE_SWEEP and len(calls) == 2
-    assert found == pytest.approx(centre(1, 20, 12), abs=0.05e6)
-    # A code located once is not swept again
-    assert probe.centre(1, 20, 12) == found and len(calls) == 2
+def test_transistors_that_contradict_the_model_fail(nominal):
+    # The same plant 2.2 % higher than the model, its notches still inside the runs' sweep
+    run, calls = transistors(0.022)
+    with pytest.raises(trim.TrimError, match="from the model") as raised:
+        trim.search(nominal, run)
+    print(f"failed after {len(calls)} run: {raised.value}")
+    assert len(calls) == 1 and calls[0] in raised.value.measured
 
 
-def test_narrow_sweep_lies_on_the_wide_sweep_points():
-    print("narrow sweeps share the wide sweep's 1 MHz points and stay inside it")
-    start, stop, points = trimming.WIDE_SWEEP
-    grid = np.linspace(start, stop, points)
-    for guess in (700e6, 851.3e6, 1089.4e6, 1349e6, 1500e6):
-        low, high, count = trimming.narrow_sweep(guess)
-        narrow = np.linspace(low, high, count)
-        assert start <= low and high <= stop
-        assert np.allclose(narrow, grid[np.searchsorted(grid, low - 1):][:count], rtol=0, atol=1e-3)
-        assert high - low == pytest.approx(2 * trimming.NARROW_HALF)
+def test_transistors_without_a_notch_fail(nominal):
+    calls = []
+
+    def flat(codes):
+        calls.append(codes)
+        freq = np.linspace(*trim.REFINE_SWEEP)
+        return freq, np.full(freq.size, 3.0)
+
+    with pytest.raises(trim.TrimError, match="none of the 5"):
+        trim.search(nominal, flat)
+    print(f"{len(calls)} runs without a notch")
+    assert len(calls) == trim.TRANSISTOR_RUNS
+
+
+def test_corrected_rejection_follows_the_scale(nominal):
+    # A model 0.3 % low, scaled by the measured ratio, predicts the transistors' rejection
+    low = model_map(offset=-0.003, codes=[(1, fcode, 6) for fcode in range(10, 23)])
+    freq = np.linspace(*trim.REFINE_SWEEP)
+    for fcode in (14, 16, 18):
+        codes = (1, fcode, 6)
+        truth = rejection_db(freq, response(freq, codes), window=(1088.9e6, 1089.1e6))
+        corrected = low.rejection(codes, 1 / 0.997)
+        print(f"fcode {fcode}: transistors {truth:.1f} dB, corrected model {corrected:.1f} dB, "
+              f"uncorrected {low.rejection(codes):.1f} dB")
+        assert corrected == pytest.approx(truth, abs=3.0)
