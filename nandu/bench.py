@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, model, spice, trim
 from .trim import COARSE_CODES
-from .corner import ROOT, SOURCE_OHMS, Corner, report
+from .corner import ROOT, SOURCE_OHMS, Corner, report, say
 
 # nandu_core comes with the cells, extracted or as its schematic
 LEVELS = ("spice/nandu_notch.spice",)
@@ -155,10 +155,6 @@ def write_columns(path, names, columns):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def say(text):
-    print(text, flush=True)
-
-
 def trimmed(corner: Corner):
     """Trim at this corner and sample: the model fitted at the core's ports in the whole
     filter and mapped over every code, then refined on the filter. Returns the loaded
@@ -171,7 +167,7 @@ def trimmed(corner: Corner):
         plant.close()
         raise
     say(f"codes: coarse {result.coarse} fcode {result.fcode} qcode {result.qcode}, "
-        f"notch {result.centre_hz / 1e6:.3f} MHz; model fitted from {fit.runs} AC runs of the core, "
+        f"notch {result.centre_hz / 1e6:.3f} MHz; model fitted from {fit.runs} AC runs at the core's ports, "
         f"refined with {result.runs} AC runs of the filter")
     return plant, result, model_map
 

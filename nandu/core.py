@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import spice, trim
-from .corner import ROOT, SOURCE_OHMS, Corner, report
+from .corner import ROOT, SOURCE_OHMS, Corner, report, say
 
 BIAS_AMPS = 20e-6
 IREF_AMPS = 10e-6
@@ -347,10 +347,6 @@ class Core:
 
     def close(self):
         self.session.close()
-
-
-def say(text):
-    print(text, flush=True)
 
 
 def stand_ins(corner: Corner, plant: Core, text=None):

@@ -30,6 +30,10 @@ class Corner:
                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
+def say(text):
+    print(text, flush=True)
+
+
 def report(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

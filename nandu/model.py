@@ -10,7 +10,7 @@ import numpy as np
 from numpy.polynomial import Polynomial
 
 from . import core, measure, spice, trim
-from .corner import ROOT, Corner, report
+from .corner import ROOT, Corner, report, say
 
 MODEL_SOURCE = ROOT / "models" / "nandu_notch.va"
 MODEL_OSDI = ROOT / "build" / "model" / "nandu_notch.osdi"
@@ -394,10 +394,6 @@ class ModelMap:
         inside = image_freq[(image_freq > window[0]) & (image_freq < window[-1])]
         largest = np.max(np.interp(np.concatenate([window, inside]), image_freq, image[code]))
         return float(np.interp(measure.PASSBAND_HZ / scale, passband_freq, passband[code]) - largest)
-
-
-def say(text):
-    print(text, flush=True)
 
 
 def fitted(plant, text, ports: CorePorts, folder: Path, node="out", log=say):
