@@ -305,7 +305,7 @@ def fit(plant, text, ports: CorePorts, log=print) -> Fit:
     for (fcode, qcode), values in sorted(gyrators.items()):
         log(f"gyrator at fcode {fcode} qcode {qcode}: gm6 {1e3 * values['gm6']:.2f}, gm7 {1e3 * values['gm7']:.2f}, "
             f"gm8 {1e3 * values['gm8']:.2f} mS, c_1 {1e15 * values['c_1']:.1f}, c_q {1e15 * values['c_q']:.1f}, "
-            f"c_4 {1e15 * values['c_4']:.1f}, c_n3 {1e15 * values['c_n3']:.1f} fF, g_1 {1e3 * values['g_1']:.3f}, "
+            f"c_4 {1e15 * values['c_4']:.1f}, c_n3 {1e15 * values['c_n3']:.1f} fF, g_1 {1e3 * values['g_1']:.3f} mS, "
             f"g_3 {1e6 * values['g_3']:.1f} uS")
     runs = plant.runs - first
     worst = max(residuals, key=residuals.get)
