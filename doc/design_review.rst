@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers with no part in it, who
 worked failing cases through it by hand. A second review of the plan and the
 specification followed. Each finding is listed with the failing case, its
 severity, the fix and the test or run that covers it here, with its status after
-the runs named in the README.
+the runs named in the README. DR-24 to DR-35 come from the review of the landed
+corners and core and a second review of the plan revised for them.
 
 First review
 ------------
@@ -268,3 +269,132 @@ Review of the revised plan and feasibility runs
      - Vbias4 now moves n4 against n1, which sets the MOS capacitor across
        c_q.
      - ``make spread`` reach table; rejection rows.
+
+Review of the landed corners and core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-24
+     - The trim, tune, two-tone, linearity and drift benches at one corner
+       shared one trim search through files under build/trim, so a bench run
+       alone could simulate other codes than in a full run.
+     - high
+     - Every bench that needs trimmed codes fits its own model, maps every
+       code on it and refines with at most five AC runs of the whole filter.
+       The shared files, their lock and their test are gone.
+     - the trim bench's printed transistor_runs at every corner and sample:
+       1 / 5 / 5 at tt / ss_cold / ff_hot and 1 to 5 in the ten samples, with
+       the same codes in every bench at a corner (CI run of commit add2b71);
+       the CI time before and after in the README. Closed.
+   * - DR-25
+     - At ff_hot the 30 dB window of the Q current (1.25 uA) is narrower than
+       the Q DAC's LSB (1.735 uA), and I7 follows VDD - n3.
+     - high
+     - Hold I7 and I6 against the supply, then regrade the Q DAC.
+     - rejection, core_rejection and function_small at ff_hot. Open and not
+       taken up yet; the rows stay in signoff/pending.
+   * - DR-26
+     - At the trimmed QCODE the loss does not hold across the tuning map, so
+       tuning_high and tuning_gap fail at ff_hot.
+     - high
+     - Make the loss follow gm6 and the bank.
+     - tuning rows at every corner. Open and not taken up yet.
+   * - DR-27
+     - The core's layout script routes filt and n1 through a channel the length
+       of the cell (filt 179 fF, n1 114 fF of wiring).
+     - medium
+     - Explicit placements and routes, filt at most 80 fF and n1 at most
+       50 fF of wiring.
+     - the extracted wiring capacitance; core_rejection and the tuning rows.
+       Open and not taken up yet.
+   * - DR-28
+     - servo_peak judges the filter's own slope toward the notch.
+     - medium
+     - A row on the servo's own closed-loop peaking; servo_peak stays pending
+       with its analysis.
+     - servo bench. Open and not taken up yet.
+   * - DR-29
+     - The bias block has 54 devices for five currents, and two cascodes sit
+       in triode at ff_hot.
+     - medium
+     - Keep the R-referenced generator only where a figure needs it; every
+       cascode 50 mV clear.
+     - headroom bench; stability and start-up rows. Open and not taken up yet.
+   * - DR-30
+     - The extracted notch lies 13.4 % below the schematic's, so a model fitted
+       on schematic blocks misses the 1 % row by far.
+     - high
+     - The model is fitted at FILT and N1 of the extracted core: two drives at
+       one setting split it into input stage (Y11 + Y12), bank (-Y12) and
+       gyrator (Y22 + Y12). The port runs are made in the filter's own deck,
+       so that the bias cell and the DACs set the currents and a mismatch
+       sample's core is the one fitted (doc/failures.rst, 'Model fitted on the
+       core alone drew other mismatch').
+     - model_agreement at every corner on the extracted core: 0.013 / 0.075 /
+       0.014 % at tt / ss_cold / ff_hot (CI run of commit add2b71). The
+       planted fault that crosses FCODE0 and FCODE4 reads 2.3 to 3.1 %.
+       Closed.
+
+Review of the revised plan, second round
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-31
+     - An on switch puts its own capacitance on n1, which the port split books
+       to the gyrator, so a fit at COARSE 0 reads f_z 2 to 5 % high at COARSE 2.
+     - high
+     - One RFIN run at each other COARSE code, the input stage and the
+       gyrator known, books every change to the bank: c_n, r_n and g_n from
+       filt to n1, and what the code adds at filt (c_f, g_f) and at n1 (c_sw,
+       g_sw).
+     - model_agreement with codes at every COARSE code (16 to 21 codes a
+       corner in the CI run of commit add2b71); the model bench fails when a
+       COARSE code has none. Closed.
+   * - DR-32
+     - No second device fits in series with M10 at ss_cold and 1.62 V.
+     - medium
+     - Hold I7 through its master, with that loop's stability and start-up
+       shown.
+     - gyrator_headroom; the recorded I7 coefficients. Open and not taken up
+       yet.
+   * - DR-33
+     - A budget on I7 against VDD alone leaves it free to follow n3 between
+       the corners.
+     - medium
+     - Hold I7 within 1 % over the corners and I7 and I6 to 50 ppm per mV.
+     - the recorded I7 and I6 table. Open and not taken up yet.
+   * - DR-34
+     - The ff_hot window caps the Q LSB at 0.625 uA while the trimmed QCODEs
+       span about 15 uA.
+     - high
+     - Find what sets the sample spread, then regrade the Q DAC.
+     - the recorded depth windows and nulling Q currents; rejection rows. Open
+       and not taken up yet.
+   * - DR-35
+     - A model fit of about 50 settings with two drives costs 105 AC runs a
+       search, repeated by five benches.
+     - medium
+     - Each bench fits in 11 AC runs: two drives at one setting, one RFIN run
+       at each other COARSE code and six along FCODE and QCODE, with the
+       gyrator interpolated between them (quadratic along FCODE, piecewise
+       cubic along QCODE). The map of all 2048 codes is one ngspice batch of
+       the model.
+     - the fit's printed run count (11 at every corner and sample); the CI
+       time before and after in the README (23 min 41 s for commit add2b71).
+       Closed.

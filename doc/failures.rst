@@ -399,3 +399,48 @@ exact at every corner (FDAC LSB 0.890 / 0.836 / 0.937 uA and Q DAC LSB
 core). The mult form shares one mismatch draw per unit, scaled by its whole
 area as the kit's mismatch terms divide by sqrt(l*w*mult).
 
+
+The paper's biquad misfits the gyrator
+--------------------------------------
+The first model of the gyrator was the biquad of equation (1) of *A CMOS
+Monolithic Image-Reject Filter* (section 2.2), a second-order over a first-order
+admittance, fitted by Levy's linear method to the gyrator's admittance at n1 on
+the extracted core at tt, COARSE 0, FCODE 16, QCODE 8 (11 points, 850 to 1350
+MHz). Its real part missed by up to 11 % of the admittance and its imaginary part
+by 1.5 %, which is about 0.5 % of notch frequency at the codes away from the fit.
+The real part of the admittance rises almost linearly with frequency there,
+which equation (1) cannot follow because it drops M8's source node. Fix: the
+model keeps that node (n4, with c_4 and gm8), so the admittance is third order
+over second order; the fit then leaves a residual of 2e-5 and the six fitted
+values are found exactly from its six coefficients, with the gm of M6, M7 and M8
+taken from the run's operating point. Measured with an exploratory script on the
+working tree before commit a214ebc; not recorded under runs/.
+
+Model fitted on the core alone drew other mismatch
+--------------------------------------------------
+The first fits ran the extracted core in a deck of its own, with bench current
+sources carrying what the bias cell and the DACs give in DC runs of their own,
+as the plan describes the block runs. At the three corners the model then held
+the whole filter to 0.12, 0.22 and 0.08 % (tt, ss_cold, ff_hot), with an error
+that grew linearly along FCODE from the stand-in FDAC current. In the mismatch
+samples its notch lay up to 2.2 % from the filter's at the same codes, and the
+trim at tt used all five runs in four samples and stopped on its 2 % check in
+four others. The kit draws each device's mismatch as the netlist is expanded,
+so the core in a deck of its own gets other draws than the core inside the
+filter at the same seed. Fix: the port runs of the filter's benches are made in
+the filter's own deck, with a current source on its n1 node and the probes on
+its filt and n1 nodes, so that the bias cell and the DACs set the currents as
+in use and the fitted core is the sample's. The model then held the filter to
+0.013, 0.075 and 0.014 %, and every tt sample trimmed in one or two runs. The
+core's own bench has no filter and keeps the core alone with its stand-ins.
+Runs: `signoff sim signoff/nandu_notch.toml model` and `trim` at tt, ss_cold
+and ff_hot on the working tree before commit a214ebc; not recorded under runs/.
+
+Trim stopped at the model's first pick
+--------------------------------------
+The first search stopped as soon as the corrected model's best codes had been
+measured. At ss_cold that was after one run, at 33.1 dB, where the search it
+replaced had found 34.9 dB at COARSE 1, FCODE 4, QCODE 9. Fix: the search stops
+there only once a run has reached 35 dB, 5 dB above the rejection row, and
+otherwise spends its remaining runs on the corrected model's next codes; at
+ss_cold it now finds 34.9 dB in five runs (CI run of commit add2b71).

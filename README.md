@@ -35,7 +35,7 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit dbb7d6a (`.ci/run` on a clean clone, 21 minutes), whose bench logs under `build/signoff/` print them. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
+Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit add2b71 (`.ci/run` on a clean clone with an empty HOME, 23 min 41 s), whose bench logs under `build/signoff/` print them; every figure that the earlier run of commit dbb7d6a also made is unchanged. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
 
 | Figure | Condition | Value | Limit | Status | Bench |
 |---|---|---|---|---|---|
@@ -60,6 +60,8 @@ Every figure below was simulated with the drawn core extracted (capacitance only
 | Rejection after trim with VDD 20 mV off, with 3 C off (stretch) | tt | 23.6 dB, 17.8 dB | at least 30 dB | missed | drift |
 | Notch drift after trim | tt | 0.166 MHz per mV, -2.31 MHz per C | | recorded | drift |
 | Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | 38.5 / 34.0 / 29.4 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | core (nandu_core) |
+| Model notch centre against the transistors, same codes | tt / ss_cold / ff_hot | 0.013 / 0.075 / 0.014 % over 17, 21 and 16 codes | at most 1 % | met | model |
+| Transistor AC runs of the trim search | tt / ss_cold / ff_hot; 10 samples | 1 / 5 / 5; 1 to 5 (1 in five samples) | at most 5 (plan) | met | trim |
 | Notch depth (stretch) | tt | 75.0 dB | at least 45 dB | met | trim |
 | Noise figure (stretch) | tt | 12.6 dB | at most 10 dB | missed | trim |
 
@@ -71,15 +73,16 @@ At fixed codes the constant-current gyrator holds the series resonance of the ba
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared library), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared library), OpenVAF, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make trim` | Netlists the cells, then trims the filter at tt and prints the codes, rejection, gain and noise figure |
+| `make model` | Compiles the behavioural model (`build/model/nandu_notch.osdi`) |
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
 
 ## Layout
 
@@ -106,10 +109,44 @@ Magic's extraction also puts 4.3 to 5.0 % of every MIM capacitor's model value b
 
 ![Core layout](doc/nandu_core.png)
 
+## The model
+
+`models/nandu_notch.va` is the filter's behavioural model, in Verilog-A for OpenVAF with `ddt` as its only analog operator. `make model` compiles it into `build/model/nandu_notch.osdi`. It is the small-signal circuit of *A CMOS Monolithic Image-Reject Filter*: the input stage and the load at filt of section 2.3 (Fig. 5), the bank at the COARSE code, the active inductor of section 2.2 (Fig. 3) with M8's source node n4 kept, and the buffer. Currents leaving each node:
+
+| Node | Equation |
+|---|---|
+| filt | gm_in v(rfin) + v(filt) / r_l + c_p dv(filt)/dt + g_f v(filt) + c_f dv(filt)/dt + bank current |
+| bank, filt to n1 | c_n in series with r_n, beside g_n |
+| n1 | gm6 (v(n1) - v(n3)) + g_1 v(n1) + c_1 dv(n1)/dt + c_q d(v(n1) - v(n4))/dt + g_sw v(n1) + c_sw dv(n1)/dt |
+| n4 | gm7 v(n1) + gm8 v(n4) + c_4 dv(n4)/dt + c_q d(v(n4) - v(n1))/dt |
+| n3 | -gm8 v(n4) + g_3 v(n3) + c_n3 dv(n3)/dt |
+| out | a_buf v(filt) / (1 + s tau_buf) |
+
+Equation (1) of the paper, the gyrator as a biquad, is this circuit with n4 dropped; it misfits the extracted gyrator by up to 11 % (`doc/failures.rst`). The inductance is c_n3 / (gm6 gm7), and the loss null comes from c_q feeding n4, whose current M8 passes to n3. g_1 and g_3 are the net conductances at n1 and n3 that remain once the gm terms and the capacitances are fitted. They are fitted values, not device conductances: at tt g_1 reads about -14 mS beside a gm6 of about 19 mS (model bench log of the CI run of commit add2b71).
+
+Its parameters come from 11 AC runs (11 points each, 850 to 1350 MHz) of the extracted core at its ports FILT and N1, made in the bench's own deck. In the filter's benches that is the whole filter, with a current source on its n1 node, so that the bias cell and the DACs set every current as in use and a mismatch sample's core is the one fitted. The core's bench fits the core alone with its bench current sources.
+
+| Runs | COARSE, FCODE, QCODE | Drive | Gives |
+|---|---|---|---|
+| 1, 2 | 0, 16, 8 | RFIN, then a current into N1 | the input stage (Y11 + Y12), the bank (-Y12) and the gyrator (Y22 + Y12), the current that RFIN puts into filt; gm_in, r_l, c_p, a_buf, tau_buf, the bank at COARSE 0 |
+| 3 to 5 | 1 to 3, 16, 8 | RFIN | the bank at that code and what the code adds at filt and at n1, the input stage and the gyrator known |
+| 6, 7 | 0, 0 and 31, 8 | RFIN | the gyrator along FCODE |
+| 8 to 11 | 0, 16, and each of 0, 4, 12 and 15 | RFIN | the gyrator along QCODE |
+
+At each gyrator setting gm6, gm7 and gm8 are read from the run's operating point (every finger of M6, M7 and M8 in the extracted netlist), and c_1, c_q, c_4, c_n3, g_1 and g_3 follow exactly from the six coefficients of a third-order fit to the gyrator's admittance. Between the fitted settings each value is interpolated, quadratic along FCODE and piecewise cubic along QCODE, and the two are added. Every change that a COARSE code makes, on switches included, is booked to the bank, so the model holds at all four COARSE codes.
+
+The `model` bench fits the model, maps it, runs the trim search, and compares the notch centre of the model with the filter's at the trim's codes and at 16 more: every COARSE code at FCODE 4, 12 and 24, which lie between the fitted FCODEs, at the QCODE of its deepest notch on the model, and FCODE 12 again at the QCODE furthest from it that still holds a 25 dB notch. It prints the largest error as centre_error_pct and fails when a COARSE code has no compared code. `make map` maps every code (4 x 32 x 16) on the model at each corner and writes the notch centre and depth below the 947 MHz gain, or none, to `runs/map_tt.csv`, `runs/map_ss_cold.csv` and `runs/map_ff_hot.csv`.
+
 ## How the trim works
 
-The trim search runs in one ngspice session per corner or mismatch sample. It maps each coarse span at the first QCODE that shows a notch at both FCODE ends, searches every span that holds 1089 MHz, and also the next span whenever the search ends within two codes of an FCODE end, because each QCODE step moves the notch by up to two FCODE steps. Within a span it centres FCODE, then tries every QCODE at the FCODE predicted for it, or, where too few QCODEs show a notch to predict from, walks QCODE outward and re-centres FCODE at each step. It keeps the codes of the largest rejection, provided their notch is at least 10 dB below the gain 20 MHz to each side. The search takes 37 to 132 AC runs on the extracted core (CI run of commit dbb7d6a, three corners and ten mismatch samples), two of them short ones for each rejection probe: three points around 947 MHz and the image window at 0.1 MHz steps, in place of one 1422-point sweep over the same points. A notch is located from an 81-point sweep of 40 MHz either side of where the notches already found at that coarse code put it, on the 1 MHz points of the wide 850 to 1350 MHz sweep, and from the wide sweep only when the narrow one shows none; the tune map does the same from the two FCODEs below. Both give the notch the wide sweep gives, from the same points, as long as the filter shows one notch in the wide sweep; the unit tests check this on a synthetic plant, and the tune maps of commit 38bb6b6 at tt, ss_cold and ff_hot equal those of commit 47a5020 to the last digit. From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, and each operating point ended in gmin stepping, two thirds of an AC run. So each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`): at tt Newton then converges alone at nearly every code, at ngspice's default tolerances, and an AC run takes about 0.7 s instead of 3.5 s; at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch at reltol 1e-3 and 1e-6 and from the loop nodes, at every code it runs that shows a notch at tt, ss_cold and ff_hot (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used: they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`). Within one sign-off run the trim, tune, two-tone, linearity and drift benches at a corner share one search: the first to start runs it and keeps its result and log under `build/trim`, keyed by a hash of the model header, the cells, the netlists above them, the supply, the temperature and the search's own code, and the others wait for it and print that log.
+Every bench that needs trimmed codes (trim, tune, twotone, linearity, drift, and the core's bench) fits its own model at its corner and sample, and nothing is shared between benches. The model's map is one ngspice batch of 2048 model instances: a sweep from 850 to 1350 MHz at 1 MHz gives each code's notch, and sweeps from 1040 to 1140 MHz at 0.25 MHz and 915 to 980 MHz at 0.5 MHz give its rejection. The candidates are the codes whose notch on the model lies within 3 % of 1089 MHz.
+
+The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the CI run of commit add2b71 the search used 1, 5 and 5 transistor runs at tt, ss_cold and ff_hot, and 5, 3, 1, 1, 1, 2, 5, 2, 1 and 1 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.1, 2.2 and 0.6 dB from the measured one at the three corners. Where a corner ends below 35 dB (ss_cold, and ff_hot, whose 29.0 dB is the rejection row's open item), all five runs are spent.
+
+From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, so each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it runs (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure, and every part not built yet: the behavioural model, its bench and its planted fault. CI took 20.5 minutes on 8 cores for commit dbb7d6a (1233 s, against 31 minutes for commit 47a5020). What was cut, each with the run that shows it changes no figure beyond what is stated: notches located from 81-point sweeps before the 501-point one (the tune maps equal those before in every digit), two-tone transients of 60 ns fitted over their last 30 ns instead of 120 ns and 60 ns (the -55 dBm figure moves by 0.03 dB or less, `runs/twotone_window.txt`; the -40 dBm one, which is pending at about 0 dB, by up to 0.15 dB), the compression point at a 6 ps step instead of 3 ps (0.004 dB apart, `make tmax` on commit dd04fc4, `runs/tmax.txt`, which also finds the -55 dBm two-tone ratio 0.16 dB higher at half its 3 ps step), and supply-ramp transients of 2 us instead of 3 us (`runs/ramp_settling.txt`). The trim searches (13 of them) and the tune maps at ss_cold, where every operating point still ends in gmin stepping, now take most of the time; the model-guided trim and map of the next step are meant to cut them to a few AC runs each. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+`signoff/pending` lists every row that is not met yet, with its best figure, and the crossed corners. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
+
+CI took 23 min 41 s on 8 cores for commit add2b71. For commit e1fd660, whose benches shared one trim search at each corner, it took 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core') and 1280 s when that commit landed. Each bench now fits its own model and runs its own search: in that run the trim bench, which also runs noise and a response sweep, took 67 to 209 s at tt, in its ten samples, at ss_cold and at ff_hot, under the load of the others. The tune maps at ss_cold and ff_hot (128 AC runs of the filter each, about 12 minutes each with their trims) and the two-tone benches (10 to 13 minutes) are the longest.
