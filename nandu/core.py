@@ -261,10 +261,10 @@ def netlist(cell):
     return path.read_text()
 
 
-def design_dacs(text=None):
-    """The frequency and Q DACs at their width ratios, from text or the netlist folder."""
-    fdac = read_dac(text or netlist("nandu_fdac"), "nandu_fdac", "FCODE")
-    qdac = read_dac(text or netlist("nandu_qdac"), "nandu_qdac", "QCODE")
+def design_dacs():
+    """The frequency and Q DACs at their width ratios."""
+    fdac = read_dac(netlist("nandu_fdac"), "nandu_fdac", "FCODE")
+    qdac = read_dac(netlist("nandu_qdac"), "nandu_qdac", "QCODE")
     if not fdac.sources or qdac.sources:
         raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
     if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
@@ -272,13 +272,13 @@ def design_dacs(text=None):
     return fdac, qdac
 
 
-def measured_dac(corner: Corner, cell, code_prefix, hold_volts, reference_amps, sources, text=None):
-    deck, codes = dac_deck(corner, text or netlist(cell), cell, code_prefix, hold_volts, reference_amps)
+def measured_dac(corner: Corner, cell, code_prefix, hold_volts, reference_amps, sources):
+    deck, codes = dac_deck(corner, netlist(cell), cell, code_prefix, hold_volts, reference_amps)
     return dac_amps(spice.run(deck, corner.folder, name=cell), codes, sources)
 
 
-def measured_bias(corner: Corner, hold_volts, text=None):
-    deck, outputs = bias_deck(corner, text or netlist("nandu_bias"), hold_volts)
+def measured_bias(corner: Corner, hold_volts):
+    deck, outputs = bias_deck(corner, netlist("nandu_bias"), hold_volts)
     return bias_amps(spice.run(deck, corner.folder, name="nandu_bias"), outputs)
 
 
@@ -308,10 +308,10 @@ def core_deck(corner: Corner, fdac: Dac, qdac: Dac, codes=MIDDLE_CODES, buffer="
 class Core:
     """One loaded ngspice holding the core, with the bias and DAC stand-ins altered between runs."""
 
-    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac, buffer="", extra="", name="core"):
+    def __init__(self, corner: Corner, fdac: Dac, qdac: Dac, buffer="", extra=""):
         self.corner, self.fdac, self.qdac = corner, fdac, qdac
         self.bias = {pin: BIAS_AMPS for pin in BIAS_PINS}
-        self.session = spice.Session(core_deck(corner, fdac, qdac, buffer=buffer, extra=extra), corner.folder, name=name)
+        self.session = spice.Session(core_deck(corner, fdac, qdac, buffer=buffer, extra=extra), corner.folder, name="core")
         self.settings = {}
         self.runs = 0
 
@@ -349,12 +349,11 @@ class Core:
         self.session.close()
 
 
-def stand_ins(corner: Corner, plant: Core, text=None):
+def stand_ins(corner: Corner, plant: Core):
     """Set the bench sources to what the bias and DAC cells give at this corner, fed and loaded as in the core.
 
     The first pass starts from the design currents. Each DAC output moves with VBIAS3 or
     VBIAS4, which the previous pass set, so a few passes settle them to well under an LSB.
-    text holds the cells' netlist; without it they are read from the netlist folder.
     """
     nodes = ("vbias3", "vbias4", *BIAS_PINS)
     references = {"ib_fdac": None, "ib_qdac": None}
@@ -363,11 +362,11 @@ def stand_ins(corner: Corner, plant: Core, text=None):
         # The DAC references sit at the core's own diode voltage until a DAC run has measured theirs
         hold = {pin: volts[pin] for pin in BIAS_PINS}
         hold.update({pin: value if value is not None else volts["ib_gyr"] for pin, value in references.items()})
-        bias = measured_bias(corner, hold, text)
+        bias = measured_bias(corner, hold)
         plant.fdac, references["ib_fdac"] = measured_dac(corner, "nandu_fdac", "FCODE", volts["vbias3"],
-                                                          bias["ib_fdac"], sources=True, text=text)
+                                                          bias["ib_fdac"], sources=True)
         plant.qdac, references["ib_qdac"] = measured_dac(corner, "nandu_qdac", "QCODE", volts["vbias4"],
-                                                          bias["ib_qdac"], sources=False, text=text)
+                                                          bias["ib_qdac"], sources=False)
         plant.bias = {pin: bias[pin] for pin in BIAS_PINS}
     return bias, volts, plant.volts(*MIDDLE_CODES, nodes)
 
