@@ -423,9 +423,9 @@ sources carrying what the bias cell and the DACs give in DC runs of their own,
 as the plan describes the block runs. At the three corners the model then held
 the whole filter to 0.12, 0.22 and 0.08 % (tt, ss_cold, ff_hot), with an error
 that grew linearly along FCODE from the stand-in FDAC current. In the mismatch
-samples its notch lay up to 2.2 % from the filter's at the same codes, and the
-trim at tt used all five runs in four samples and stopped on its 2 % check in
-four others. The kit draws each device's mismatch as the netlist is expanded,
+samples its notch lay up to 2.2 % from the filter's at the same codes: the trim
+at tt used all five runs in three samples, and four others ended without codes,
+three of them on its 2 % check. The kit draws each device's mismatch as the netlist is expanded,
 so the core in a deck of its own gets other draws than the core inside the
 filter at the same seed. Fix: the port runs of the filter's benches are made in
 the filter's own deck, with a current source on its n1 node and the probes on
