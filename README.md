@@ -149,4 +149,4 @@ From scratch, Newton does not converge on the filter because of the bias generat
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and the crossed corners. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
 
-CI took 23 min 41 s on 8 cores for commit add2b71. For commit e1fd660, whose benches shared one trim search at each corner, it took 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core') and 1280 s when that commit landed. Each bench now fits its own model and runs its own search: in that run the trim bench, which also runs noise and a response sweep, took 67 to 209 s at tt, in its ten samples, at ss_cold and at ff_hot, under the load of the others. The tune maps at ss_cold and ff_hot (128 AC runs of the filter each, about 12 minutes each with their trims) and the two-tone benches (10 to 13 minutes) are the longest.
+CI took 23 min 41 s on 8 cores for commit add2b71, and 21 min 21 s for commit bd29097, whose sign-off tables are the same to the last digit. For commit e1fd660, whose benches shared one trim search at each corner, it took 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core') and 1280 s when that commit landed. Each bench now fits its own model and runs its own search: in that run the trim bench, which also runs noise and a response sweep, took 67 to 209 s at tt, in its ten samples, at ss_cold and at ff_hot, under the load of the others. The tune maps at ss_cold and ff_hot (128 AC runs of the filter each, about 12 minutes each with their trims) and the two-tone benches (10 to 13 minutes) are the longest.
