@@ -386,14 +386,10 @@ class ModelMap:
 
     def rejection(self, code, scale=1.0, target=trim.TARGET_HZ):
         """Rejection at target with the model's frequencies scaled by scale."""
-        image_freq, image = self.image
-        passband_freq, passband = self.passband
-        window = np.array([target - trim.WINDOW_HALF, target, target + trim.WINDOW_HALF]) / scale
-        if window[0] < image_freq[0] or window[-1] > image_freq[-1]:
-            return -np.inf
-        inside = image_freq[(image_freq > window[0]) & (image_freq < window[-1])]
-        largest = np.max(np.interp(np.concatenate([window, inside]), image_freq, image[code]))
-        return float(np.interp(measure.PASSBAND_HZ / scale, passband_freq, passband[code]) - largest)
+        (passband_freq, passband), (image_freq, image) = self.passband, self.image
+        freq = scale * np.concatenate([passband_freq, image_freq])
+        return measure.rejection_db(freq, np.concatenate([passband[code], image[code]]),
+                                    window=(target - trim.WINDOW_HALF, target + trim.WINDOW_HALF))
 
 
 def fitted(plant, text, ports: CorePorts, folder: Path, node="out", log=say):
