@@ -33,12 +33,12 @@ xload_pmos_qdac pmos_qdac pmos_qdac 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad
 
 .control
 set num_threads=1
-save v(vdd) v(iref) v(xbias.rref) @r.xbias.xrref.rbody[i] i(vsense_in) i(vsense_buf) i(vsense_gyr) i(vsense_fdac) i(vsense_qdac) i(vsense_pmos)
+save v(vdd) v(iref) @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] i(vsense_in) i(vsense_buf) i(vsense_gyr) i(vsense_fdac) i(vsense_qdac) i(vsense_pmos)
 
 * operating point at the full supply
 op
-let rref_op = v(xbias.rref)
-set rref_op = $&rref_op
+let master_op = @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[id]
+set master_op = $&master_op
 let pmos_op = i(vsense_pmos)
 set pmos_op = $&pmos_op
 let iref_drop_mv = 1000 * (v(vdd) - v(iref))
@@ -61,13 +61,12 @@ let qdac_ppm_per_mv = 1e6 * (i(vsense_qdac)[2] - i(vsense_qdac)[0]) / i(vsense_q
 let drop_uv_per_mv = 1e6 * ((v(vdd)[2] - v(iref)[2]) - (v(vdd)[0] - v(iref)[0])) / 20
 print gyr_ppm_per_mv fdac_ppm_per_mv qdac_ppm_per_mv drop_uv_per_mv
 
-* slow ramp, then the generator current against its operating point
+* slow ramp, then the master current against its operating point
 tran 1u 1.2m 0 1u
-meas tran rref_end find v(xbias.rref) at=1.2m
-meas tran rref_i_end find @r.xbias.xrref.rbody[i] at=1.2m
+meas tran master_end find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] at=1.2m
 meas tran pmos_end find i(vsense_pmos) at=1.2m
-let slow_start_pct = 100 * rref_end / $rref_op
-let bias_ua = 1e6 * abs(rref_i_end)
+let slow_start_pct = 100 * master_end / $master_op
+let bias_ua = 1e6 * abs(master_end)
 let pin_start_pct = 100 * pmos_end / $pmos_op
 print slow_start_pct bias_ua pin_start_pct
 .endc

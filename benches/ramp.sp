@@ -27,7 +27,7 @@ eqcode3 qcode3 0 vdd 0 1
 .control
 set num_threads=1
 * The gyrator's own nodes are inside the drawn core, so n1 (n3 less Vgs6) and filt stand for them
-save v(out) v(xdut.n1) v(xdut.filt) v(xdut.vbias3) v(xdut.vbias4) v(xdut.xbias.rref) @r.xdut.xbias.xrref.rbody[i]
+save v(out) v(xdut.n1) v(xdut.filt) v(xdut.vbias3) v(xdut.vbias4) @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id]
 
 * operating point at the full supply
 op
@@ -35,12 +35,12 @@ let n1_op = v(xdut.n1)
 let filt_op = v(xdut.filt)
 let vbias3_op = v(xdut.vbias3)
 let vbias4_op = v(xdut.vbias4)
-let rref_op = v(xdut.xbias.rref)
+let master_op = @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id]
 set n1_op = $&n1_op
 set filt_op = $&filt_op
 set vbias3_op = $&vbias3_op
 set vbias4_op = $&vbias4_op
-set rref_op = $&rref_op
+set master_op = $&master_op
 
 * ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
 * 80 to 100 ns, so the run lasts 2 us and the windows sit at its end. The decks of
@@ -52,15 +52,15 @@ meas tran n1_end find v(xdut.n1) at=1.9u
 meas tran filt_end find v(xdut.filt) at=1.9u
 meas tran vbias3_end find v(xdut.vbias3) at=1.9u
 meas tran vbias4_end find v(xdut.vbias4) at=1.9u
-meas tran rref_end find v(xdut.xbias.rref) at=2u
-meas tran rref_i_end find @r.xdut.xbias.xrref.rbody[i] at=2u
+meas tran master_end find @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] at=2u
 meas tran swing_last pp v(out) from=1.9u to=2u
 meas tran swing_before pp v(out) from=1.8u to=1.9u
 
-* start-up of the R-referenced generator, with its current, because an operating point
-* in the zero-current state would also read 100 %
-let start_pct = 100 * rref_end / $rref_op
-let bias_ua = 1e6 * abs(rref_i_end)
+* start-up of the IREF loop, seen in the current of the PMOS master that every output
+* copies, with the current itself, because an operating point in the zero-current
+* state would also read 100 %
+let start_pct = 100 * master_end / $master_op
+let bias_ua = 1e6 * abs(master_end)
 print start_pct bias_ua
 
 * oscillation, judged only once the loop has settled at its operating point

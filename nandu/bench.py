@@ -46,16 +46,15 @@ def filter_deck(corner: Corner, source: str, codes=(0, 0, 0), extra: str = "") -
     return "\n".join(lines) + "\n" + extra + ".end\n"
 
 
-# The nodes of the bias generator's two self-biased loops (the IREF mirror and the
-# constant-gm core with their cascodes), whose positive feedback keeps Newton from
-# converging from scratch; instance path as in spice/nandu_notch.spice. Nodesets on
-# the cascode midpoints or the start-up nodes as well sent Newton back to gmin stepping.
-BIAS_LOOP_NODES = tuple(f"xdut.xbias.{node}" for node in
-                        ("pg", "nref", "nrefs", "ncas", "pcn", "pc", "pcas", "nr", "pr", "rref"))
+# The nodes of the bias block's self-biased IREF loop and its cascodes, whose positive
+# feedback keeps Newton from converging from scratch; instance path as in
+# spice/nandu_notch.spice. Nodesets on the output cascode midpoints or the start-up
+# node as well sent Newton back to gmin stepping.
+BIAS_LOOP_NODES = tuple(f"xdut.xbias.{node}" for node in ("pg", "nref", "nrefs", "ncas", "pcn", "pc", "pcas"))
 
 
 def bias_nodesets(session) -> str:
-    """.nodeset lines holding the bias generator's loop nodes at the operating point
+    """.nodeset lines holding the bias block's loop nodes at the operating point
     that session has just solved."""
     return "".join(f".nodeset v({name})={float(np.real(session.vector(name))[0]):.9g}\n"
                    for name in BIAS_LOOP_NODES)
@@ -65,11 +64,11 @@ class Filter:
     """One loaded ngspice holding the filter, for AC and noise runs at any codes.
 
     From scratch, Newton does not converge on the whole filter within its
-    iteration limit, because of the bias generator's self-biased loops, and
+    iteration limit, because of the bias block's self-biased loop, and
     every operating point ends in gmin stepping. So the deck is first solved
-    once from scratch, and then loaded again with the bias generator's loop
+    once from scratch, and then loaded again with the bias block's loop
     nodes given as nodesets from that solution: each later operating point
-    starts with the generator in its on-state. At tt Newton then converges
+    starts with the block in its on-state. At tt Newton then converges
     alone at nearly every code (about 40 iterations); at ss_cold and ff_hot it
     still ends in gmin stepping (about 250 and 350 to 510). The tolerances
     stay ngspice's defaults; only the first guess differs, and the notch

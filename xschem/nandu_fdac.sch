@@ -4,15 +4,31 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -300 -370 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -300 -340 0 0 {name=p2 lab=IB}
-C {ipin.sym} -300 -310 0 0 {name=p3 lab=FCODE0}
-C {ipin.sym} -300 -280 0 0 {name=p4 lab=FCODE1}
-C {ipin.sym} -300 -250 0 0 {name=p5 lab=FCODE2}
-C {ipin.sym} -300 -220 0 0 {name=p6 lab=FCODE3}
-C {ipin.sym} -300 -190 0 0 {name=p7 lab=FCODE4}
-C {opin.sym} -300 -160 0 0 {name=p8 lab=IOUT}
+T {nandu_fdac} -240 -660 0 0 0.6 0.6 {}
+T {binary current sink on IB, folded by a PMOS mirror into IOUT for the M5 master} -240 -590 0 0 0.25 0.25 {}
+T {Unit fingers are 1 x 1 um devices given as mult, which keeps the kit's width terms at one finger.} -240 -560 0 0 0.25 0.25 {}
+T {master} -60 -480 0 0 0.4 0.4 {}
+T {binary sink} 300 -480 0 0 0.4 0.4 {}
+T {output mirror} 2000 -480 0 0 0.4 0.4 {}
+N -240 -400 -200 -400 {lab=VDD}
+N -200 -400 2060 -400 {lab=VDD}
+N 2060 -400 2340 -400 {lab=VDD}
+N -240 240 20 240 {lab=VSS}
+N 20 240 340 240 {lab=VSS}
+N 340 240 660 240 {lab=VSS}
+N 660 240 940 240 {lab=VSS}
+N 940 240 1220 240 {lab=VSS}
+N 1220 240 1500 240 {lab=VSS}
+N 1500 240 1780 240 {lab=VSS}
+C {iopin.sym} -240 -400 0 1 {name=p0 lab=VDD}
+C {iopin.sym} -240 240 0 1 {name=p1 lab=VSS}
+C {ipin.sym} -120 -60 0 0 {name=p2 lab=IB}
+C {ipin.sym} 560 120 0 0 {name=p3 lab=FCODE0}
+C {ipin.sym} 840 120 0 0 {name=p4 lab=FCODE1}
+C {ipin.sym} 1120 120 0 0 {name=p5 lab=FCODE2}
+C {ipin.sym} 1400 120 0 0 {name=p6 lab=FCODE3}
+C {ipin.sym} 1680 120 0 0 {name=p7 lab=FCODE4}
+C {opin.sym} 2480 -200 0 0 {name=p8 lab=IOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
 W=1 L=1 nf=1 mult=23
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,12 +39,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l9D lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l9G lab=IB}
-C {lab_pin.sym} 20 30 0 1 {name=l9S lab=sm}
-C {lab_pin.sym} 20 0 0 1 {name=l9B lab=VSS}
-T {master at 20 uA: 23 unit fingers (1 x 1 um, as mult, so the kit's width terms see one finger), LSB 0.89 uA at tt} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSM
+C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VSS}
+T {master at 20 uA, 23 unit fingers} 30 34 0 0 0.2 0.2 {}
+T {LSB 0.89 uA at tt} 30 54 0 0 0.2 0.2 {}
+N -120 -60 -20 -60 {lab=IB}
+N -20 -60 -20 0 {lab=IB}
+N -20 -60 20 -60 {lab=IB}
+N 20 -60 20 -30 {lab=IB}
+N 20 30 20 90 {lab=sm}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MSM
 W=1 L=0.15 nf=1 mult=23
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,12 +57,32 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l10D lab=sm}
-C {lab_pin.sym} -20 960 0 0 {name=l10G lab=VDD}
-C {lab_pin.sym} 20 990 0 1 {name=l10S lab=VSS}
-C {lab_pin.sym} 20 960 0 1 {name=l10B lab=VSS}
-T {always-on copy of the unit switches, one per master finger} 60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=MNB
+C {lab_pin.sym} 20 120 0 1 {name=l2 lab=VSS}
+T {always on, copies the unit switches} 30 154 0 0 0.2 0.2 {}
+T {one per master finger} 30 174 0 0 0.2 0.2 {}
+N -20 120 -200 120 {lab=VDD}
+N -200 120 -200 -400 {lab=VDD}
+N 20 150 20 240 {lab=VSS}
+N 20 -60 300 -60 {lab=IB}
+N 300 -60 620 -60 {lab=IB}
+N 620 -60 900 -60 {lab=IB}
+N 900 -60 1180 -60 {lab=IB}
+N 1180 -60 1460 -60 {lab=IB}
+N 1460 -60 1740 -60 {lab=IB}
+N 300 -60 300 0 {lab=IB}
+N 620 -60 620 0 {lab=IB}
+N 900 -60 900 0 {lab=IB}
+N 1180 -60 1180 0 {lab=IB}
+N 1460 -60 1460 0 {lab=IB}
+N 1740 -60 1740 0 {lab=IB}
+N 340 -100 660 -100 {lab=sum}
+N 660 -100 940 -100 {lab=sum}
+N 940 -100 1220 -100 {lab=sum}
+N 1220 -100 1500 -100 {lab=sum}
+N 1500 -100 1780 -100 {lab=sum}
+N 1780 -100 2060 -100 {lab=sum}
+C {lab_wire.sym} 1920 -100 0 0 {name=l3 lab=sum}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MNB
 W=1 L=1 nf=1 mult=130
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,12 +92,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 420 610 0 1 {name=l11D lab=sum}
-C {lab_pin.sym} 380 640 0 0 {name=l11G lab=IB}
-C {lab_pin.sym} 420 670 0 1 {name=l11S lab=VSS}
-C {lab_pin.sym} 420 640 0 1 {name=l11B lab=VSS}
-T {base of 130 unit fingers, 118 uA at tt: the lowest I6 sets the bottom of the span} 460 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MN0
+C {lab_pin.sym} 340 0 0 1 {name=l4 lab=VSS}
+T {base, 130 unit fingers, 118 uA at tt} 350 34 0 0 0.2 0.2 {}
+T {the lowest I6, which sets the bottom of the span} 350 54 0 0 0.2 0.2 {}
+N 340 -30 340 -100 {lab=sum}
+N 340 30 340 240 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN0
 W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,72 +107,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 1 {name=l12D lab=sum}
-C {lab_pin.sym} 780 320 0 0 {name=l12G lab=IB}
-C {lab_pin.sym} 820 350 0 1 {name=l12S lab=s0}
-C {lab_pin.sym} 820 320 0 1 {name=l12B lab=VSS}
-T {LSB, one unit finger: 0.89 uA, about 2 MHz of notch at tt} 860 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN1
-W=1 L=1 nf=1 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13D lab=sum}
-C {lab_pin.sym} 1180 0 0 0 {name=l13G lab=IB}
-C {lab_pin.sym} 1220 30 0 1 {name=l13S lab=s1}
-C {lab_pin.sym} 1220 0 0 1 {name=l13B lab=VSS}
-T {2 LSB} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MN2
-W=1 L=1 nf=1 mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l14D lab=sum}
-C {lab_pin.sym} 1180 960 0 0 {name=l14G lab=IB}
-C {lab_pin.sym} 1220 990 0 1 {name=l14S lab=s2}
-C {lab_pin.sym} 1220 960 0 1 {name=l14B lab=VSS}
-T {4 LSB} 1260 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=MN3
-W=1 L=1 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1620 610 0 1 {name=l15D lab=sum}
-C {lab_pin.sym} 1580 640 0 0 {name=l15G lab=IB}
-C {lab_pin.sym} 1620 670 0 1 {name=l15S lab=s3}
-C {lab_pin.sym} 1620 640 0 1 {name=l15B lab=VSS}
-T {8 LSB} 1660 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MN4
-W=1 L=1 nf=1 mult=16
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 1 {name=l16D lab=sum}
-C {lab_pin.sym} 1980 320 0 0 {name=l16G lab=IB}
-C {lab_pin.sym} 2020 350 0 1 {name=l16S lab=s4}
-C {lab_pin.sym} 2020 320 0 1 {name=l16B lab=VSS}
-T {16 LSB} 2060 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MS0
+C {lab_pin.sym} 660 0 0 1 {name=l5 lab=VSS}
+T {LSB, one unit finger} 670 34 0 0 0.2 0.2 {}
+T {0.89 uA at tt, about 2 MHz of notch} 670 54 0 0 0.2 0.2 {}
+N 660 -30 660 -100 {lab=sum}
+N 660 30 660 90 {lab=s0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 120 0 0 {name=MS0
 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,12 +122,26 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l17D lab=s0}
-C {lab_pin.sym} 2380 0 0 0 {name=l17G lab=FCODE0}
-C {lab_pin.sym} 2420 30 0 1 {name=l17S lab=VSS}
-C {lab_pin.sym} 2420 0 0 1 {name=l17B lab=VSS}
-T {source switch, one unit switch per finger, so every finger sees the same drop} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 960 0 0 {name=MS1
+C {lab_pin.sym} 660 120 0 1 {name=l6 lab=VSS}
+T {source switch, one unit switch per finger} 670 154 0 0 0.2 0.2 {}
+T {to give every finger the same drop} 670 174 0 0 0.2 0.2 {}
+N 560 120 620 120 {lab=FCODE0}
+N 660 150 660 240 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MN1
+W=1 L=1 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 940 0 0 1 {name=l7 lab=VSS}
+T {2 LSB} 950 34 0 0 0.2 0.2 {}
+N 940 -30 940 -100 {lab=sum}
+N 940 30 940 90 {lab=s1}
+C {sky130_fd_pr/nfet_01v8.sym} 920 120 0 0 {name=MS1
 W=1 L=0.15 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,12 +151,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2420 930 0 1 {name=l18D lab=s1}
-C {lab_pin.sym} 2380 960 0 0 {name=l18G lab=FCODE1}
-C {lab_pin.sym} 2420 990 0 1 {name=l18S lab=VSS}
-C {lab_pin.sym} 2420 960 0 1 {name=l18B lab=VSS}
-T {source switch} 2460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=MS2
+C {lab_pin.sym} 940 120 0 1 {name=l8 lab=VSS}
+T {source switch, 2 unit switches} 950 154 0 0 0.2 0.2 {}
+N 840 120 900 120 {lab=FCODE1}
+N 940 150 940 240 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN2
+W=1 L=1 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1220 0 0 1 {name=l9 lab=VSS}
+T {4 LSB} 1230 34 0 0 0.2 0.2 {}
+N 1220 -30 1220 -100 {lab=sum}
+N 1220 30 1220 90 {lab=s2}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MS2
 W=1 L=0.15 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,12 +179,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2820 610 0 1 {name=l19D lab=s2}
-C {lab_pin.sym} 2780 640 0 0 {name=l19G lab=FCODE2}
-C {lab_pin.sym} 2820 670 0 1 {name=l19S lab=VSS}
-C {lab_pin.sym} 2820 640 0 1 {name=l19B lab=VSS}
-T {source switch} 2860 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 320 0 0 {name=MS3
+C {lab_pin.sym} 1220 120 0 1 {name=l10 lab=VSS}
+T {source switch, 4 unit switches} 1230 154 0 0 0.2 0.2 {}
+N 1120 120 1180 120 {lab=FCODE2}
+N 1220 150 1220 240 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MN3
+W=1 L=1 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1500 0 0 1 {name=l11 lab=VSS}
+T {8 LSB} 1510 34 0 0 0.2 0.2 {}
+N 1500 -30 1500 -100 {lab=sum}
+N 1500 30 1500 90 {lab=s3}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 120 0 0 {name=MS3
 W=1 L=0.15 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,12 +207,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 3220 290 0 1 {name=l20D lab=s3}
-C {lab_pin.sym} 3180 320 0 0 {name=l20G lab=FCODE3}
-C {lab_pin.sym} 3220 350 0 1 {name=l20S lab=VSS}
-C {lab_pin.sym} 3220 320 0 1 {name=l20B lab=VSS}
-T {source switch} 3260 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MS4
+C {lab_pin.sym} 1500 120 0 1 {name=l12 lab=VSS}
+T {source switch, 8 unit switches} 1510 154 0 0 0.2 0.2 {}
+N 1400 120 1460 120 {lab=FCODE3}
+N 1500 150 1500 240 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=MN4
+W=1 L=1 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1780 0 0 1 {name=l13 lab=VSS}
+T {16 LSB} 1790 34 0 0 0.2 0.2 {}
+N 1780 -30 1780 -100 {lab=sum}
+N 1780 30 1780 90 {lab=s4}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 120 0 0 {name=MS4
 W=1 L=0.15 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,12 +235,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 3620 -30 0 1 {name=l21D lab=s4}
-C {lab_pin.sym} 3580 0 0 0 {name=l21G lab=FCODE4}
-C {lab_pin.sym} 3620 30 0 1 {name=l21S lab=VSS}
-C {lab_pin.sym} 3620 0 0 1 {name=l21B lab=VSS}
-T {source switch, 16 unit switches} 3660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 960 0 0 {name=MPD
+C {lab_pin.sym} 1780 120 0 1 {name=l14 lab=VSS}
+T {source switch, 16 unit switches} 1790 154 0 0 0.2 0.2 {}
+N 1680 120 1740 120 {lab=FCODE4}
+N 1780 150 1780 240 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -300 0 1 {name=MPD
 W=20 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -218,12 +249,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 3620 990 0 1 {name=l22D lab=sum}
-C {lab_pin.sym} 3580 960 0 0 {name=l22G lab=sum}
-C {lab_pin.sym} 3620 930 0 1 {name=l22S lab=VDD}
-C {lab_pin.sym} 3620 960 0 1 {name=l22B lab=VDD}
-T {folds the summed sink into a source} 3660 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 640 0 0 {name=MPO
+C {lab_pin.sym} 2060 -300 0 0 {name=l15 lab=VDD}
+T {diode, folds the summed sink} 1880 -250 0 0 0.2 0.2 {}
+T {into a source} 1880 -230 0 0 0.2 0.2 {}
+N 2060 -330 2060 -400 {lab=VDD}
+N 2060 -100 2060 -240 {lab=sum}
+N 2060 -240 2060 -270 {lab=sum}
+N 2060 -240 2140 -240 {lab=sum}
+N 2140 -240 2140 -300 {lab=sum}
+N 2100 -300 2140 -300 {lab=sum}
+N 2140 -300 2300 -300 {lab=sum}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2320 -300 0 0 {name=MPO
 W=20 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,8 +269,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 4020 670 0 1 {name=l23D lab=IOUT}
-C {lab_pin.sym} 3980 640 0 0 {name=l23G lab=sum}
-C {lab_pin.sym} 4020 610 0 1 {name=l23S lab=VDD}
-C {lab_pin.sym} 4020 640 0 1 {name=l23B lab=VDD}
-T {1:1 output into the M5 master} 4060 630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2340 -300 0 1 {name=l16 lab=VDD}
+T {1:1 copy of MPD} 2370 -250 0 0 0.2 0.2 {}
+T {output into the M5 master} 2370 -230 0 0 0.2 0.2 {}
+N 2340 -330 2340 -400 {lab=VDD}
+N 2340 -270 2340 -200 {lab=IOUT}
+N 2340 -200 2480 -200 {lab=IOUT}
