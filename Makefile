@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply plots test clean
+.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply record datasheet plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -125,11 +125,17 @@ bias-supply: netlists
 	cat runs/bias_supply.txt
 	grep -qv '^#' runs/bias_supply.txt
 
-# Datasheet curves at tt; the PNG files under doc/ are written here. A missed row
-# still leaves its data, and a crashed run leaves none, which stops the plot script.
-plots: netlists
-	-signoff sim signoff/nandu_notch.toml trim --corner tt --samples 0
-	-signoff sim signoff/nandu_notch.toml tune --corner tt
+# The figures and curves of the last sign-off run (make test), recorded under runs/
+# with the commit they came from; the datasheet tables and plots are made from them
+record:
+	$(PYTHON) scripts/record.py
+
+# The datasheet's generated tables, rewritten in place between their markers
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
+# The datasheet's curves from the recorded runs (needs matplotlib), and the layout picture
+plots: layout-png
 	$(PYTHON) scripts/plots.py
 
 # The configurations run side by side, because the drawn core's checks are mostly

@@ -320,14 +320,26 @@ Review of the landed corners and core
      - medium
      - A row on the servo's own closed-loop peaking; servo_peak stays pending
        with its analysis.
-     - servo bench. Open and not taken up yet.
+     - servo bench at every corner: the row servo_closed_peak reads 0.72 /
+       0.58 / 0.77 dB at tt / ss_cold / ff_hot against its 1 dB, and with the
+       servo held the filter alone gives 3.9 / 3.7 / 3.8 dB of servo_peak's
+       4.5 / 4.2 / 4.5 dB (clean-clone CI run of commit d44d45b). Closed;
+       servo_peak stays listed open.
    * - DR-29
      - The bias block has 54 devices for five currents, and two cascodes sit
        in triode at ff_hot.
      - medium
      - Keep the R-referenced generator only where a figure needs it; every
        cascode 50 mV clear.
-     - headroom bench; stability and start-up rows. Open and not taken up yet.
+     - The generator fed only half of the buffer's current, and no figure
+       needed it, so it is gone with its start-up: 26 transistors instead of 53
+       and RREF, 112.4 uA drawn from VDD at tt instead of 123.3 uA
+       (runs/bias_plain.txt). The master and the output units are
+       standard-threshold under LVT cascodes, and every bias device keeps
+       60 mV or more at every corner (headroom bench). stability, startup,
+       startup_current (now the PMOS master's current, 4.94 to 5.00 uA) and
+       startup_slow are met at every corner (clean-clone CI run of commit
+       d44d45b). Closed.
    * - DR-30
      - The extracted notch lies 13.4 % below the schematic's, so a model fitted
        on schematic blocks misses the 1 % row by far.

@@ -148,7 +148,9 @@ at tt. At ff_hot the Q DAC output is still 39 mV into triode at QCODE 15, and
 the cascode devices of the two bias masters (MPCC, MPG2C) are 62 mV and
 17 mV into triode (164 mV and 124 mV before the pcas current came from IREF
 alone). A wider MPB clears MPCC only by taking the output units below 50 mV at
-ff_hot. This entry is open.
+ff_hot. The bias cascodes are mended as the note 'Bias master cascode in triode
+at ff_hot' tells. In the headroom bench of that change every device at ff_hot,
+the Q DAC output at QCODE 15 included, keeps at least 66 mV.
 
 IREF loop stayed off with a PMOS reference
 ------------------------------------------
@@ -444,3 +446,35 @@ replaced had found 34.9 dB at COARSE 1, FCODE 4, QCODE 9. Fix: the search stops
 there only once a run has reached 35 dB, 5 dB above the rejection row, and
 otherwise spends its remaining runs on the corrected model's next codes; at
 ss_cold it now finds 34.9 dB in five runs (CI run of commit add2b71).
+
+Bias master cascode in triode at ff_hot
+---------------------------------------
+The PMOS master of the bias block (MPC under its cascode MPCC, with pc at the
+cascode's drain) sat 62 mV into triode at ff_hot, and the constant-gm master's
+cascode MPG2C 17 mV. With pcas common to the master and the outputs, the
+cascode keeps Vsg(MPC) - Vsd(MPC) across it, so the stack needs the master's Vsg
+to exceed both Vdsat and 100 mV. An LVT master at 5 uA has too little Vsg at
+ff_hot, and a wider MPB only moved the shortfall to the output units. Fix: the
+master and the output units are standard-threshold (W = 16, L = 1) under the
+LVT cascodes, which adds about 0.15 V to their Vsg. Every bias device then keeps
+60 mV or more at every corner (runs/bias_plain.txt, one factor at a time). The
+constant-gm generator went at the same time, so IB_BUF now comes from IREF alone
+and rises from 16.8 to 19.75 uA at ss_cold. That leaves the buffer's replica
+source MPO 33 mV clear at ss_cold, where it had at least 65 mV, and it now
+sets the stretch row headroom_margin.
+
+Tuning at ff_hot lost its low end when the trim moved to QCODE 9
+----------------------------------------------------------------
+With the plain bias block the outputs at ff_hot read 20.02 uA instead of
+20.26 uA, and the trim there moved from QCODE 8 (29.0 dB) to QCODE 9 (34.9 dB),
+so the rejection row is met at every corner. The tune map is taken at the
+trimmed QCODE, and at QCODE 9 COARSE 1 keeps a notch only from 1056 to 1067 MHz
+while COARSE 2 and 3 lose theirs, so tuning_low reads 1056.1 MHz at ff_hot
+(1030.9 MHz at QCODE 8 before). The model map at ff_hot shows the cause: each
+COARSE code holds its whole span at its own QCODE (9 for COARSE 0, 7 to 8 for
+COARSE 1, 6 to 7 for COARSE 2 and 5 to 6 for COARSE 3), and 30 dB at the image needs
+QCODE 9 on COARSE 0, where the best depth at QCODE 8 is 25 dB. No single QCODE
+gives both rows at ff_hot while the loss is not held across the map, which is
+the cause already recorded for tuning_high and tuning_gap there. The row stands
+in signoff/pending. Runs: the clean-clone CI run of commit d44d45b, and
+`signoff sim signoff/nandu_notch.toml map --corner ff_hot` on commit d44d45b.

@@ -128,6 +128,20 @@ class Filter:
         ranked = sorted(devices.items(), key=lambda item: -item[1])
         return figure, ranked
 
+    def noise_curve(self, coarse, fcode, qcode, start, stop, points):
+        """(frequency, noise figure in dB) over a linear sweep, for the datasheet."""
+        self.set_codes(coarse, fcode, qcode)
+        self.session.command(f"noise v(out) vsrc lin {points} {start:.6g} {stop:.6g} 1")
+        self.session.command("setplot noise1")
+        names = [line.split(":")[0].strip() for line in self.session.command("display").splitlines() if ": voltage-density" in line]
+        source = [name for name in names if device_of(name) == "rsrc"]
+        if not source or "onoise_spectrum" not in names:
+            raise spice.SpiceError("noise sweep gave no output spectrum or no source contribution")
+        freq = np.real(self.session.vector("frequency"))
+        total = np.abs(self.session.vector("onoise_spectrum")) ** 2
+        own = sum(np.abs(self.session.vector(name)) ** 2 for name in source)
+        return freq, measure.noise_figure_db(total, own, self.corner.temp + 273.15)
+
     def close(self):
         self.session.close()
 
@@ -183,9 +197,11 @@ def bench_trim(corner: Corner):
     try:
         figure, ranked = plant.noise(result.coarse, result.fcode, result.qcode)
         freq, gain = plant.plant(result.coarse, result.fcode, result.qcode, 800e6, 1300e6, 1001)
+        noise_freq, noise = plant.noise_curve(result.coarse, result.fcode, result.qcode, 800e6, 1100e6, 31)
     finally:
         plant.close()
     write_columns(corner.folder / "response.csv", ["frequency_hz", "gain_db"], [freq, gain])
+    write_columns(corner.folder / "noise.csv", ["frequency_hz", "nf_db"], [noise_freq, noise])
     total = sum(value for _, value in ranked)
     for name, value in ranked[:3]:
         say(f"noise contributor {name}: {100 * value / total:.1f} % of the output noise")
@@ -389,8 +405,16 @@ def p1db(corner: Corner, codes, pool, tmax=LINEARITY_TMAX, name="linearity", log
 def bench_linearity(corner: Corner):
     codes = trimmed_codes(corner)
     # Each part is one ngspice thread, side by side
+    steps = []
+
+    def log(text):
+        print(text, flush=True)
+        power, change = re.fullmatch(r"(\S+) dBm in: (\S+) dB", text).groups()
+        steps.append((float(power), float(change)))
+
     with ThreadPoolExecutor(max_workers=LINEARITY_RUNS) as pool:
-        figure = p1db(corner, codes, pool, log=lambda text: print(text, flush=True))
+        figure = p1db(corner, codes, pool, log=log)
+    write_columns(corner.folder / "compression.csv", ["input_dbm", "output_less_input_db"], list(zip(*steps)))
     report(p1db_dbm=figure)
 
 

@@ -7,7 +7,7 @@ import math
 import sys
 
 from . import measure, model, spice, trim
-from .bench import Corner, Filter, report, trimmed
+from .bench import Corner, Filter, report, trimmed, write_columns
 
 SUPPLY_STEPS_MV = (-10, 10, -20, 20)
 TEMP_STEPS_C = (-3, 3)
@@ -101,6 +101,13 @@ def run(corner: Corner):
         finally:
             plant.close()
         show(f"{step:+d} mV", supply[step], nominal)
+
+    # Keep every point for the datasheet
+    points = [(0, 0, nominal)] + [(step, 0, supply[step]) for step in sorted(supply)]
+    points += [(0, step, temperature[step]) for step in sorted(temperature)]
+    write_columns(corner.folder / "drift.csv", ["supply_mv", "temp_c", "rejection_db", "notch_mhz"],
+                  [[supply_step for supply_step, _, _ in points], [temp_step for _, temp_step, _ in points],
+                   [point[0] for _, _, point in points], [point[1] / 1e6 for _, _, point in points]])
     return drift_figures(supply, temperature)
 
 

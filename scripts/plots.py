@@ -2,6 +2,7 @@
 """Datasheet plots"""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -10,53 +11,141 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RUNS = Path("build/signoff")
-OUT = Path("doc")
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+OUT = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 
 
-def columns(path):
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
+def recorded(name):
+    """(commit, columns) of a recorded CSV; cells that are not numbers stay None."""
+    path = RUNS / name
+    lines = path.read_text().splitlines()
+    found = re.search(r"commit (\w+)", lines[0]) if lines else None
+    if not found:
+        raise SystemExit(f"{path} has no header naming its commit")
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if not rows:
         raise SystemExit(f"{path} holds no rows")
-    return {name: [float(row[name]) for row in rows] for name in rows[0]}
+
+    def value(text):
+        try:
+            return float(text)
+        except ValueError:
+            return None
+    return found.group(1), {key: [value(row[key]) for row in rows] for key in rows[0]}
 
 
-def response(path):
-    data = columns(path)
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot([f / 1e6 for f in data["frequency_hz"]], data["gain_db"], color="tab:blue")
+def figure(title):
+    drawing, axis = plt.subplots(figsize=(5.2, 3.3), dpi=100)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    return drawing, axis
+
+
+def save(drawing, name):
+    drawing.tight_layout()
+    drawing.savefig(OUT / name)
+    plt.close(drawing)
+    print(f"  doc/{name}", flush=True)
+
+
+def response():
+    drawing, axis = figure("Trimmed response, extracted core")
+    for corner in CORNERS:
+        commit, data = recorded(f"response_{corner}.csv")
+        axis.plot([f / 1e6 for f in data["frequency_hz"]], data["gain_db"], color=COLOURS[corner], label=corner,
+                  linewidth=1)
     for marker in (947, 1089):
         axis.axvline(marker, color="grey", linewidth=0.6, linestyle=":")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain RFIN to OUT (dB)")
-    axis.set_title("Trimmed response at tt, schematic")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "response_tt.png")
+    axis.legend(fontsize=7, title=f"commit {commit}", title_fontsize=7)
+    save(drawing, "response.png")
 
 
-def tuning(path):
-    data = columns(path)
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for coarse in sorted(set(data["coarse"])):
-        points = [(f, c) for k, f, c in zip(data["coarse"], data["fcode"], data["centre_hz"]) if k == coarse]
-        axis.plot([f for f, _ in points], [c / 1e6 for _, c in points], marker=".", label=f"COARSE {int(coarse)}")
-    axis.axhspan(1040, 1140, color="tab:green", alpha=0.1)
+def tuning():
+    commit, centres = recorded("centres_tt.csv")
+    map_commit, model = recorded("map_tt.csv")
+    trim_line = next(line for line in (RUNS / "signoff_trim.txt").read_text().splitlines() if line.startswith("tt:"))
+    qcode = int(re.search(r"qcode (\d+)", trim_line).group(1))
+    drawing, axis = figure(f"Tuning at tt, QCODE {qcode}: model lines, transistor points")
+    for coarse in range(4):
+        line = [(f, c) for k, f, q, c in zip(model["coarse"], model["fcode"], model["qcode"], model["centre_mhz"])
+                if k == coarse and q == qcode and c is not None]
+        points = [(f, c / 1e6) for k, f, c in zip(centres["coarse"], centres["fcode"], centres["centre_hz"])
+                  if k == coarse and c is not None]
+        colour = f"C{coarse}"
+        axis.plot([f for f, _ in line], [c for _, c in line], color=colour, linewidth=1, label=f"COARSE {coarse}")
+        axis.plot([f for f, _ in points], [c for _, c in points], ".", color=colour, markersize=4)
+    axis.axhspan(1040, 1140, color="tab:green", alpha=0.08)
     axis.set_xlabel("FCODE")
     axis.set_ylabel("notch centre (MHz)")
-    axis.set_title("Tuning at tt, QCODE 8, schematic")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "tuning_tt.png")
+    axis.legend(fontsize=7, title=f"model {map_commit}, transistors {commit}", title_fontsize=7)
+    save(drawing, "tuning.png")
+
+
+def noise():
+    drawing, axis = figure("Noise figure at the trimmed codes, extracted core")
+    for corner in CORNERS:
+        commit, data = recorded(f"noise_{corner}.csv")
+        axis.plot([f / 1e6 for f in data["frequency_hz"]], data["nf_db"], color=COLOURS[corner], label=corner)
+    axis.axvline(947, color="grey", linewidth=0.6, linestyle=":")
+    axis.axhline(14, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("noise figure (dB)")
+    axis.legend(fontsize=7, title=f"commit {commit}", title_fontsize=7)
+    save(drawing, "noise.png")
+
+
+def compression():
+    commit, data = recorded("compression_tt.csv")
+    drawing, axis = figure(f"Single tone at 947 MHz, tt, extracted core (commit {commit})")
+    axis.plot(data["input_dbm"], data["output_less_input_db"], marker=".", color="tab:blue")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("output level less input power (dB)")
+    save(drawing, "compression.png")
+
+
+def levels():
+    path = RUNS / "levels.txt"
+    lines = path.read_text().splitlines()
+    commit = re.search(r"commit (\w+)", lines[0]).group(1)
+    points = sorted((-float(level), float(value)) for line in lines[1:]
+                    for level, value in re.findall(r"image_(\d+)dbm_db=(-?[\d.]+)", line))
+    if not points:
+        raise SystemExit(f"{path} holds no levels")
+    drawing, axis = figure(f"Image tone below channel tone, tt, after trim (commit {commit})")
+    axis.plot([p for p, _ in points], [v for _, v in points], marker="o", color="tab:blue")
+    axis.axhline(30, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("level of each tone (dBm)")
+    axis.set_ylabel("image ratio (dB)")
+    save(drawing, "levels.png")
+
+
+def drift():
+    commit, data = recorded("drift_tt.csv")
+    drawing, (supply, temperature) = plt.subplots(1, 2, figsize=(5.2, 3.0), dpi=100, sharey=True)
+    drawing.suptitle(f"Rejection after trim at tt, codes held (commit {commit})", fontsize=9)
+    rows = list(zip(data["supply_mv"], data["temp_c"], data["rejection_db"]))
+    by_supply = sorted((mv, r) for mv, c, r in rows if c == 0)
+    by_temp = sorted((c, r) for mv, c, r in rows if mv == 0)
+    supply.plot([mv for mv, _ in by_supply], [r for _, r in by_supply], marker="o")
+    temperature.plot([c for c, _ in by_temp], [r for _, r in by_temp], marker="o", color="tab:red")
+    supply.set_xlabel("VDD step (mV)")
+    temperature.set_xlabel("temperature step (C)")
+    supply.set_ylabel("rejection (dB)")
+    for axis in (supply, temperature):
+        axis.axhline(30, color="grey", linewidth=0.8, linestyle="--")
+        axis.grid(alpha=0.3)
+    save(drawing, "drift.png")
 
 
 def main():
-    # Plot what make plots has just simulated
-    print("plotting the trimmed response and the tuning curves")
-    response(RUNS / "nandu_notch.sim.trim/spec/trim/tt/response.csv")
-    tuning(RUNS / "nandu_notch.sim.tune/spec/tune/tt/centres.csv")
+    print("plotting the datasheet curves from runs/", flush=True)
+    for plot in (response, tuning, noise, compression, levels, drift):
+        plot()
     return 0
 
 

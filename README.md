@@ -14,7 +14,7 @@ RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffe
                                     M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
                                     M8 gate    <- Vbias4 = replica of n1 + Vgs8, less the sink of nandu_qdac <- QCODE[3:0]
 
-IREF (10 uA) -> nandu_bias: IREF mirror -> input stage, gyrator, both DACs; IREF + constant-gm share -> buffer
+IREF (10 uA) -> nandu_bias: IREF mirror -> 20 uA each to the input stage, gyrator, buffer and both DACs
 ```
 
 The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice`). The whole filter with bias, DACs and buffer is `spice/nandu_notch.spice`. Every leaf cell is an xschem schematic under `xschem/`, with the reason for each device size written beside it.
@@ -35,41 +35,9 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 ## Results
 
-Every figure below was simulated with the drawn core extracted (capacitance only) and the bias, DACs and buffer as schematics, after the trim search at that corner. All come from the CI run of commit add2b71 (`.ci/run` on a clean clone with an empty HOME, 23 min 41 s), whose bench logs under `build/signoff/` print them; every figure that the earlier run of commit dbb7d6a also made is unchanged. "Bench" names the bench of `signoff/nandu_notch.toml` (or of `signoff/nandu_core.toml`) that made the figure, and `signoff sim signoff/nandu_notch.toml BENCH --corner CORNER` repeats it.
+The datasheet, `doc/datasheet.rst`, holds every figure at tt, ss_cold and ff_hot and over the ten mismatch samples, the trim codes, the curves, the spread over corners and crossings, and every open item with its best figure. Its tables are written by `make datasheet` from the records of one sign-off run and name that run.
 
-| Figure | Condition | Value | Limit | Status | Bench |
-|---|---|---|---|---|---|
-| Rejection after trim, 1089 +/- 0.1 MHz | tt / ss_cold / ff_hot | 40.5 / 34.9 / 29.0 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | trim |
-| Rejection after trim | 10 mismatch samples at tt | 33.6 to 49.0 dB | at least 30 dB | met | trim, 10 samples |
-| Gain at 947 MHz, RFIN to OUT | tt / ss_cold / ff_hot | 3.18 / 2.21 / 3.43 dB | at least 2 dB | met | trim |
-| Noise figure at 947 MHz | tt / ss_cold / ff_hot | 12.6 / 12.0 / 12.7 dB | at most 14 dB | met | trim |
-| Tuning range at the trimmed QCODE | tt / ss_cold / ff_hot | 1033 to 1150 / 1006 to 1178 / 1031 to 1112 MHz | 1040 to 1140 MHz | met at tt and ss_cold; at ff_hot the low end is met and the high end is pending | tune |
-| Largest FCODE step | tt / ss_cold / ff_hot | 2.89 / 1.91 / 1.61 MHz | at most 3 MHz | met | tune |
-| Largest gap in 1040 to 1140 MHz | tt / ss_cold / ff_hot | 1.82 / 1.91 / 27.5 MHz | at most 3 MHz | met at tt and ss_cold, pending at ff_hot | tune |
-| Input 1 dB compression at 947 MHz | tt | -30.5 dBm | at least -32 dBm | met | linearity |
-| Image tone below channel tone, two -40 dBm tones | tt / ss_cold / ff_hot | -0.09 / -0.04 / 1.14 dB | at least 30 dB | pending | twotone |
-| Image tone below channel tone, two -55 dBm tones | tt / ss_cold / ff_hot | 32.5 / 31.6 / 28.1 dB | at least 30 dB (own row) | met at tt and ss_cold, pending at ff_hot | twotone |
-| Output swing 1.9 to 2 us after the supply ramp, QCODE 15 | every corner, COARSE 0 and 3, FCODE 0 and 31 | under 0.06 uV | at most 1 mV | met | ramp |
-| Bias start-up after the 200 ns ramp, and its current | every corner | 100 %, 5.0 / 3.4 / 7.3 uA | 95 to 105 %, 3 to 8 uA (own row) | met | ramp |
-| Power, every code bit set | tt, 1.8 V | 12.7 mW | at most 20 mW | met | power |
-| Gyrator least Vds - Vdsat | tt / ss_cold / ff_hot | 163 / 57 / 62 mV | at least 50 mV (own row) | met | headroom |
-| Least Vds - Vdsat of every device (stretch) | tt / ss_cold / ff_hot | 80 mV at tt, -62 mV at ff_hot | at least 50 mV | missed at ff_hot | headroom |
-| Servo phase margin | tt / ss_cold / ff_hot | 84 / 86 / 83 degrees | at least 45 (own row) | met | servo |
-| Gain from 1 to 500 MHz above the 947 MHz gain | tt / ss_cold / ff_hot | 4.5 / 4.1 / 4.4 dB | at most 0 dB (own row) | pending | servo |
-| Rejection after trim with VDD 10 mV off | tt | 28.6 dB | at least 30 dB (own row) | pending | drift |
-| Rejection after trim with VDD 20 mV off, with 3 C off (stretch) | tt | 23.6 dB, 17.8 dB | at least 30 dB | missed | drift |
-| Notch drift after trim | tt | 0.166 MHz per mV, -2.31 MHz per C | | recorded | drift |
-| Core alone, rejection over the DAC currents | tt / ss_cold / ff_hot | 38.5 / 34.0 / 29.4 dB | at least 30 dB | met at tt and ss_cold, pending at ff_hot | core (nandu_core) |
-| Model notch centre against the transistors, same codes | tt / ss_cold / ff_hot | 0.013 / 0.075 / 0.014 % over 17, 21 and 16 codes | at most 1 % | met | model |
-| Transistor AC runs of the trim search | tt / ss_cold / ff_hot; 10 samples | 1 / 5 / 5; 1 to 5 (1 in five samples) | at most 5 (plan) | met | trim |
-| Notch depth (stretch) | tt | 75.0 dB | at least 45 dB | met | trim |
-| Noise figure (stretch) | tt | 12.6 dB | at most 10 dB | missed | trim |
-
-Rows marked pending stand in `signoff/pending`, which `make test` prints with the reason and best figure of each.
-
-The image ratio falls with the tone level because the image current detunes the gyrator: at tt it reads 37.8, 32.5, 24.2, 13.4 and -0.1 dB with equal tones of -60, -55, -50, -45 and -40 dBm (`make levels` on commit 0842de7, `runs/levels.txt`, extracted core).
-
-At fixed codes the constant-current gyrator holds the series resonance of the bank and the gyrator within 1.4 % of its tt frequency at ss_cold and ff_hot (K = 0.977, schematic branch, `make spread` on commit dbb7d6a, `runs/spread.txt`), because the MOS capacitor across c_q raises f_s where the high MIM lowers it. The crossings of slow with hot and fast with cold do not cancel: there f_s lies 6 to 30 % away, and the whole filter run at each crossing (`make crossings` on commit 8801000, `runs/crossings.txt`, extracted core) finds no trim code at four of them and ends at 2.0 dB at the fifth. At the two hot crossings with high passives the output still swings 31 and 45 mV peak-to-peak 1.9 us after the supply ramp at QCODE 15. These stand in `signoff/pending` as crossing items.
+In the clean-clone CI run of commit d44d45b, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak and drift; `signoff/pending` gives the analysis of each.
 
 ## Using it
 
@@ -82,7 +50,9 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner) and `make plots` (needs matplotlib). Their results are written under `runs/` or `doc/`.
+Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner). Their results are written under `runs/`.
+
+The datasheet is refreshed in three steps after `make test`: `make record` copies the figures and curves of that sign-off run to `runs/` with its commit, `make datasheet` rewrites the datasheet's tables from them, and `make plots` (needs matplotlib, and the klayout module for the layout picture) redraws its curves under `doc/`.
 
 ## Layout
 
@@ -141,9 +111,9 @@ The `model` bench fits the model, maps it, runs the trim search, and compares th
 
 Every bench that needs trimmed codes (trim, tune, twotone, linearity, drift, and the core's bench) fits its own model at its corner and sample, and nothing is shared between benches. The model's map is one ngspice batch of 2048 model instances: a sweep from 850 to 1350 MHz at 1 MHz gives each code's notch, and sweeps from 1040 to 1140 MHz at 0.25 MHz and 915 to 980 MHz at 0.5 MHz give its rejection. The candidates are the codes whose notch on the model lies within 3 % of 1089 MHz.
 
-The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the CI run of commit add2b71 the search used 1, 5 and 5 transistor runs at tt, ss_cold and ff_hot, and 5, 3, 1, 1, 1, 2, 5, 2, 1 and 1 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.1, 2.2 and 0.6 dB from the measured one at the three corners. Where a corner ends below 35 dB (ss_cold, and ff_hot, whose 29.0 dB is the rejection row's open item), all five runs are spent.
+The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the clean-clone CI run of commit d44d45b the search used 1, 5 and 5 transistor runs at tt, ss_cold and ff_hot, and 1, 1, 1, 1, 1, 1, 2, 3, 1 and 2 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.7, 2.2 and 0.2 dB from the measured one at the three corners. Where a corner ends below 35 dB (ss_cold at 34.7 dB and ff_hot at 34.9 dB), all five runs are spent.
 
-From scratch, Newton does not converge on the filter because of the bias generator's two self-biased loops, so each session solves its deck once from scratch and then starts every operating point from nodesets on the generator's ten loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it runs (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
+From scratch, Newton does not converge on the filter because of the bias block's self-biased IREF loop, so each session solves its deck once from scratch and then starts every operating point from nodesets on the block's seven loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it runs (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
 
 ## Open items
 
