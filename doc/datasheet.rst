@@ -3,7 +3,7 @@ nandu-notch datasheet
 
 nandu-notch is an inductorless image-reject notch filter for the SKY130 receive
 path. It sits between the LNA and the mixer, passes the 947 MHz channel with
-about 3 dB of voltage gain, and after trim puts at least 30 dB of rejection on
+2 to 3.5 dB of voltage gain, and after trim puts at least 30 dB of rejection on
 the 1089 MHz image of a 71 MHz IF with high-side LO. The notch is a series
 resonance between a MIM notch capacitor and a gyrator active inductor, so the
 filter needs no spiral. You retune it at every corner through three static
@@ -123,7 +123,9 @@ the image, when a transistor run lies more than 2 % from the model, or when no
 run shows a notch.
 
 The codes that the trim bench chose in the recorded run are below, with the
-model's rejection at those codes beside the measured one.
+model's rejection at those codes beside the one measured on the whole filter
+with the core extracted, and the number of transistor AC runs the search
+spent.
 
 .. generated trim begin
 
@@ -191,8 +193,9 @@ under ``runs/``, and names the commit of its run.
 
    Output level less input power at 947 MHz in the stepped single-tone
    transient at tt, after trim, extracted core (``runs/compression_tt.csv``,
-   linearity bench). The compression point is read where this falls 1 dB below
-   its small-signal value.
+   linearity bench). The compression point is where this first falls 1 dB
+   below its mean over the three lowest steps. Above -29 dBm the level rises
+   again, which was not studied here.
 
 .. figure:: levels.png
 

@@ -225,8 +225,9 @@ Review of the revised plan and feasibility runs
      - The MOS capacitor's reach, a 1.5 uA LSB, and a loss null built mostly
        from device capacitance (Cgs6 and the wiring make C_n3; c_L is no
        longer a MIM).
-     - rejection rows. The step is coarse at the top codes, which limits
-       ff_hot (listed in signoff/pending).
+     - rejection rows. The step is coarse at the top codes, which limited
+       ff_hot; the rejection rows are met at every corner since the bias block
+       went plain (clean-clone CI run of commit d44d45b).
    * - DR-18
      - K above 1.17 leaves a corner without a code at 1089 MHz.
      - high
@@ -234,16 +235,18 @@ Review of the revised plan and feasibility runs
        whose threshold raises f_s where the MIM lowers it.
      - tune rows at every corner; K = 0.977 on the schematic branch
        (runs/spread.txt, commit dbb7d6a). With low-Vt bank switches the tuning rows are met
-       at ss_cold; tuning_high and tuning_gap stay open at ff_hot.
+       at ss_cold; tuning_high and tuning_gap stay open at ff_hot, and tuning_low
+       with them since the trim there moved to QCODE 9 (see DR-26).
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.
      - medium
      - FDAC units of one finger geometry, LSB 0.89 uA at tt (largest step
        2.89 / 1.91 / 1.61 MHz at tt / ss_cold / ff_hot, met); the trim walks
        every QCODE and tries the neighbouring span near an FCODE end.
-     - rejection and tuning_step rows. Rejection stays open at ff_hot
-       (29.0 dB), where the FCODE and QCODE steps leave no code pair near
-       both nulls.
+     - rejection and tuning_step rows. Rejection was open at ff_hot
+       (29.0 dB at QCODE 8), where the FCODE and QCODE steps left no code pair
+       near both nulls; with the plain bias block the trim reaches 34.9 dB
+       there at QCODE 9 (clean-clone CI run of commit d44d45b). Met.
    * - DR-20
      - At ss and -40 C the first cut's stack did not fit.
      - high
@@ -299,14 +302,20 @@ Review of the landed corners and core
        the Q DAC's LSB (1.735 uA), and I7 follows VDD - n3.
      - high
      - Hold I7 and I6 against the supply, then regrade the Q DAC.
-     - rejection, core_rejection and function_small at ff_hot. Open and not
-       taken up yet; the rows stay in signoff/pending.
+     - rejection, core_rejection and function_small at ff_hot. Not taken up
+       yet. The three rows are met since the bias block went plain (34.9,
+       35.8 and 39.4 dB at ff_hot, clean-clone CI run of commit d44d45b), but
+       the Q DAC and the loss that sets its window are unchanged, so the finding
+       stays open.
    * - DR-26
      - At the trimmed QCODE the loss does not hold across the tuning map, so
        tuning_high and tuning_gap fail at ff_hot.
      - high
      - Make the loss follow gm6 and the bank.
-     - tuning rows at every corner. Open and not taken up yet.
+     - tuning rows at every corner. Open and not taken up yet. Since the bias
+       block went plain the trim at ff_hot lands on QCODE 9, which meets the
+       rejection row there and leaves tuning_low open as well (1056.1 MHz,
+       clean-clone CI run of commit d44d45b).
    * - DR-27
      - The core's layout script routes filt and n1 through a channel the length
        of the cell (filt 179 fF, n1 114 fF of wiring).

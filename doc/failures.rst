@@ -238,7 +238,11 @@ before the bank change), and 29.0 dB with the low-Vt bank switches as well
 tt, 34.9 dB at ss_cold and 33.6 to 49.0 dB over the 10 mismatch samples). At ff_hot one FCODE step moves the notch 1.2 MHz and one
 QCODE step 4.4 MHz, so the code pairs near 1089 MHz lie too far apart to put
 both the frequency and the loss within what 30 dB allows. These are not
-counted as attempts.
+counted as attempts. With the plain bias block the trim reaches 34.9 dB at
+ff_hot (QCODE 9, clean-clone CI run of commit d44d45b), so the rejection rows
+are met at every corner; the note 'Tuning at ff_hot lost its low end when the
+trim moved to QCODE 9' gives what that cost. The step and range of the Q DAC are
+unchanged, so this entry stays open.
 
 Notch follows the supply after trim
 -----------------------------------

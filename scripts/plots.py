@@ -51,18 +51,25 @@ def save(drawing, name):
     print(f"  doc/{name}", flush=True)
 
 
-def response():
-    drawing, axis = figure("Trimmed response, extracted core")
+def corner_curves(stem, column, title, label, markers, limit=None):
+    """One curve per corner from runs/STEM_CORNER.csv against frequency."""
+    drawing, axis = figure(title)
     for corner in CORNERS:
-        commit, data = recorded(f"response_{corner}.csv")
-        axis.plot([f / 1e6 for f in data["frequency_hz"]], data["gain_db"], color=COLOURS[corner], label=corner,
+        commit, data = recorded(f"{stem}_{corner}.csv")
+        axis.plot([f / 1e6 for f in data["frequency_hz"]], data[column], color=COLOURS[corner], label=corner,
                   linewidth=1)
-    for marker in (947, 1089):
+    for marker in markers:
         axis.axvline(marker, color="grey", linewidth=0.6, linestyle=":")
+    if limit is not None:
+        axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain RFIN to OUT (dB)")
+    axis.set_ylabel(label)
     axis.legend(fontsize=7, title=f"commit {commit}", title_fontsize=7)
-    save(drawing, "response.png")
+    save(drawing, f"{stem}.png")
+
+
+def response():
+    corner_curves("response", "gain_db", "Trimmed response, extracted core", "gain RFIN to OUT (dB)", (947, 1089))
 
 
 def tuning():
@@ -82,21 +89,15 @@ def tuning():
     axis.axhspan(1040, 1140, color="tab:green", alpha=0.08)
     axis.set_xlabel("FCODE")
     axis.set_ylabel("notch centre (MHz)")
-    axis.legend(fontsize=7, title=f"model {map_commit}, transistors {commit}", title_fontsize=7)
+    drawing.set_size_inches(6.4, 3.3)
+    axis.legend(fontsize=7, title=f"model {map_commit}\ntransistors {commit}", title_fontsize=7,
+                loc="upper left", bbox_to_anchor=(1.02, 1.0))
     save(drawing, "tuning.png")
 
 
 def noise():
-    drawing, axis = figure("Noise figure at the trimmed codes, extracted core")
-    for corner in CORNERS:
-        commit, data = recorded(f"noise_{corner}.csv")
-        axis.plot([f / 1e6 for f in data["frequency_hz"]], data["nf_db"], color=COLOURS[corner], label=corner)
-    axis.axvline(947, color="grey", linewidth=0.6, linestyle=":")
-    axis.axhline(14, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.legend(fontsize=7, title=f"commit {commit}", title_fontsize=7)
-    save(drawing, "noise.png")
+    corner_curves("noise", "nf_db", "Noise figure at the trimmed codes, extracted core", "noise figure (dB)",
+                  (947,), limit=14)
 
 
 def compression():
