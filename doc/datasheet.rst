@@ -129,6 +129,124 @@ spent.
 
 .. generated trim begin
 
+From the signoff run of commit 4a46ede (make record): the trim bench's codes at each corner and sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - COARSE
+     - FCODE
+     - QCODE
+     - Notch (MHz)
+     - Model (dB)
+     - Measured (dB)
+     - Transistor runs
+   * - tt
+     - 1
+     - 8
+     - 3
+     - 1089.673
+     - 37.6
+     - 38.3
+     - 1
+   * - ss_cold
+     - 1
+     - 6
+     - 10
+     - 1088.809
+     - 36.9
+     - 34.7
+     - 5
+   * - ff_hot
+     - 0
+     - 14
+     - 9
+     - 1089.510
+     - 34.7
+     - 34.9
+     - 5
+   * - tt, sample 1
+     - 1
+     - 1
+     - 3
+     - 1089.190
+     - 43.9
+     - 46.6
+     - 1
+   * - tt, sample 2
+     - 2
+     - 25
+     - 1
+     - 1089.179
+     - 38.8
+     - 41.6
+     - 1
+   * - tt, sample 3
+     - 2
+     - 16
+     - 2
+     - 1089.510
+     - 38.5
+     - 37.8
+     - 1
+   * - tt, sample 4
+     - 2
+     - 10
+     - 2
+     - 1088.675
+     - 45.1
+     - 37.5
+     - 1
+   * - tt, sample 5
+     - 1
+     - 14
+     - 3
+     - 1089.330
+     - 45.1
+     - 43.3
+     - 1
+   * - tt, sample 6
+     - 2
+     - 20
+     - 1
+     - 1089.565
+     - 39.2
+     - 40.5
+     - 1
+   * - tt, sample 7
+     - 2
+     - 23
+     - 2
+     - 1088.321
+     - 33.9
+     - 35.2
+     - 2
+   * - tt, sample 8
+     - 2
+     - 30
+     - 1
+     - 1089.464
+     - 44.1
+     - 40.5
+     - 3
+   * - tt, sample 9
+     - 1
+     - 14
+     - 3
+     - 1088.940
+     - 38.4
+     - 50.9
+     - 1
+   * - tt, sample 10
+     - 1
+     - 26
+     - 3
+     - 1088.532
+     - 33.2
+     - 40.8
+     - 2
+
 .. generated trim end
 
 Results
@@ -144,6 +262,216 @@ analysis behind them (see `Open items`_).
 
 .. generated results begin
 
+From the signoff run of commit 4a46ede (make record): every row's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 8 8 8 20 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Status
+   * - function_tt (after trim)
+     - at least 30 dB
+     - 0.34
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - function (after trim)
+     - at least 30 dB
+     - 0.34
+     - -0.85
+     - 0.64
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - rejection (after trim)
+     - at least 30 dB
+     - 38.31
+     - 34.73
+     - 34.88
+     - extracted core, other blocks schematic
+     - met
+   * - gain
+     - at least 2 dB
+     - 3.20
+     - 2.26
+     - 3.53
+     - extracted core, other blocks schematic
+     - met
+   * - noise
+     - at most 14 dB
+     - 12.59
+     - 12.06
+     - 12.74
+     - extracted core, other blocks schematic
+     - met
+   * - tuning_low
+     - at most 1040 MHz
+     - 1033.68
+     - 1002.31
+     - 1056.12
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - tuning_high
+     - at least 1140 MHz
+     - 1148.00
+     - 1173.86
+     - 1107.51
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - tuning_step
+     - at most 3 MHz
+     - 1.83
+     - 1.92
+     - 1.60
+     - extracted core, other blocks schematic
+     - met
+   * - tuning_gap
+     - at most 3 MHz
+     - 1.81
+     - 1.92
+     - 32.49
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - linearity (after trim)
+     - at least -32 dBm
+     - -30.3
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
+   * - stability
+     - at most 1 mV
+     - 4.81e-06
+     - 8.85e-05
+     - 9.52e-08
+     - extracted core, other blocks schematic
+     - met
+   * - startup
+     - 95 to 105 %
+     - 100
+     - 100
+     - 100
+     - extracted core, other blocks schematic
+     - met
+   * - power
+     - at most 20 mW
+     - 12.7
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
+   * - model_agreement
+     - at most 1 %
+     - 0.0125
+     - 0.0693
+     - 0.00989
+     - model against the extracted core
+     - met
+   * - depth_stretch (after trim)
+     - at least 45 dB
+     - 59.09
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met (stretch)
+   * - noise_stretch
+     - at most 10 dB
+     - 12.59
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed (stretch)
+   * - startup_slow
+     - 95 to 105 %
+     - 100
+     - 100
+     - 100
+     - extracted core, other blocks schematic
+     - met
+   * - function_small_tt (after trim)
+     - at least 30 dB
+     - 43.93
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
+   * - headroom_margin
+     - at least 50 mV
+     - 81
+     - 33
+     - 66
+     - extracted core, other blocks schematic
+     - missed (stretch)
+   * - gyrator_headroom
+     - at least 50 mV
+     - 164
+     - 58
+     - 66
+     - extracted core, other blocks schematic
+     - met
+   * - function_small (after trim)
+     - at least 30 dB
+     - 43.93
+     - 32.31
+     - 39.37
+     - extracted core, other blocks schematic
+     - met
+   * - servo_pm
+     - at least 45 deg
+     - 84
+     - 86
+     - 83
+     - extracted core, other blocks schematic
+     - met
+   * - servo_peak
+     - -60 to 0 dB
+     - 4.53
+     - 4.22
+     - 4.47
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - servo_closed_peak
+     - at most 1 dB
+     - 0.72
+     - 0.58
+     - 0.77
+     - extracted core, other blocks schematic
+     - met
+   * - startup_current
+     - 3 to 8 uA
+     - 4.98
+     - 4.94
+     - 5.00
+     - extracted core, other blocks schematic
+     - met
+   * - drift (after trim)
+     - at least 30 dB
+     - 28.49
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - drift_20mv_stretch (after trim)
+     - at least 30 dB
+     - 24.06
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed (stretch)
+   * - drift_3c_stretch (after trim)
+     - at least 30 dB
+     - 18.91
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed (stretch)
+
 .. generated results end
 
 Mismatch
@@ -154,6 +482,56 @@ extracted core.
 
 .. generated mismatch begin
 
+From the signoff run of commit 4a46ede (make record): every row's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Sample
+     - Figure
+     - Status
+   * - rejection_mismatch (after trim)
+     - tt, sample 1
+     - 46.59 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 2
+     - 41.62 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 3
+     - 37.81 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 4
+     - 37.50 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 5
+     - 43.28 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 6
+     - 40.49 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 7
+     - 35.19 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 8
+     - 40.51 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 9
+     - 50.88 dB
+     - met
+   * - rejection_mismatch (after trim)
+     - tt, sample 10
+     - 40.76 dB
+     - met
+
 .. generated mismatch end
 
 Core alone
@@ -163,6 +541,27 @@ The drawn core with its bench's current sources, trimmed over the FDAC and Q DAC
 currents, from ``signoff/nandu_core.toml``.
 
 .. generated core begin
+
+From the signoff run of commit 4a46ede (make record): every row's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 8 8 8 20 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Status
+   * - core_rejection (after trim)
+     - at least 30 dB
+     - 46.38
+     - 34.49
+     - 35.84
+     - extracted core alone
+     - met
 
 .. generated core end
 
@@ -182,6 +581,9 @@ under ``runs/``, and names the commit of its run.
    Notch centre against FCODE at the QCODE that trim chose at tt. Lines are
    the model (``runs/map_tt.csv``, ``make map``), points the whole filter on
    transistors with the core extracted (``runs/centres_tt.csv``, tune bench).
+   Where a line and its points part at a span end, the notch is shallow there
+   and the map and the tune bench's 10 dB test disagree on whether it counts;
+   where both find a notch, the centres agree.
 
 .. figure:: noise.png
 
@@ -225,6 +627,133 @@ each stands as an open item.
 
 .. generated spread begin
 
+From runs/spread.txt, written by make spread from the netlists of commit dbb7d6a, at COARSE 1, FCODE 6, QCODE 3 (given as arguments). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - Passives
+     - VDD (V)
+     - Temp (C)
+     - f_s (MHz)
+     - Shift (%)
+   * - tt
+     - tt
+     - nom
+     - 1.80
+     - 27
+     - 1253.97
+     - +0.00
+   * - ss_cold
+     - ss
+     - high
+     - 1.62
+     - -40
+     - 1266.22
+     - +0.98
+   * - ff_hot
+     - ff
+     - low
+     - 1.98
+     - 85
+     - 1236.78
+     - -1.37
+   * - ss
+     - ss
+     - nom
+     - 1.80
+     - 27
+     - 1220.78
+     - -2.65
+   * - ff
+     - ff
+     - nom
+     - 1.80
+     - 27
+     - 1289.08
+     - +2.80
+   * - cold
+     - tt
+     - nom
+     - 1.80
+     - -40
+     - 1438.53
+     - +14.72
+   * - hot
+     - tt
+     - nom
+     - 1.80
+     - 85
+     - 1108.42
+     - -11.61
+   * - passives_high
+     - tt
+     - high
+     - 1.80
+     - 27
+     - 1182.33
+     - -5.71
+   * - passives_low
+     - tt
+     - low
+     - 1.80
+     - 27
+     - 1333.63
+     - +6.35
+   * - vdd_1.62
+     - tt
+     - nom
+     - 1.62
+     - 27
+     - 1216.51
+     - -2.99
+   * - vdd_1.98
+     - tt
+     - nom
+     - 1.98
+     - 27
+     - 1286.82
+     - +2.62
+   * - ss_hot_lowv_high
+     - ss
+     - high
+     - 1.62
+     - 85
+     - 991.74
+     - -20.91
+   * - ff_cold_highv_low
+     - ff
+     - low
+     - 1.98
+     - -40
+     - 1633.11
+     - +30.23
+   * - ff_hot_lowv_low
+     - ff
+     - low
+     - 1.62
+     - 85
+     - 1180.02
+     - -5.90
+   * - ss_cold_lowv_low
+     - ss
+     - low
+     - 1.62
+     - -40
+     - 1439.24
+     - +14.77
+   * - ff_hot_highv_high
+     - ff
+     - high
+     - 1.98
+     - 85
+     - 1086.27
+     - -13.37
+
+K = f_s(ff_hot) / f_s(ss_cold) = 0.9768.
+
 .. generated spread end
 
 Open items
@@ -238,5 +767,38 @@ from the bias block, so the row now judges the current of the PMOS master that
 every bias output copies (about 5 uA), the one self-biased loop left.
 
 .. generated open begin
+
+From signoff/pending, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Best figure and analysis
+   * - nandu_notch:spec:function_tt
+     - 0.34 dB at tt with -40 dBm tones after three recorded attempts; the image current alone swings n1 about 0.1 V and detunes the gyrator (43.9 dB at -55 dBm)
+   * - nandu_notch:spec:function
+     - -40 dBm tones detune the gyrator at every corner, as for function_tt: 0.34 dB at tt, -0.85 dB at ss_cold, 0.64 dB at ff_hot; with -55 dBm tones 43.9, 32.3 and 39.4 dB
+   * - nandu_notch:spec:tuning_low
+     - 1056.1 MHz at ff_hot, as tuning_high and tuning_gap after their three recorded attempts: the trim now reaches 34.9 dB there at QCODE 9, where COARSE 2 and 3 lose their notch; on the model map at ff_hot 30 dB at the image needs QCODE 9 (25 dB at QCODE 8) and a notch below 1040 MHz needs QCODE 8 or less, so no QCODE holds both (1033.7 MHz at tt, 1002.3 MHz at ss_cold)
+   * - nandu_notch:spec:tuning_high
+     - 1107.5 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 9 COARSE 0 spans 1069 to 1108 MHz, because each COARSE code needs its own QCODE there (about 9 for COARSE 0 down to 5 for COARSE 3) and the loss is not held across the map (1148.0 MHz at tt, 1173.9 MHz at ss_cold)
+   * - nandu_notch:spec:tuning_gap
+     - 32.5 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 9 COARSE 1 keeps its notch only from 1056 to 1067 MHz and COARSE 2 and 3 lose it, over-compensated (1.81 MHz at tt, 1.92 MHz at ss_cold)
+   * - nandu_notch:spec:servo_peak
+     - 4.2 to 4.5 dB from 31 to 36 MHz; the servo's own closed-loop peaking is 0.6 to 0.8 dB (servo_closed_peak, met), and with the servo held the filter's own slope toward the notch gives 3.7 to 3.9 dB, which no servo can remove (servo candidates in runs/servo_candidates.txt)
+   * - nandu_notch:spec:drift
+     - 28.5 dB at tt with VDD 10 mV high after three recorded attempts: the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V
+   * - crossing_ss_hot_lowv_high
+     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit dbb7d6a); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 45 mV p-p 1.9 us after the supply ramp; the bias block's ncas source MPN sits 134 mV into triode (make crossings on commit 39fff4e)
+   * - crossing_ff_cold_highv_low
+     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commit 39fff4e; on commit 8801000 the lowest span reached only down to 1254 MHz)
+   * - crossing_ss_cold_lowv_low
+     - ss, -40 C, 1.62 V, low passives: f_s 14.8 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commit 39fff4e)
+   * - crossing_ff_hot_highv_high
+     - ff, 85 C, 1.98 V, high passives: f_s 13.4 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 31 mV p-p 1.9 us after the supply ramp; the least gyrator Vds - Vdsat is -11 mV (make crossings on commit 39fff4e)
+   * - crossing_ff_hot_lowv_low
+     - ff, 85 C, 1.62 V, low passives: f_s 5.9 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commit 39fff4e)
 
 .. generated open end

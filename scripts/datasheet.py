@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "runs"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DIGITS = {"dB": 2, "dBm": 1, "MHz": 1, "mW": 1, "deg": 0, "mV": 0, "uA": 2, "%": 2}
+DIGITS = {"dB": 2, "dBm": 1, "MHz": 2, "mW": 1, "deg": 0, "mV": 0, "uA": 2}
 SOURCES = {"nandu_notch": "extracted core, other blocks schematic", "nandu_core": "extracted core alone"}
 MODEL_ROWS = {"model_agreement": "model against the extracted core"}
 BEGIN = re.compile(r"^\.\. generated (\w+) begin$")
@@ -102,10 +102,12 @@ def results(config, open_rows, samples=False):
         unit = row.get("unit", "")
         source = MODEL_ROWS.get(row["name"], SOURCES[config])
         key = f"{config}:spec:{row['name']}"
-        cells = [row["name"], limit_text(row) + (f" {unit}" if unit else "")]
+        about = row.get("about", "")
+        name = row["name"] + (" (after trim)" if "after trim" in about or "after a search" in about else "")
+        cells = [name, limit_text(row) + (f" {unit}" if unit else "")]
         if samples:
             for item in mine:
-                cells = [row["name"], item["where"].replace("tt sample ", "tt, sample "),
+                cells = [name, item["where"].replace("tt sample ", "tt, sample "),
                          number(float(item["value"]), unit) + f" {unit}",
                          "met" if inside(row, float(item["value"])) else "missed"]
                 out.append(cells)

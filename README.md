@@ -37,7 +37,9 @@ Codes are static CMOS levels. There is no logic, clock or enable.
 
 The datasheet, `doc/datasheet.rst`, holds every figure at tt, ss_cold and ff_hot and over the ten mismatch samples, the trim codes, the curves, the spread over corners and crossings, and every open item with its best figure. Its tables are written by `make datasheet` from the records of one sign-off run and name that run.
 
-In the clean-clone CI run of commit d44d45b, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak and drift; `signoff/pending` gives the analysis of each.
+In the clean-clone CI runs of commits d44d45b and 4a46ede, whose figures are the same to the last digit, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak and drift; `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
+
+The bias block is a mirror of the IREF pin with one PMOS master and five cascoded 20 uA outputs: 26 transistors, where the block had 53 and a resistor with its constant-gm generator, and 112.4 uA drawn from VDD at tt instead of 123.3 uA (`runs/bias_plain.txt`, which also holds its sizing table).
 
 ## Using it
 
@@ -119,4 +121,4 @@ From scratch, Newton does not converge on the filter because of the bias block's
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and the crossed corners. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
 
-CI took 23 min 41 s on 8 cores for commit add2b71, and 21 min 21 s for commit bd29097, whose sign-off tables are the same to the last digit. For commit e1fd660, whose benches shared one trim search at each corner, it took 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core') and 1280 s when that commit landed. Each bench now fits its own model and runs its own search: in that run the trim bench, which also runs noise and a response sweep, took 67 to 209 s at tt, in its ten samples, at ss_cold and at ff_hot, under the load of the others. The tune maps at ss_cold and ff_hot (128 AC runs of the filter each, about 12 minutes each with their trims) and the two-tone benches (10 to 13 minutes) are the longest.
+CI took 22 min 52 s on 8 cores in the clean-clone run of commit 4a46ede (27 min 37 s for commit d44d45b, with other benches running beside it). For commit add2b71 it took 23 min 41 s, and for commit e1fd660, whose benches shared one trim search at each corner, 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core'). Each bench fits its own model and runs its own search. In the run of commit 4a46ede the longest were the two-tone benches (11 to 13.5 minutes at the three corners) and the tune maps (128 AC runs of the filter each, 7 minutes at ss_cold and 12 at ff_hot with their trims), each timed from the start to the end of its bench log.
