@@ -623,7 +623,9 @@ At fixed codes the series resonance of the bank and the gyrator moves little
 between the locked corners, because cold raises f_s where high MIM lowers it.
 K = f_s(ff_hot) / f_s(ss_cold) is the spread that the bank and the FDAC must
 cover. The crossings of the supply and temperature ranges do not cancel, and
-each stands as an open item.
+each stands as an open item. The table comes from ``make spread`` on the
+commit it names and was not run again since, so it does not include the
+plain bias block.
 
 .. generated spread begin
 
@@ -764,7 +766,8 @@ listed here with its best figure and the analysis behind it. The row
 startup_current keeps its limit of 3 to 8 uA, and its description still names
 the current in RREF of the constant-gm generator. That generator was removed
 from the bias block, so the row now judges the current of the PMOS master that
-every bias output copies (about 5 uA), the one self-biased loop left.
+every bias output copies (about 5 uA), which the IREF pin loop sets. That loop
+is the one self-biased loop left.
 
 .. generated open begin
 
