@@ -404,7 +404,6 @@ def p1db(corner: Corner, codes, pool, tmax=LINEARITY_TMAX, name="linearity", log
 
 def bench_linearity(corner: Corner):
     codes = trimmed_codes(corner)
-    # Each part is one ngspice thread, side by side
     steps = []
 
     def log(text):
@@ -412,6 +411,7 @@ def bench_linearity(corner: Corner):
         power, change = re.fullmatch(r"(\S+) dBm in: (\S+) dB", text).groups()
         steps.append((float(power), float(change)))
 
+    # Each part is one ngspice thread, side by side
     with ThreadPoolExecutor(max_workers=LINEARITY_RUNS) as pool:
         figure = p1db(corner, codes, pool, log=log)
     write_columns(corner.folder / "compression.csv", ["input_dbm", "output_less_input_db"], list(zip(*steps)))
