@@ -115,7 +115,7 @@ Every bench that needs trimmed codes (trim, tune, twotone, linearity, drift, and
 
 The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the clean-clone CI run of commit d44d45b the search used 1, 5 and 5 transistor runs at tt, ss_cold and ff_hot, and 1, 1, 1, 1, 1, 1, 2, 3, 1 and 2 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.7, 2.2 and 0.2 dB from the measured one at the three corners. Where a corner ends below 35 dB (ss_cold at 34.7 dB and ff_hot at 34.9 dB), all five runs are spent.
 
-From scratch, Newton does not converge on the filter because of the bias block's self-biased IREF loop, so each session solves its deck once from scratch and then starts every operating point from nodesets on the block's seven loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` finds the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it runs (`runs/op_paths_*.txt`, commit 38bb6b6). Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
+From scratch, Newton does not converge on the filter because of the bias block's self-biased IREF loop, so each session solves its deck once from scratch and then starts every operating point from nodesets on the block's seven loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` found the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it ran (`runs/op_paths_*.txt`, commit 38bb6b6, with the ten loop nodes of the earlier bias block); it has not been run again with the plain block. Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
 
 ## Open items
 
