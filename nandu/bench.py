@@ -110,19 +110,24 @@ class Filter:
         gain = self.session.vector("v(out)") / self.session.vector("v(rfin)")
         return freq, 20 * np.log10(np.abs(gain))
 
-    def noise(self, coarse, fcode, qcode, frequency=measure.PASSBAND_HZ):
-        """Noise figure at frequency and the output noise (V^2/Hz) of each device, largest first."""
+    def _noise_sweep(self, coarse, fcode, qcode, start, stop, points):
+        """Names of the noise1 vectors after a linear noise sweep at the codes."""
         self.set_codes(coarse, fcode, qcode)
-        self.session.command(f"noise v(out) vsrc lin 3 {frequency - 1e6:.6g} {frequency + 1e6:.6g} 1")
+        self.session.command(f"noise v(out) vsrc lin {points} {start:.6g} {stop:.6g} 1")
         self.session.command("setplot noise1")
         names = [line.split(":")[0].strip() for line in self.session.command("display").splitlines() if ": voltage-density" in line]
+        if "onoise_spectrum" not in names or not any(device_of(name) == "rsrc" for name in names):
+            raise spice.SpiceError("noise run gave no output spectrum or no source contribution")
+        return names
+
+    def noise(self, coarse, fcode, qcode, frequency=measure.PASSBAND_HZ):
+        """Noise figure at frequency and the output noise (V^2/Hz) of each device, largest first."""
+        names = self._noise_sweep(coarse, fcode, qcode, frequency - 1e6, frequency + 1e6, 3)
         devices = {}
         for name in names:
             instance = device_of(name)
             if instance:
                 devices[instance] = devices.get(instance, 0.0) + float(self.session.vector(name)[1]) ** 2
-        if "rsrc" not in devices or "onoise_spectrum" not in names:
-            raise spice.SpiceError("noise run gave no output spectrum or no source contribution")
         total = float(self.session.vector("onoise_spectrum")[1]) ** 2
         figure = measure.noise_figure_db(total, devices["rsrc"], self.corner.temp + 273.15)
         ranked = sorted(devices.items(), key=lambda item: -item[1])
@@ -130,16 +135,10 @@ class Filter:
 
     def noise_curve(self, coarse, fcode, qcode, start, stop, points):
         """(frequency, noise figure in dB) over a linear sweep, for the datasheet."""
-        self.set_codes(coarse, fcode, qcode)
-        self.session.command(f"noise v(out) vsrc lin {points} {start:.6g} {stop:.6g} 1")
-        self.session.command("setplot noise1")
-        names = [line.split(":")[0].strip() for line in self.session.command("display").splitlines() if ": voltage-density" in line]
-        source = [name for name in names if device_of(name) == "rsrc"]
-        if not source or "onoise_spectrum" not in names:
-            raise spice.SpiceError("noise sweep gave no output spectrum or no source contribution")
+        names = self._noise_sweep(coarse, fcode, qcode, start, stop, points)
         freq = np.real(self.session.vector("frequency"))
         total = np.abs(self.session.vector("onoise_spectrum")) ** 2
-        own = sum(np.abs(self.session.vector(name)) ** 2 for name in source)
+        own = sum(np.abs(self.session.vector(name)) ** 2 for name in names if device_of(name) == "rsrc")
         return freq, measure.noise_figure_db(total, own, self.corner.temp + 273.15)
 
     def close(self):

@@ -105,9 +105,8 @@ def run(corner: Corner):
     # Keep every point for the datasheet
     points = [(0, 0, nominal)] + [(step, 0, supply[step]) for step in sorted(supply)]
     points += [(0, step, temperature[step]) for step in sorted(temperature)]
-    write_columns(corner.folder / "drift.csv", ["supply_mv", "temp_c", "rejection_db", "notch_mhz"],
-                  [[supply_step for supply_step, _, _ in points], [temp_step for _, temp_step, _ in points],
-                   [point[0] for _, _, point in points], [point[1] / 1e6 for _, _, point in points]])
+    rows = [(supply_step, temp_step, rejection, centre / 1e6) for supply_step, temp_step, (rejection, centre) in points]
+    write_columns(corner.folder / "drift.csv", ["supply_mv", "temp_c", "rejection_db", "notch_mhz"], list(zip(*rows)))
     return drift_figures(supply, temperature)
 
 

@@ -100,18 +100,16 @@ def results(config, open_rows, samples=False):
         if not mine or bool(row.get("samples")) != samples:
             continue
         unit = row.get("unit", "")
-        source = MODEL_ROWS.get(row["name"], SOURCES[config])
-        key = f"{config}:spec:{row['name']}"
         about = row.get("about", "")
         name = row["name"] + (" (after trim)" if "after trim" in about or "after a search" in about else "")
-        cells = [name, limit_text(row) + (f" {unit}" if unit else "")]
         if samples:
-            for item in mine:
-                cells = [name, item["where"].replace("tt sample ", "tt, sample "),
-                         number(float(item["value"]), unit) + f" {unit}",
-                         "met" if inside(row, float(item["value"])) else "missed"]
-                out.append(cells)
+            out += [[name, item["where"].replace("tt sample ", "tt, sample "),
+                     number(float(item["value"]), unit) + f" {unit}",
+                     "met" if inside(row, float(item["value"])) else "missed"] for item in mine]
             continue
+        source = MODEL_ROWS.get(row["name"], SOURCES[config])
+        key = f"{config}:spec:{row['name']}"
+        cells = [name, limit_text(row) + (f" {unit}" if unit else "")]
         for corner in CORNERS:
             here = [float(item["value"]) for item in mine if item["where"].split()[0] == corner]
             if here:
