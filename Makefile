@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply record datasheet plots test clean
+.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply loss-hold gyrator-master record datasheet plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -124,6 +124,18 @@ bias-supply: netlists
 	  signoff sim signoff/nandu_notch.toml bias_ramp --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --samples 0 -j 2 2>&1 | grep "^bias_ramp " || true; } > runs/bias_supply.txt
 	cat runs/bias_supply.txt
 	grep -qv '^#' runs/bias_supply.txt
+
+# The gyrator's currents against corner and supply, the R_s map and the Q current
+# windows on the schematic series branch, at the trim codes recorded in runs/signoff_trim.txt
+loss-hold: netlists
+	$(PYTHON) scripts/loss_hold.py -j $(JOBS) --samples --output runs/loss_hold.txt
+
+# The I7 master loop tried against the diode master, and the loss tables with it
+LOOP_GYRATOR := build/gyrator_master/loop_smallest_devices/dac/nandu_gyrator.spice
+gyrator-master: netlists
+	$(PYTHON) scripts/gyrator_master.py -j $(JOBS) --output runs/gyrator_master.txt
+	$(PYTHON) scripts/loss_hold.py -j $(JOBS) --samples --work build/loss_hold_loop \
+		--cell nandu_gyrator $(LOOP_GYRATOR) --output runs/loss_hold_loop.txt
 
 # The figures and curves of the last sign-off run (make test), recorded under runs/
 # with the commit they came from; the datasheet tables and plots are made from them
