@@ -230,7 +230,8 @@ def main():
     changed = subprocess.run(["git", "status", "--porcelain", "xschem"], cwd=ROOT, capture_output=True, text=True).stdout
     lines = [f"# Written by scripts/loss_hold.py on commit {head}"
              + (" with uncommitted schematic changes" if changed.strip() else "")
-             + (f" with {', '.join(f'{cell} from {path}' for cell, path in CHANGED.items())}" if CHANGED else "")
+             + (f" with {', '.join(f'{cell} from {os.path.relpath(path, ROOT)}' for cell, path in CHANGED.items())}"
+                if CHANGED else "")
              + ": the schematic series branch (bias, DACs, bank, gyrator; filt driven by 1 V AC)",
              f"# Trim codes from {TRIM_RECORD.relative_to(ROOT)}; window: abs(R_s) <= Z/31.6 = {RS_30DB:.2f} ohm "
              f"for Z = {Z_OHMS:g} ohm",
