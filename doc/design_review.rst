@@ -302,20 +302,28 @@ Review of the landed corners and core
        the Q DAC's LSB (1.735 uA), and I7 follows VDD - n3.
      - high
      - Hold I7 and I6 against the supply, then regrade the Q DAC.
-     - rejection, core_rejection and function_small at ff_hot. Not taken up
-       yet. The three rows are met since the bias block went plain (34.9,
-       35.8 and 39.4 dB at ff_hot, clean-clone CI run of commit d44d45b), but
-       the Q DAC and the loss that sets its window are unchanged, so the finding
-       stays open.
+     - rejection, core_rejection and function_small at ff_hot. The three
+       rows are met since the bias block went plain (34.9, 35.8 and 39.4 dB
+       at ff_hot, clean-clone CI run of commit d44d45b). The supply terms are
+       recorded on the schematic branch (runs/loss_hold.txt): I7 moves 158 /
+       598 / 117 and I6 226 / 352 / 170 ppm per mV at tt / ss_cold / ff_hot.
+       The master loop of DR-32 holds I7 but was not taken (DR-33), and the
+       Q DAC is not regraded, so the finding stays open.
    * - DR-26
      - At the trimmed QCODE the loss does not hold across the tuning map, so
        tuning_high and tuning_gap fail at ff_hot.
      - high
      - Make the loss follow gm6 and the bank.
-     - tuning rows at every corner. Open and not taken up yet. Since the bias
-       block went plain the trim at ff_hot lands on QCODE 9, which meets the
-       rejection row there and leaves tuning_low open as well (1056.1 MHz,
-       clean-clone CI run of commit d44d45b).
+     - tuning rows at every corner. Since the bias block went plain the trim
+       at ff_hot lands on QCODE 9, which meets the rejection row there and
+       leaves tuning_low open as well (1056.1 MHz, clean-clone CI run of
+       commit d44d45b). The R_s map and the Q windows are recorded on the
+       schematic branch (runs/loss_hold.txt). At the trimmed QCODE, R_s moves
+       by up to 6.0 / 2.9 / 4.9 ohm over COARSE 0 and 3 and FCODE 0 and 31.
+       The nulling Q current differs by 4 to 6 uA between COARSE 0 and 3 at
+       tt and ff_hot, and by 1.7 uA along FCODE on COARSE 0 at ff_hot. The
+       master loop leaves both differences as they are (runs/loss_hold_loop.txt),
+       so the loss that moves with COARSE and FCODE does not come from I7. Open.
    * - DR-27
      - The core's layout script routes filt and n1 through a channel the length
        of the cell (filt 179 fF, n1 114 fF of wiring).
@@ -392,21 +400,44 @@ Review of the revised plan, second round
      - medium
      - Hold I7 through its master, with that loop's stability and start-up
        shown.
-     - gyrator_headroom; the recorded I7 coefficients. Open and not taken up
-       yet.
+     - gyrator_headroom; the recorded I7 coefficients. A symmetrical OTA
+       holds M10R's drain at n3, with a Miller capacitor across M10R and a
+       0.13 uA start-up pull-down on g10. On the schematic it starts from a
+       200 ns ramp at every corner, g10 overshoots 30 / 10 / 37 % after a step,
+       and M10R keeps 55 mV at ss_cold (runs/gyrator_master.txt). At the
+       widths the layout's straps need, the offset leaves M10R 47 mV clear. Not
+       taken, because of DR-33. Open.
    * - DR-33
      - A budget on I7 against VDD alone leaves it free to follow n3 between
        the corners.
      - medium
      - Hold I7 within 1 % over the corners and I7 and I6 to 50 ppm per mV.
-     - the recorded I7 and I6 table. Open and not taken up yet.
+     - the recorded I7 and I6 table. At an ideal IREF, I7 reads 86.3 / 77.8 /
+       91.2 uA with the diode master (7.9 % either side) and 87.95 / 89.03 /
+       87.37 uA with the loop (0.94 %). Holding I7 moves K at COARSE 1, FCODE
+       16, QCODE 8 from 0.954 to 0.878, and to 0.841 with I6 held too, outside
+       the 1.15 budget. The diode master's supply term had balanced the
+       temperature and MIM terms of f_z (runs/gyrator_master.txt;
+       doc/failures.rst, 'A master loop for I7 moves the notch between the
+       corners'). The budget needs the tuning range regraded in the same
+       change. Open.
    * - DR-34
      - The ff_hot window caps the Q LSB at 0.625 uA while the trimmed QCODEs
        span about 15 uA.
      - high
      - Find what sets the sample spread, then regrade the Q DAC.
-     - the recorded depth windows and nulling Q currents; rejection rows. Open
-       and not taken up yet.
+     - the recorded depth windows and nulling Q currents; rejection rows. On
+       the schematic branch, with the window taken as abs(R_s) within Z / 31.6
+       and Z as 60 ohm (runs/loss_hold.txt), the windows are 1.0 to 2.1 uA at
+       ff_hot, 2.2 to 3.1 uA at tt and 3.1 to 4.4 uA at ss_cold. The nulling Q
+       current spans from below 0 to 15.7 uA over the corners and the corners
+       of the map, and from below 0 to 3.1 uA over the ten tt samples. The sample spread follows
+       the COARSE code that each sample trims at. COARSE 1 samples null at 1.0
+       to 3.1 uA and trim to QCODE 3, and COARSE 2 samples null at 2.0 uA or
+       below and trim to QCODE 1 or 2 (runs/signoff_trim.txt), as DR-26
+       predicted. Six of the smallest windows give 5.9 uA, against the 16 uA
+       corner spread, so a regrade of the Q DAC alone cannot meet the budget.
+       Not regraded. Open.
    * - DR-35
      - A model fit of about 50 settings with two drives costs 105 AC runs a
        search, repeated by five benches.

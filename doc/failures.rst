@@ -482,3 +482,49 @@ gives both rows at ff_hot while the loss is not held across the map, which is
 the cause already recorded for tuning_high and tuning_gap there. The row stands
 in signoff/pending. Runs: the clean-clone CI run of commit d44d45b, and
 `signoff sim signoff/nandu_notch.toml map --corner ff_hot` on commit d44d45b.
+
+A master loop for I7 moves the notch between the corners
+--------------------------------------------------------
+M10 copies a diode-connected master, so I7 follows VDD - n3 through M10's
+output conductance. On the schematic branch at COARSE 1, FCODE 16, QCODE 8
+with an ideal IREF, I7 reads 86.3 / 77.8 / 91.2 uA at tt / ss_cold / ff_hot
+(7.9 % either side of its mean) and moves 158 / 598 / 117 ppm per mV of VDD,
+and I6 moves 226 / 352 / 170 ppm per mV through the FDAC. n3 itself does not
+move with VDD. The notch follows at 0.221 MHz per mV at tt (``make loss-hold``,
+runs/loss_hold.txt).
+
+A symmetrical OTA was tried that holds the master's drain at n3: MI1 senses
+n3 and MI2 the master drain, MPB and MNO drive g10, a Miller capacitor sits
+across M10R and a 0.13 uA pull-down on g10 starts it. The master can no longer
+be a PMOS cascode, because M10's drain lies below its gate at ff_hot and above
+it at ss_cold. On the schematic (``make gyrator-master``, runs/gyrator_master.txt)
+it holds I7 to 0.94 % over the corners and 4.2 / -40 / 4.5 ppm per mV, it
+starts from a 200 ns supply ramp at every corner, and g10 overshoots 30 / 10 /
+37 % after a step into the master drain. The notch's supply term at tt falls
+from 0.221 to 0.084 MHz per mV.
+
+It was not taken, for three reasons:
+
+1. K falls from 0.954 to 0.878 at those codes (0.841 with I6 held as well).
+   The diode master's loss of I7 at ss_cold and gain at ff_hot had been
+   balancing the temperature and MIM terms of f_z. With the present bank and
+   FDAC the ff_hot range ends below 1089 MHz and the ss_cold range starts above
+   1040 MHz, so rejection at ff_hot and tuning_low at ss_cold would be lost.
+   The tuning range must widen from about 1.18 to 1.25 in the same change.
+2. The Q current that nulls R_s rises at every corner instead of closing up:
+   2.0 to 7.2 uA at tt, 14.4 to 23.0 uA at ss_cold and 8.5 to 11.5 uA at
+   ff_hot at the trim codes (runs/loss_hold.txt against runs/loss_hold_loop.txt).
+   ss_cold then needs nearly the Q DAC's full scale of 25.6 uA.
+3. The layout's straps need 1.5 to 2.4 um wide devices in these groups. At
+   those widths the loop's offset grows to 12.8 mV at ss_cold, which leaves
+   M10R 47 mV from triode and I7 at -128 ppm per mV.
+
+An FDAC with a cascoded sink and a wide-swing PMOS mirror was drawn beside it.
+It holds I6 to 13 / 27 / 11 ppm per mV and widens the span to 100 to 131
+units of IB / 18 (scripts/loss_hold.py on that cell, schematic). Holding I6 as
+well moves K further, to 0.841, so it waits for the same regrade. Both
+schematics are kept on the branch i7-master-loop (commit 4f0fd7f), outside the
+main line, and the layout was not changed.
+
+This is the first of the three attempts that the drift row gets again. The
+entry is open.
