@@ -34,6 +34,9 @@ SMALLEST = {"pair": (1, 0.5), "load": (2, 1), "mirror": (1, 1), "tail": (0.7, 1)
 # The layout's strap rule needs 1.5 to 2.4 um of width for groups with three to five nets
 DRAWABLE = {"pair": (1.6, 0.8), "load": (2.4, 1.2), "mirror": (2, 2), "tail": (1.4, 2), "kick": (1.1, 16),
             "miller": 22, "tailcap": 12}
+# The branch's choice: a narrower tail for phase margin and the pull-down as three
+# devices in series, which keeps the offset near 5 mV
+BRANCH = {**DRAWABLE, "tail": (1.1, 2), "kicks": 3}
 VARIANTS = {
     "diode master": None,
     "loop, smallest devices": SMALLEST,
@@ -41,13 +44,27 @@ VARIANTS = {
     "loop, tail 2 uA": {**SMALLEST, "tail": (0.42, 1)},
     "loop, drawable sizes": DRAWABLE,
     "loop, drawable, tail 5 uA": {**DRAWABLE, "tail": (2, 2)},
+    "loop, three-device kick": BRANCH,
 }
+# Whole-filter AC on the schematic core at each corner's trimmed QCODE, over these codes
+GAIN_VARIANTS = ("diode master", "loop, three-device kick")
+GAIN_FCODES = (0, 8, 16, 24, 31)
+TRIMMED_QCODE = {"tt": 3, "ss_cold": 10, "ff_hot": 9}
 LOOP = ("MI1", "MI2", "MT", "MLA", "MLB", "MPA", "MPB", "MNA", "MNO", "M10R", "M10")
 
 
 def mos(name, drain, gate, source, body, model, size):
     width, length = size
     return f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length:g} W={width:g} nf=1 {JUNCTIONS} mult=1 m=1"
+
+
+def kick(sizes):
+    """The start-up pull-down on g10, one device or a series stack."""
+    count = sizes.get("kicks", 1)
+    nets = ["g10", *(f"k{index}" for index in range(1, count)), "VSS"]
+    names = ["MK"] if count == 1 else [f"MK{index}" for index in range(1, count + 1)]
+    return [mos(name, nets[index], "IB", nets[index + 1], "VSS", "nfet_01v8", sizes["kick"])
+            for index, name in enumerate(names)]
 
 
 def with_loop(text, sizes):
@@ -65,7 +82,7 @@ def with_loop(text, sizes):
              mos("MPB", "g10", "pb", "VDD", "VDD", "pfet_01v8_lvt", sizes["load"]),
              mos("MNA", "na", "na", "VSS", "VSS", "nfet_01v8", sizes["mirror"]),
              mos("MNO", "g10", "na", "VSS", "VSS", "nfet_01v8", sizes["mirror"]),
-             mos("MK", "g10", "IB", "VSS", "VSS", "nfet_01v8", sizes["kick"]),
+             *kick(sizes),
              f"XCC g10 d10 sky130_fd_pr__cap_mim_m3_1 W={sizes['miller']} L={sizes['miller']} MF=1 m=1",
              f"XCT tail VSS sky130_fd_pr__cap_mim_m3_1 W={sizes['tailcap']} L={sizes['tailcap']} MF=1 m=1"]
     return text.replace("\n.ends", "\n" + "\n".join(lines) + "\n.ends", 1)
@@ -147,6 +164,31 @@ def transients(point, gyrator, text):
     return figures
 
 
+def notch_gains(point, gyrator, qcode):
+    """(COARSE, FCODE, notch MHz, 947 MHz gain dB) of the whole filter on the schematic core."""
+    nodes = ["c0", "c1", *(f"f{bit}" for bit in range(5)), *(f"q{bit}" for bit in range(4))]
+    lines = filter_deck(point, gyrator, f"vdd vdd 0 {point.vdd:g}")
+    lines = [line.replace("rsrc rfin 0 50", "vsrc src 0 dc 0 ac 1\nrsrc src rfin 50")
+             .replace("xdut vdd 0 rfin out iref 0 vdd vdd 0 0 0 0 vdd 0 0 vdd nandu_notch",
+                      "xdut vdd 0 rfin out iref " + " ".join(nodes) + " nandu_notch") for line in lines]
+    lines += [f"v{node} {node} 0 dc 0" for node in nodes]
+    found = []
+    with spice.Session("\n".join(lines) + "\n.end\n", loss_hold.WORK / point.name, name="gain") as session:
+        for coarse in range(4):
+            for fcode in GAIN_FCODES:
+                bits = [coarse & 1, coarse >> 1 & 1, *(fcode >> bit & 1 for bit in range(5)),
+                        *(qcode >> bit & 1 for bit in range(4))]
+                for node, bit in zip(nodes, bits):
+                    session.command(f"alter v{node} dc={point.vdd * bit:g}")
+                session.command("ac lin 801 800e6 1600e6")
+                freq = np.real(session.vector("frequency"))
+                gain = 20 * np.log10(np.abs(session.vector("out")) * 2)
+                upper = freq > 1000e6
+                found.append((coarse, fcode, freq[upper][np.argmin(gain[upper])] / 1e6,
+                              gain[np.argmin(np.abs(freq - 947e6))]))
+    return found
+
+
 def run(job):
     label, sizes, point, hold_fdac = job
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -161,9 +203,36 @@ def run(job):
     try:
         figures = branch_figures(point, gyrator, text, hold_fdac)
         figures["overshoot"], figures["ripple"] = (None, None) if hold_fdac else transients(point, gyrator, text)
+        if label in GAIN_VARIANTS and not hold_fdac:
+            figures["gains"] = notch_gains(point, gyrator, TRIMMED_QCODE[point.name])
     except Exception as error:  # recorded beside its point
         return label, point.name, hold_fdac, f"failed: {type(error).__name__}: {error}".replace("\n", " ")[:300]
     return label, point.name, hold_fdac, figures
+
+
+def equal_notch_rows(results):
+    """The 947 MHz gain at the code whose notch lies nearest the diode master's notch at the
+    tt trim codes (COARSE 1, FCODE 8), against the diode master's gain there."""
+    gains = {(label, corner): figures["gains"] for label, corner, held, figures in results
+             if not held and not isinstance(figures, str) and "gains" in figures}
+    reference = gains.get(("diode master", "tt"))
+    if reference is None:
+        return ["# no equal-notch gain table: the diode master's tt run failed"]
+    target = next(row for row in reference if row[:2] == (1, 8))
+    lines = [f"# 947 MHz gain at the code whose notch lies nearest {target[2]:.0f} MHz (the diode master's notch at",
+             "# COARSE 1 FCODE 8 at tt), whole filter on the schematic core at each corner's trimmed QCODE,",
+             f"# relative to the diode master at tt; FCODE {', '.join(map(str, GAIN_FCODES))} at every COARSE"]
+    for label in GAIN_VARIANTS:
+        for corner in TRIMMED_QCODE:
+            rows = gains.get((label, corner))
+            if rows is None:
+                lines.append(f"{label:27s} {corner:8s} failed")
+                continue
+            nearest = min(rows, key=lambda row: abs(row[2] - target[2]))
+            low, high = min(row[2] for row in rows), max(row[2] for row in rows)
+            lines.append(f"{label:27s} {corner:8s} notches {low:6.0f} to {high:6.0f} MHz; nearest COARSE {nearest[0]} "
+                         f"FCODE {nearest[1]:2d} at {nearest[2]:6.0f} MHz, gain {nearest[3] - target[3]:+6.2f} dB")
+    return lines
 
 
 def main():
@@ -212,6 +281,7 @@ def main():
             ff, ss = fs.get((label, "ff_hot", held)), fs.get((label, "ss_cold", held))
             if ff and ss:
                 lines.append(f"{label:27s} {'I6 held' if held else 'FDAC':8s} K = {ff / ss:.3f}")
+    lines += equal_notch_rows(results)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if arguments.output:
