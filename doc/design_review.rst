@@ -323,7 +323,12 @@ Review of the landed corners and core
        The nulling Q current differs by 4 to 6 uA between COARSE 0 and 3 at
        tt and ff_hot, and by 1.7 uA along FCODE on COARSE 0 at ff_hot. The
        master loop leaves both differences as they are (runs/loss_hold_loop.txt),
-       so the loss that moves with COARSE and FCODE does not come from I7. Open.
+       so the loss that moves with COARSE and FCODE does not come from I7. A
+       probe on a copy of the bank netlist, with the switches moved to the
+       filt side of the units, left about 3 uA between COARSE 0 and 3 at
+       ff_hot and opened 6 uA at ss_cold (scripts/loss_hold.py with that
+       netlist, not recorded under runs/), so the difference follows the notch
+       frequency more than the switch capacitance on n1. Open.
    * - DR-27
      - The core's layout script routes filt and n1 through a channel the length
        of the cell (filt 179 fF, n1 114 fF of wiring).
@@ -419,8 +424,10 @@ Review of the revised plan, second round
        the 1.15 budget. The diode master's supply term had balanced the
        temperature and MIM terms of f_z (runs/gyrator_master.txt;
        doc/failures.rst, 'A master loop for I7 moves the notch between the
-       corners'). The budget needs the tuning range regraded in the same
-       change. Open.
+       corners'). On the whole filter the loop also costs 0.93 dB of gain at
+       947 MHz at ss_cold for the same notch, and the ff_hot notches end below
+       the trim target (runs/gyrator_master.txt), so the budget conflicts with
+       the gain and rejection rows as the plan stands. Open.
    * - DR-34
      - The ff_hot window caps the Q LSB at 0.625 uA while the trimmed QCODEs
        span about 15 uA.

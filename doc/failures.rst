@@ -503,28 +503,39 @@ starts from a 200 ns supply ramp at every corner, and g10 overshoots 30 / 10 /
 37 % after a step into the master drain. The notch's supply term at tt falls
 from 0.221 to 0.084 MHz per mV.
 
-It was not taken, for three reasons:
+It was not taken, for two reasons:
 
 1. K falls from 0.954 to 0.878 at those codes (0.841 with I6 held as well).
    The diode master's loss of I7 at ss_cold and gain at ff_hot had been
-   balancing the temperature and MIM terms of f_z. With the present bank and
-   FDAC the ff_hot range ends below 1089 MHz and the ss_cold range starts above
-   1040 MHz, so rejection at ff_hot and tuning_low at ss_cold would be lost.
-   The tuning range must widen from about 1.18 to 1.25 in the same change.
+   balancing the temperature and MIM terms of f_z. On the whole filter with
+   the schematic core, the ff_hot notches then end at 1243 MHz, below the
+   1259 MHz that the tt trim codes give, so the trim would no longer reach
+   the image there. At ss_cold the notch at 1259 MHz needs COARSE 3 instead
+   of COARSE 1, and the gain at 947 MHz falls 0.93 dB further (1.83 dB below
+   tt against 0.90 dB with the diode master), which would take the gain row
+   there from 2.26 dB to about 1.3 dB. Widening the tuning range cannot win
+   that gain back, because the larger capacitance is what loads filt.
 2. The Q current that nulls R_s rises at every corner instead of closing up:
    2.0 to 7.2 uA at tt, 14.4 to 23.0 uA at ss_cold and 8.5 to 11.5 uA at
    ff_hot at the trim codes (runs/loss_hold.txt against runs/loss_hold_loop.txt).
    ss_cold then needs nearly the Q DAC's full scale of 25.6 uA.
-3. The layout's straps need 1.5 to 2.4 um wide devices in these groups. At
-   those widths the loop's offset grows to 12.8 mV at ss_cold, which leaves
-   M10R 47 mV from triode and I7 at -128 ppm per mV.
+
+The layout's straps need 1.5 to 2.4 um wide devices in these groups. At those
+widths, with one start-up device, the loop's offset grew to 12.8 mV at
+ss_cold, which left M10R 47 mV from triode and I7 at -128 ppm per mV. With
+the start-up pull-down as three devices in series (0.11 uA) and a 2.75 uA
+tail, the offset is 5.2 mV, M10R keeps 56 mV and I7 moves 4.2 / -34 / 4.3 ppm
+per mV ("loop, three-device kick" in the same record).
 
 An FDAC with a cascoded sink and a wide-swing PMOS mirror was drawn beside it.
 It holds I6 to 13 / 27 / 11 ppm per mV and widens the span to 100 to 131
 units of IB / 18 (scripts/loss_hold.py on that cell, schematic). Holding I6 as
-well moves K further, to 0.841, so it waits for the same regrade. Both
-schematics are kept on the branch i7-master-loop (commit 4f0fd7f), outside the
-main line, and the layout was not changed.
+well moves K further, to 0.841, so it is kept back with the loop. Both
+schematics are kept on the branch i7-master-loop (commit 83a30ee), outside the
+main line, and the layout was not changed. Holding I7 and I6 against VDD
+without moving K needs a term in f_z that follows temperature the way the
+diode master's supply term did at the two corners, which the plan does not
+have yet.
 
 This is the first of the three attempts that the drift row gets again. The
 entry is open.
