@@ -64,7 +64,7 @@ headroom: netlists
 # The series branch at the tt trim codes over the corners, their crossings, single
 # factors and mismatch, recorded for the datasheet. CODES="1 23 5" skips the trim run.
 JOBS ?= 2
-spread: netlists
+spread: netlists layout
 	$(PYTHON) scripts/spread.py -j $(JOBS) $(if $(CODES),--codes $(CODES))
 
 # The whole filter's trim, headroom, servo and ramp benches at each crossing of the

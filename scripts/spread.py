@@ -41,11 +41,12 @@ def trim_codes():
     command = ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "0"]
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    found = re.search(r"^trim tt: .*\bcoarse_code=(\S+?), fcode_code=(\S+?), qcode_code=(\S+?)\s*$",
-                      result.stdout, re.MULTILINE)
-    if not found:
+    line = re.search(r"^trim tt: (.*)$", result.stdout, re.MULTILINE)
+    codes = [re.search(rf"\b{key}_code=([0-9.e+-]+)", line.group(1)) if line else None
+             for key in ("coarse", "fcode", "qcode")]
+    if not all(codes):
         raise SystemExit(f"signoff sim trim gave no codes:\n{result.stdout}{result.stderr}")
-    return tuple(int(float(value)) for value in found.groups())
+    return tuple(int(float(code.group(1))) for code in codes)
 
 
 def netlist_commit():
