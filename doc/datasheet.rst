@@ -624,12 +624,11 @@ between the locked corners, because cold raises f_s where high MIM lowers it.
 K = f_s(ff_hot) / f_s(ss_cold) is the spread that the bank and the FDAC must
 cover. The crossings of the supply and temperature ranges do not cancel, and
 each stands as an open item. The table comes from ``make spread`` on the
-commit it names and was not run again since, so it does not include the
-plain bias block.
+commit it names, which carries the plain bias block.
 
 .. generated spread begin
 
-From runs/spread.txt, written by make spread from the netlists of commit dbb7d6a, at COARSE 1, FCODE 6, QCODE 3 (given as arguments). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
+From runs/spread.txt, written by make spread from the netlists of commit 0160166, at COARSE 1, FCODE 8, QCODE 3 (chosen by signoff sim trim --corner tt --samples 0). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
 
 .. list-table::
    :header-rows: 1
@@ -646,115 +645,115 @@ From runs/spread.txt, written by make spread from the netlists of commit dbb7d6a
      - nom
      - 1.80
      - 27
-     - 1253.97
+     - 1255.34
      - +0.00
    * - ss_cold
      - ss
      - high
      - 1.62
      - -40
-     - 1266.22
-     - +0.98
+     - 1269.20
+     - +1.10
    * - ff_hot
      - ff
      - low
      - 1.98
      - 85
-     - 1236.78
-     - -1.37
+     - 1230.73
+     - -1.96
    * - ss
      - ss
      - nom
      - 1.80
      - 27
-     - 1220.78
-     - -2.65
+     - 1222.81
+     - -2.59
    * - ff
      - ff
      - nom
      - 1.80
      - 27
-     - 1289.08
-     - +2.80
+     - 1289.63
+     - +2.73
    * - cold
      - tt
      - nom
      - 1.80
      - -40
-     - 1438.53
-     - +14.72
+     - 1440.93
+     - +14.78
    * - hot
      - tt
      - nom
      - 1.80
      - 85
-     - 1108.42
-     - -11.61
+     - 1108.21
+     - -11.72
    * - passives_high
      - tt
      - high
      - 1.80
      - 27
-     - 1182.33
-     - -5.71
+     - 1183.77
+     - -5.70
    * - passives_low
      - tt
      - low
      - 1.80
      - 27
-     - 1333.63
-     - +6.35
+     - 1335.63
+     - +6.40
    * - vdd_1.62
      - tt
      - nom
      - 1.62
      - 27
-     - 1216.51
-     - -2.99
+     - 1218.43
+     - -2.94
    * - vdd_1.98
      - tt
      - nom
      - 1.98
      - 27
-     - 1286.82
-     - +2.62
+     - 1287.98
+     - +2.60
    * - ss_hot_lowv_high
      - ss
      - high
      - 1.62
      - 85
-     - 991.74
-     - -20.91
+     - 992.95
+     - -20.90
    * - ff_cold_highv_low
      - ff
      - low
      - 1.98
      - -40
-     - 1633.11
-     - +30.23
+     - 1634.67
+     - +30.22
    * - ff_hot_lowv_low
      - ff
      - low
      - 1.62
      - 85
-     - 1180.02
-     - -5.90
+     - 1175.03
+     - -6.40
    * - ss_cold_lowv_low
      - ss
      - low
      - 1.62
      - -40
-     - 1439.24
-     - +14.77
+     - 1442.82
+     - +14.93
    * - ff_hot_highv_high
      - ff
      - high
      - 1.98
      - 85
-     - 1086.27
-     - -13.37
+     - 1080.71
+     - -13.91
 
-K = f_s(ff_hot) / f_s(ss_cold) = 0.9768.
+K = f_s(ff_hot) / f_s(ss_cold) = 0.9697.
 
 .. generated spread end
 
@@ -792,16 +791,16 @@ From signoff/pending, which CI prints.
    * - nandu_notch:spec:servo_peak
      - 4.2 to 4.5 dB from 31 to 36 MHz; the servo's own closed-loop peaking is 0.6 to 0.8 dB (servo_closed_peak, met), and with the servo held the filter's own slope toward the notch gives 3.7 to 3.9 dB, which no servo can remove (servo candidates in runs/servo_candidates.txt)
    * - nandu_notch:spec:drift
-     - 28.5 dB at tt with VDD 10 mV high after three recorded attempts: the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt)
+     - 28.5 dB at tt with VDD 10 mV high after three recorded attempts: the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
    * - crossing_ss_hot_lowv_high
-     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit dbb7d6a); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 45 mV p-p 1.9 us after the supply ramp; the bias block's ncas source MPN sits 134 mV into triode (make crossings on commit 39fff4e)
+     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit 0160166); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 45 mV p-p 1.9 us after the supply ramp; the bias block's ncas source MPN sits 134 mV into triode (make crossings on commits 39fff4e and 0160166, the same figures)
    * - crossing_ff_cold_highv_low
-     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commit 39fff4e; on commit 8801000 the lowest span reached only down to 1254 MHz)
+     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e and 0160166, the same figures; on commit 8801000 the lowest span reached only down to 1254 MHz)
    * - crossing_ss_cold_lowv_low
-     - ss, -40 C, 1.62 V, low passives: f_s 14.8 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commit 39fff4e)
+     - ss, -40 C, 1.62 V, low passives: f_s 14.9 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e and 0160166, the same figures)
    * - crossing_ff_hot_highv_high
-     - ff, 85 C, 1.98 V, high passives: f_s 13.4 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 31 mV p-p 1.9 us after the supply ramp; the least gyrator Vds - Vdsat is -11 mV (make crossings on commit 39fff4e)
+     - ff, 85 C, 1.98 V, high passives: f_s 13.9 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 31 mV p-p 1.9 us after the supply ramp; the least gyrator Vds - Vdsat is -11 mV (make crossings on commits 39fff4e and 0160166, the same figures)
    * - crossing_ff_hot_lowv_low
-     - ff, 85 C, 1.62 V, low passives: f_s 5.9 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commit 39fff4e)
+     - ff, 85 C, 1.62 V, low passives: f_s 6.4 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commits 39fff4e and 0160166, the same figures)
 
 .. generated open end

@@ -150,8 +150,9 @@ Findings from the first cut's measurements
      - The gyrator and both DACs take constant currents from IREF, and the
        input stage too. The constant-gm generator feeds only the buffer.
      - tune rows at every corner and ``make spread``. K =
-       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes reads 0.977 on the
-       schematic branch (runs/spread.txt, commit dbb7d6a).
+       f_s(ff_hot)/f_s(ss_cold) at the tt trim codes read 0.977 on the
+       schematic branch on commit dbb7d6a, and reads 0.970 with the plain
+       bias block (runs/spread.txt, commit 0160166).
    * - DR-12
      - M9 and M10 at the triode edge made I7, f_z and the loss follow the
        supply.
@@ -193,7 +194,7 @@ Findings from the first cut's measurements
        replica of M7 and M8 sets Vbias4 so that the sinking Q DAC alone sets
        n4 - n1. The capacitor's threshold moves with the corner the loss
        moves with, and its reach is 34 to 96 ohm on the schematic branch
-       at the tt trim codes (commit dbb7d6a).
+       at the tt trim codes (commit dbb7d6a, and the same on commit 0160166).
      - rejection rows and ``make spread`` (runs/rs_table.txt).
    * - DR-16
      - The crossings move f_z further than the locked corners.
@@ -233,8 +234,8 @@ Review of the revised plan and feasibility runs
      - high
      - Constant currents, device capacitance in C_n3, and the MOS capacitor,
        whose threshold raises f_s where the MIM lowers it.
-     - tune rows at every corner; K = 0.977 on the schematic branch
-       (runs/spread.txt, commit dbb7d6a). With low-Vt bank switches the tuning rows are met
+     - tune rows at every corner; K = 0.977 on the schematic branch on
+       commit dbb7d6a, 0.970 on commit 0160166 (runs/spread.txt). With low-Vt bank switches the tuning rows are met
        at ss_cold; tuning_high and tuning_gap stay open at ff_hot, and tuning_low
        with them since the trim there moved to QCODE 9 (see DR-26).
    * - DR-19
@@ -444,7 +445,10 @@ Review of the revised plan, second round
        below and trim to QCODE 1 or 2 (runs/signoff_trim.txt), as DR-26
        predicted. Six of the smallest windows give 5.9 uA, against the 16 uA
        corner spread, so a regrade of the Q DAC alone cannot meet the budget.
-       Not regraded. Open.
+       A probe with a 1.18 uA step over 1.2 to 18.8 uA gave 37.7 / 40.2 /
+       32.5 dB of rejection and 27.9 dB of drift (doc/failures.rst, 'A master
+       loop for I7 moves the notch between the corners'), so it was not kept.
+       Open.
    * - DR-35
      - A model fit of about 50 settings with two drives costs 105 AC runs a
        search, repeated by five benches.

@@ -55,7 +55,7 @@ were not taken. The corners need a retune of the gyrator itself (a smaller I6
 with a faster M6, a lower I7 with a small M9, a stronger Q DAC). This entry is
 open.
 
-Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q brought K to 1.018 on the schematic branch when this was closed (0.943 after the later centring on the extracted core, and 0.977 on commit dbb7d6a after the DAC and bank-switch changes, runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
+Closed at the locked corners: constant currents from IREF, M9 dropped, M6 at 0.25 um and the MOS capacitor across c_q brought K to 1.018 on the schematic branch when this was closed (0.943 after the later centring on the extracted core, and 0.977 on commit dbb7d6a after the DAC and bank-switch changes, and 0.970 with the plain bias block on commit 0160166, runs/spread.txt), and the trim finds a notch at tt, ss_cold, ff_hot and in every mismatch sample. The crossings of section 3 of the plan stay out of reach and are listed in signoff/pending.
 
 Output still settling 900 ns after the supply ramp
 --------------------------------------------------
@@ -334,7 +334,8 @@ Crossed corners out of reach, and ringing at QCODE 15
 The whole filter was run once at each crossing of the corners (``make
 crossings``, extracted core, runs/crossings.txt, last on commit 8801000). The
 temperature term of the gyrator is the largest single factor (f_s +14.7 % at
--40 C and -11.6 % at 85 C, ``make spread`` on commit dbb7d6a); at the locked
+-40 C and -11.6 % at 85 C, ``make spread`` on commit dbb7d6a, +14.8 % and
+-11.7 % on commit 0160166); at the locked
 corners the process and the passives cancel it, at the crossings they add to
 it. The trim found no code at four crossings and ended at 2.0 dB at ff, -40 C,
 1.98 V, low passives, where every span lies above 1253 MHz. At the two hot
@@ -537,5 +538,15 @@ without moving K needs a term in f_z that follows temperature the way the
 diode master's supply term did at the two corners, which the plan does not
 have yet.
 
-This is the first of the three attempts that the drift row gets again. The
-entry is open.
+This is the first of the three attempts that the drift row gets again.
+
+The second was a finer Q DAC, as a probe on the netlist of commit 0160166:
+the master at 17 unit fingers instead of 12 and one always-on base unit, so
+QCODE 0 to 15 give 1.2 to 18.8 uA in 1.18 uA steps. ``signoff sim
+signoff/nandu_notch.toml trim --corner tt,ss_cold,ff_hot --samples 0`` read
+37.7 / 40.2 / 32.5 dB (38.3 / 34.7 / 34.9 dB before), the depth at tt fell to
+44.4 dB against the 45 dB stretch row (59.1 dB before), and the drift bench
+at tt read 27.9 dB. The drift is set by the notch's supply term (0.164 MHz
+per mV), not by what the trim leaves, so the finer step was not kept.
+
+The entry is open.
