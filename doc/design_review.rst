@@ -411,8 +411,10 @@ Review of the revised plan, second round
        0.13 uA start-up pull-down on g10. On the schematic it starts from a
        200 ns ramp at every corner, g10 overshoots 30 / 10 / 37 % after a step,
        and M10R keeps 55 mV at ss_cold (runs/gyrator_master.txt). At the
-       widths the layout's straps need, the offset leaves M10R 47 mV clear. Not
-       taken, because of DR-33. Open.
+       widths the layout's straps need, one start-up device left M10R 47 mV
+       clear; three in series (0.11 uA) keep 56 mV with a 5.2 mV offset. The
+       schematic is kept on the branch i7-master-loop and the layout was not
+       drawn. Not taken, because of DR-33. Open.
    * - DR-33
      - A budget on I7 against VDD alone leaves it free to follow n3 between
        the corners.
@@ -443,7 +445,8 @@ Review of the revised plan, second round
        the COARSE code that each sample trims at. COARSE 1 samples null at 1.0
        to 3.1 uA and trim to QCODE 3, and COARSE 2 samples null at 2.0 uA or
        below and trim to QCODE 1 or 2 (runs/signoff_trim.txt), as DR-26
-       predicted. Six of the smallest windows give 5.9 uA, against the 16 uA
+       predicted. Within one COARSE code the samples still spread by about
+       2 uA. Six of the smallest windows give 5.9 uA, against the 16 uA
        corner spread, so a regrade of the Q DAC alone cannot meet the budget.
        A probe with a 1.18 uA step over 1.2 to 18.8 uA gave 37.7 / 40.2 /
        32.5 dB of rejection and 27.9 dB of drift (doc/failures.rst, 'A master
