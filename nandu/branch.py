@@ -105,6 +105,24 @@ def series_resonance(freq, impedance):
     return float(fs), float(rs)
 
 
+def set_codes(session, vdd, coarse, fcode, qcode=None):
+    """Drive the code sources vc0, vf0, vq0 and the like of a loaded deck; QCODE is left
+    as it is when qcode is None."""
+    values = {"c": (coarse, 2), "f": (fcode, 5)}
+    if qcode is not None:
+        values["q"] = (qcode, 4)
+    for group, (code, width) in values.items():
+        for k in range(width):
+            session.command(f"alter v{group}{k} dc={vdd * (code >> k & 1):g}")
+
+
+def resonance(session, start=600e6, stop=1800e6, points=1201):
+    """(f_s, R_s) of the branch deck loaded in session, at its present codes."""
+    session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
+    freq = np.real(session.vector("frequency"))
+    return series_resonance(freq, -1.0 / session.vector("i(vfilt)"))
+
+
 class Branch:
     """One ngspice session on the branch deck, for f_s and R_s at any codes."""
 
@@ -114,18 +132,12 @@ class Branch:
         self.codes = None
 
     def set_codes(self, coarse, fcode, qcode):
-        values = {"c": (coarse, 2), "f": (fcode, 5), "q": (qcode, 4)}
-        for group, (code, width) in values.items():
-            for k in range(width):
-                self.session.command(f"alter v{group}{k} dc={self.vdd * (code >> k & 1):g}")
+        set_codes(self.session, self.vdd, coarse, fcode, qcode)
         self.codes = (coarse, fcode, qcode)
 
     def resonance(self, codes, start=600e6, stop=1800e6, points=1201):
         self.set_codes(*codes)
-        self.session.command(f"ac lin {points} {start:.6g} {stop:.6g}")
-        freq = np.real(self.session.vector("frequency"))
-        current = -self.session.vector("i(vfilt)")
-        return series_resonance(freq, 1.0 / current)
+        return resonance(self.session, start, stop, points)
 
     def operating_point(self, names):
         """Values of @device[param] or v(node) expressions after an operating point."""

@@ -96,13 +96,15 @@ def model_of(text, name):
 def branch_figures(point, gyrator, text, hold_fdac):
     """Currents, supply terms, offset, margins and the branch resonance at one corner."""
     loss_hold.CHANGED["nandu_gyrator"] = gyrator
-    figures = {"currents": loss_hold.corner_currents(point)}
-    rows = loss_hold.supply_terms(point)
-    low, mid, high = rows
-    figures["i7_ppm"] = 1e6 * (high["i7"] - low["i7"]) / mid["i7"] / 20
-    figures["i6_ppm"] = 1e6 * (high["i6"] - low["i6"]) / mid["i6"] / 20
-    figures["fs_per_mv"] = (high["fs"] - low["fs"]) / 20e6
-    figures["fs"], figures["rs"] = mid["fs"], mid["rs"]
+    figures = {}
+    # The held-FDAC runs give only K, so they skip the currents and supply terms
+    if not hold_fdac:
+        figures["currents"] = loss_hold.corner_currents(point)
+        low, mid, high = loss_hold.supply_terms(point)
+        figures["i7_ppm"] = 1e6 * (high["i7"] - low["i7"]) / mid["i7"] / 20
+        figures["i6_ppm"] = 1e6 * (high["i6"] - low["i6"]) / mid["i6"] / 20
+        figures["fs_per_mv"] = (high["fs"] - low["fs"]) / 20e6
+        figures["fs"], figures["rs"] = mid["fs"], mid["rs"]
 
     deck = loss_hold.deck(point)
     if hold_fdac:
@@ -176,10 +178,7 @@ def notch_gains(point, gyrator, qcode):
     with spice.Session("\n".join(lines) + "\n.end\n", loss_hold.WORK / point.name, name="gain") as session:
         for coarse in range(4):
             for fcode in GAIN_FCODES:
-                bits = [coarse & 1, coarse >> 1 & 1, *(fcode >> bit & 1 for bit in range(5)),
-                        *(qcode >> bit & 1 for bit in range(4))]
-                for node, bit in zip(nodes, bits):
-                    session.command(f"alter v{node} dc={point.vdd * bit:g}")
+                branch.set_codes(session, point.vdd, coarse, fcode, qcode)
                 session.command("ac lin 801 800e6 1600e6")
                 freq = np.real(session.vector("frequency"))
                 gain = 20 * np.log10(np.abs(session.vector("out")) * 2)

@@ -59,19 +59,8 @@ def deck(point, ideal_iref=False, ideal_q=False):
     return text
 
 
-def set_codes(session, vdd, coarse, fcode, qcode=None):
-    values = {"c": (coarse, 2), "f": (fcode, 5)}
-    if qcode is not None:
-        values["q"] = (qcode, 4)
-    for group, (code, width) in values.items():
-        for k in range(width):
-            session.command(f"alter v{group}{k} dc={vdd * (code >> k & 1):g}")
-
-
-def resonance(session):
-    session.command("ac lin 1201 600e6 1800e6")
-    freq = np.real(session.vector("frequency"))
-    return branch.series_resonance(freq, -1.0 / session.vector("i(vfilt)"))
+set_codes = branch.set_codes
+resonance = branch.resonance
 
 
 def operating_point(session):
