@@ -30,7 +30,7 @@ Block diagram
                                         M5 master <- Vbias3 <- frequency DAC <- FCODE[4:0]
                                         M8 gate   <- Vbias4 <- Q DAC         <- QCODE[3:0]
 
-    IREF (10 uA) -> bias block -> 20 uA each to the input stage, gyrator, buffer and both DACs
+    IREF (10.5 uA) -> bias block -> 20 uA each to the input stage, gyrator, buffer and both DACs
 
 The input stage turns the RFIN voltage into a current into filt. The branch of
 c_n and the active inductor shorts filt at its series resonance, f_z =
@@ -60,7 +60,7 @@ Pins
      - To the mixer input, 1 kohm in parallel with 250 fF, DC-coupled
    * - IREF
      - input
-     - 10 uA into the pin, constant over temperature. The pin sits 0.44 to
+     - 10.5 uA into the pin, constant over temperature. The pin sits 0.44 to
        0.56 V below VDD
    * - COARSE[1:0]
      - input
@@ -87,7 +87,14 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Reference
-     - 10 uA into IREF from a source that can hold the pin 0.6 V below VDD
+     - 10.5 uA into IREF from a source that can hold the pin 0.6 V below VDD.
+       The recorded runs feed the pin from 10 uA in parallel with 1 Mohm, both
+       from VDD. Every row was run at this one current only, and a current 5 %
+       low (10 uA into the pin) fails the rejection row at ff_hot and the
+       tuning rows at tt
+   * - Code pins
+     - Static levels at VSS or VDD. The recorded runs drive every code pin
+       from an ideal voltage source
    * - Source and load
      - 50 ohm source; 1 kohm in parallel with 250 fF at OUT
    * - Corners judged
@@ -378,7 +385,7 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - 59.09
      - not judged
      - not judged
-     - extracted core, other blocks schematic
+     - extracted core, other blocks schematic, code pins from ideal sources
      - met (stretch)
    * - noise_stretch
      - at most 10 dB
@@ -399,7 +406,7 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - 43.93
      - not judged
      - not judged
-     - extracted core, other blocks schematic
+     - extracted core, other blocks schematic, code pins from ideal sources
      - met
    * - headroom_margin
      - at least 50 mV
@@ -420,7 +427,7 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - 43.93
      - 32.31
      - 39.37
-     - extracted core, other blocks schematic
+     - extracted core, other blocks schematic, code pins from ideal sources
      - met
    * - servo_pm
      - at least 45 deg
@@ -602,8 +609,8 @@ under ``runs/``, and names the commit of its run.
 .. figure:: levels.png
 
    Image tone below channel tone with two equal tones at 947 and 1089 MHz
-   against the level of each tone, tt, after trim, extracted core
-   (``runs/levels.txt``, ``make levels``). The image current detunes the
+   against the level of each tone, tt, after trim, extracted core, code pins
+   from ideal sources (``runs/levels.txt``, ``make levels``). The image current detunes the
    gyrator, so the ratio falls with the level.
 
 .. figure:: drift.png

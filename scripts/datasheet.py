@@ -14,6 +14,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 DIGITS = {"dB": 2, "dBm": 1, "MHz": 2, "mW": 1, "deg": 0, "mV": 0, "uA": 2}
 SOURCES = {"nandu_notch": "extracted core, other blocks schematic", "nandu_core": "extracted core alone"}
 MODEL_ROWS = {"model_agreement": "model against the extracted core"}
+# Rows whose figures move with the drive of the code pins, which is ideal in every recorded run
+IDEAL_CODE_ROWS = ("depth_stretch", "function_small_tt", "function_small")
 BEGIN = re.compile(r"^\.\. generated (\w+) begin$")
 
 
@@ -108,6 +110,8 @@ def results(config, open_rows, samples=False):
                      "met" if inside(row, float(item["value"])) else "missed"] for item in mine]
             continue
         source = MODEL_ROWS.get(row["name"], SOURCES[config])
+        if row["name"] in IDEAL_CODE_ROWS:
+            source += ", code pins from ideal sources"
         key = f"{config}:spec:{row['name']}"
         cells = [name, limit_text(row) + (f" {unit}" if unit else "")]
         for corner in CORNERS:

@@ -14,7 +14,7 @@ RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffe
                                     M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
                                     M8 gate    <- Vbias4 = replica of n1 + Vgs8, less the sink of nandu_qdac <- QCODE[3:0]
 
-IREF (10 uA) -> nandu_bias: IREF mirror -> 20 uA each to the input stage, gyrator, buffer and both DACs
+IREF (10.5 uA) -> nandu_bias: IREF mirror -> 20 uA each to the input stage, gyrator, buffer and both DACs
 ```
 
 The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice`). The whole filter with bias, DACs and buffer is `spice/nandu_notch.spice`. Every leaf cell is an xschem schematic under `xschem/`, with the reason for each device size written beside it.
@@ -26,12 +26,12 @@ The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | RFIN | input | From the LNA through 50 ohm, AC-coupled inside |
 | OUT | output | To the mixer input (1 kohm in parallel with 250 fF), DC-coupled |
-| IREF | input | 10 uA into the pin, constant over temperature. The pin sits 0.44 to 0.56 V below VDD at every supply |
+| IREF | input | 10.5 uA into the pin, constant over temperature (the recorded runs use 10 uA in parallel with 1 Mohm from VDD). The pin sits 0.44 to 0.56 V below VDD at every supply. Every row was run at this one current only, and 10 uA into the pin (5 % low) fails the rejection row at ff_hot and the tuning rows at tt |
 | COARSE[1:0] | input | Notch capacitor bank, 0 gives the highest span |
 | FCODE[4:0] | input | Frequency DAC, 0 gives the lowest notch |
 | QCODE[3:0] | input | Q trim, 15 gives the highest Q |
 
-Codes are static CMOS levels. There is no logic, clock or enable.
+Codes are static CMOS levels. Every recorded run drives the code pins from ideal voltage sources. There is no logic, clock or enable.
 
 ## Results
 
