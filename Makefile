@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply loss-hold gyrator-master record datasheet plots test clean
+.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply loss-hold gyrator-master temperature-law record datasheet plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -136,6 +136,11 @@ gyrator-master: netlists
 	$(PYTHON) scripts/gyrator_master.py -j $(JOBS) --output runs/gyrator_master.txt
 	$(PYTHON) scripts/loss_hold.py -j $(JOBS) --samples --work build/loss_hold_loop \
 		--cell nandu_gyrator $(LOOP_GYRATOR) --output runs/loss_hold_loop.txt
+
+# f_s of the series branch against probe temperature laws of the gyrator's bias, with
+# the diode master and the master loop, recorded for the temperature ends at tt
+temperature-law: netlists
+	$(PYTHON) scripts/temperature_law.py -j $(JOBS)
 
 # The figures and curves of the last sign-off run (make test), recorded under runs/
 # with the commit they came from; the datasheet tables and plots are made from them
