@@ -464,3 +464,22 @@ Review of the revised plan, second round
      - the fit's printed run count (11 at every corner and sample); the CI
        time before and after in the README (23 min 41 s for commit add2b71).
        Closed.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-36
+     - Typical devices at -40 and 85 C: no code reaches 1089 MHz.
+     - high
+     - A bias share rising with temperature, with the I7 loop.
+     - rejection_temp_ends; runs/temperature_law.txt. Open after three
+       attempts.

@@ -550,3 +550,65 @@ at tt read 27.9 dB. The drift is set by the notch's supply term (0.164 MHz
 per mV), not by what the trim leaves, so the finer step was not kept.
 
 The entry is open.
+
+The notch follows temperature at typical process
+------------------------------------------------
+With typical devices at 1.8 V the trim finds no code at -40 C or at 85 C
+(row rejection_temp_ends). On the model map the notches 10 dB deep reach only
+1131.8 to 1328.1 MHz at -40 C and 959.9 to 1037.0 MHz at 85 C (``signoff sim
+signoff/nandu_notch.toml trim`` and ``map --corner tt --at temp=-40,85`` on
+commit 4832769). At fixed codes f_s moves +14.8 % at -40 C and -11.7 % at
+85 C. The gyrator and the FDAC take constant currents from IREF, so gm6 and
+gm7 follow the carrier mobility. At the locked corners the slow devices, high
+passives and low supply of ss_cold cancel the cold term, and the fast ones
+cancel the hot term at ff_hot (K = 0.97), so no bench ran typical devices at
+either end.
+
+``make temperature-law`` (runs/temperature_law.txt, commit a7200f9) adds
+ideal probe currents to IB_GYR and IB_FDAC on the schematic series branch to
+find the law the bias needs. f_s follows the gyrator's current as about
+I^0.43 and the FDAC's as I^0.22 at every temperature. A share of the 20 uA outputs that
+rises as T / 300 K and is zero at 27 C (beta = 0.5) brings the ends to +6.0 %
+and -6.3 %, but it moves ss_cold to -6.6 % and ff_hot to +4.1 % (K = 1.115),
+because the cold and hot terms no longer cancel the process and passive
+terms there. The same share taken as a PTAT current over a res_high_po
+resistor, blended with IREF, also carries the resistor corner and is worse
+(K = 1.102 already at beta = 0.3).
+
+Three attempts were run on the whole filter with the extracted core, each on
+a copy of commit 85f7bc2 whose bias netlist carried the probe currents (ideal
+sources, so they bound what a circuit with the same law can do) and whose
+FDAC had 100 base units over an 18-unit master instead of 130 over 23, which
+widens each span from about 48 to 60 MHz:
+
+1. beta = 0.35. Trim: 34.5 dB at -40 C, 13.2 dB at 85 C (notch no higher
+   than 1078.8 MHz, COARSE 0, FCODE 30, QCODE 1); tt, ss_cold and ff_hot
+   43.5 / 36.7 / 36.9 dB. Tune: tt 996.9 to 1134.2 MHz with a 5.8 MHz gap
+   (trimmed at QCODE 2, where COARSE 0 has no notch), ss_cold 946.7 to
+   1124.0 MHz with a 16.0 MHz gap.
+2. beta = 0.5. Trim: 36.3 dB at -40 C and 42.3 dB at 85 C, so the row is
+   met, but ff_hot trims at COARSE 2 with a 14.12 dB noise figure against
+   the 14 dB row, and the tune map at ss_cold reaches 922.4 to 1096.3 MHz
+   (gap 43.7 MHz).
+3. beta = 0.3 below 27 C and 0.45 above. Trim: 38.5 dB at -40 C, 22.9 dB at
+   85 C (1086.9 MHz, 24.4 dB deep at COARSE 0, FCODE 30); ff_hot at COARSE 2
+   with 14.14 dB; the tune map at ss_cold 954.7 to 1133.2 MHz.
+
+In every attempt the 947 MHz gain at -40 C was 1.90 to 1.96 dB, because that
+trim lands on COARSE 3. The ends conflict with the locked corners as long as
+the diode master's supply term sits in f_z, because ss_cold lies 0.881 times
+the cold shift from tt and ff_hot 1.111 times the hot shift
+(runs/temperature_law.txt). At the cold end, 30 dB at -40 C needs the cold
+shift below +10.4 % (the lowest notch at -40 C lies at 986.1 MHz in 27 C's
+frequencies), while tuning_high at ss_cold (its map tops out at 1161.1 MHz
+in the same terms) needs it above +11.5 %. At the hot end, 85 C needed
+beta = 0.5 (a hot shift of -6.3 %), which puts ff_hot 4.1 % above tt, where
+the trim moves to COARSE 2 and the noise figure passes 14 dB.
+
+With the I7 master loop of the entry above the branch puts ss_cold at -2.1 %
+and ff_hot at +1.5 % with the same beta = 0.5 (K = 1.036), and the five points
+(tt, both ends, ss_cold, ff_hot) within 1.157 of each other, against 1.300
+now. That needs the loop drawn in the core and a bias share that rises with
+temperature and stays zero at 27 C at every resistor corner (a PTAT current
+less a share of a bandgap current, both over one resistor), which the plan
+does not have. The row stands in signoff/pending. This entry is open.

@@ -37,7 +37,7 @@ Codes are static CMOS levels. Every recorded run drives the code pins from ideal
 
 The datasheet, `doc/datasheet.rst`, holds every figure at tt, ss_cold and ff_hot and over the ten mismatch samples, the trim codes, the curves, the spread over corners and crossings, and every open item with its best figure. Its tables are written by `make datasheet` from the records of one sign-off run and name that run.
 
-In the clean-clone CI runs of commits d44d45b and 4a46ede, whose figures are the same to the last digit, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak and drift; `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
+In the clean-clone CI runs of commits d44d45b and 4a46ede, whose figures are the same to the last digit, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak, drift and rejection_temp_ends (typical devices at -40 and 85 C); `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
 
 The bias block is a mirror of the IREF pin with one PMOS master and five cascoded 20 uA outputs: 26 transistors, where the block had 53 and a resistor with its constant-gm generator, and 112.4 uA drawn from VDD at tt instead of 123.3 uA (`runs/bias_plain.txt`, which also holds its sizing table).
 
@@ -52,7 +52,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 | `make layout` | Draws the core in Magic (`build/layout/nandu_core.gds`) and writes its schematic netlist |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner), `make loss-hold` (I7 and I6 over the corners and against VDD, the R_s map at COARSE 0 and 3 and FCODE 0 and 31, and the Q current that nulls R_s with its 30 dB window, on the schematic series branch at the recorded trim codes), `make gyrator-master` (the I7 master loop that was tried against the diode master, with the same loss tables). Their results are written under `runs/`.
+Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner), `make loss-hold` (I7 and I6 over the corners and against VDD, the R_s map at COARSE 0 and 3 and FCODE 0 and 31, and the Q current that nulls R_s with its 30 dB window, on the schematic series branch at the recorded trim codes), `make gyrator-master` (the I7 master loop that was tried against the diode master, with the same loss tables), `make temperature-law` (f_s of the series branch at the tt trim codes at both temperature ends and the locked corners, with probe currents that rise with temperature added to the gyrator's and the FDAC's bias, for the diode master and the loop). Their results are written under `runs/`.
 
 The datasheet is refreshed in three steps after `make test`: `make record` copies the figures and curves of that sign-off run to `runs/` with its commit, `make datasheet` rewrites the datasheet's tables from them, and `make plots` (needs matplotlib, and the klayout module for the layout picture) redraws its curves under `doc/`.
 
