@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 T {nandu_qdac} -160 -260 0 0 0.6 0.6 {}
-T {binary current sink from Vbias4: each LSB pulls n4 about 17 mV further below n1} -160 -200 0 0 0.25 0.25 {}
+T {binary current sink from Vbias4: each LSB pulls n4 about 12 mV further below n1} -160 -200 0 0 0.25 0.25 {}
+T {MNM takes 20 uA on 16 unit fingers (1 x 1 um, as mult): a 1.25 uA LSB and 18.75 uA at QCODE 15.
+About 21 uA undamps the gyrator at tt and 85 C; ss_cold nulls its loss near 16 uA.
+Every finger's source sits on its own unit switch, so each sees the same drop.} -160 -170 0 0 0.25 0.25 {}
 C {ipin.sym} -100 -60 0 0 {name=p2 lab=IB}
 C {iopin.sym} -100 100 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -100 200 0 1 {name=p1 lab=VSS}
 C {opin.sym} 900 -100 0 0 {name=p7 lab=IOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNM
-W=1 L=1 nf=1 mult=12
+W=1 L=1 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -21,14 +24,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VSS}
-T {master, 20 uA in: 12 unit fingers (1 x 1 um, as mult) give a 1.7 uA LSB} 40 10 0 0 0.2 0.2 {}
+T {master, 20 uA on 16 fingers} 40 10 0 0 0.2 0.2 {}
 N -100 -60 -20 -60 {lab=IB}
 N -20 -60 -20 0 {lab=IB}
 N -20 -60 20 -60 {lab=IB}
 N 20 -60 20 -30 {lab=IB}
 N 20 30 20 70 {lab=sm}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSM
-W=1 L=0.15 nf=1 mult=12
+W=1 L=0.15 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,7 +41,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 100 0 1 {name=l2 lab=VSS}
-T {always-on copy of the unit switches, one per master finger} 40 110 0 0 0.2 0.2 {}
+T {always-on switch copies} 40 110 0 0 0.2 0.2 {}
 N -100 100 -20 100 {lab=VDD}
 N 20 130 20 200 {lab=VSS}
 N -100 200 20 200 {lab=VSS}
@@ -69,7 +72,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 0 0 1 {name=l3 lab=VSS}
-T {LSB, one unit finger, 1.7 uA} 240 10 0 0 0.2 0.2 {}
+T {LSB, one unit finger, 1.25 uA} 240 10 0 0 0.2 0.2 {}
 N 220 -30 220 -100 {lab=IOUT}
 N 220 30 220 70 {lab=s0}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MS0
@@ -83,7 +86,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-T {source switch, one unit switch per finger, so every finger sees the same drop} 240 110 0 0 0.2 0.2 {}
+T {unit source switch} 240 110 0 0 0.2 0.2 {}
 C {ipin.sym} 140 100 0 0 {name=p3 lab=QCODE0}
 N 140 100 180 100 {lab=QCODE0}
 N 220 130 220 200 {lab=VSS}
