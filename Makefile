@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply loss-hold gyrator-master temperature-law record datasheet plots test clean
+.PHONY: all netlists model map layout layout-png trim headroom spread crossings fz-compare drift tmax levels bias-supply loss-hold gyrator-master temperature-law q-reach record datasheet plots test clean
 # xschem runs started together can fail, so netlists are made one at a time
 .NOTPARALLEL:
 # A failed netlist run must not leave a target that looks up to date
@@ -141,6 +141,10 @@ gyrator-master: netlists
 # the diode master and the master loop, recorded for the temperature ends at tt
 temperature-law: netlists
 	$(PYTHON) scripts/temperature_law.py -j $(JOBS)
+
+# R_s and M7's margin against an ideal Q current at the corners and the hot crossings
+q-reach: netlists
+	$(PYTHON) scripts/q_reach.py -j $(JOBS)
 
 # The figures and curves of the last sign-off run (make test), recorded under runs/
 # with the commit they came from; the datasheet tables and plots are made from them

@@ -801,17 +801,19 @@ From signoff/pending, which CI prints.
      - 28.5 dB at tt with VDD 10 mV high after three recorded attempts: the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
    * - nandu_notch:spec:rejection_temp_ends
      - no code reaches the image at typical devices after three recorded attempts: on the model map the lowest notch 10 dB deep lies at 1131.8 MHz at -40 C and the highest at 1037.0 MHz at 85 C, so the trim finds no candidate (at fixed codes f_s moves +14.8 % and -11.7 %); probe currents that rise with temperature (ideal, with a wider FDAC) met the row at beta 0.5 (36.3 and 42.3 dB) but moved ss_cold and ff_hot apart (K 0.97 to 1.12): the ss_cold tune map fell to 922 to 1096 MHz and the ff_hot noise figure rose to 14.12 dB; at -40 C 30 dB needs a cold shift below +10.4 % while tuning_high at ss_cold needs one above +11.5 %, so with the diode master no law holds both (runs/temperature_law.txt, doc/failures.rst)
-   * - nandu_notch:spec:stability_tt_hot
-     - OUT still swings 20.2 to 32.6 mV peak-to-peak 1.9 to 2 us after the supply ramp at QCODE 15 with typical devices at 1.8 V and 85 C (COARSE 0 and 3, FCODE 0 and 31), as much as in the 0.1 us before: a sustained oscillation, so osc_mv is withheld (signoff sim ramp --corner tt on commit 3cd3b7e)
    * - crossing_ss_hot_lowv_high
-     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit 0160166); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 45 mV p-p 1.9 us after the supply ramp; the bias block's ncas source MPN sits 134 mV into triode (make crossings on commits 39fff4e and 0160166, the same figures)
+     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit 0160166); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 16.3 mV p-p 1.9 us after the supply ramp (45 mV with the 25.6 uA Q DAC before commit 4bfbaa7); the bias block's ncas source MPN sits 134 mV into triode (make crossings on commit 4bfbaa7; the trim and headroom figures as on 39fff4e and 0160166)
    * - crossing_ff_cold_highv_low
-     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e and 0160166, the same figures; on commit 8801000 the lowest span reached only down to 1254 MHz)
+     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures; on commit 8801000 the lowest span reached only down to 1254 MHz)
    * - crossing_ss_cold_lowv_low
-     - ss, -40 C, 1.62 V, low passives: f_s 14.9 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e and 0160166, the same figures)
+     - ss, -40 C, 1.62 V, low passives: f_s 14.9 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures)
    * - crossing_ff_hot_highv_high
-     - ff, 85 C, 1.98 V, high passives: f_s 13.9 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 31 mV p-p 1.9 us after the supply ramp; the least gyrator Vds - Vdsat is -11 mV (make crossings on commits 39fff4e and 0160166, the same figures)
+     - ff, 85 C, 1.98 V, high passives: f_s 13.9 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the least gyrator Vds - Vdsat is -11 mV; at QCODE 15 the supply ramp settles since the Q DAC's full scale is 18.75 uA (31 mV p-p before) (make crossings on commit 4bfbaa7; the trim and headroom figures as on 39fff4e and 0160166)
    * - crossing_ff_hot_lowv_low
-     - ff, 85 C, 1.62 V, low passives: f_s 6.4 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commits 39fff4e and 0160166, the same figures)
+     - ff, 85 C, 1.62 V, low passives: f_s 6.4 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures)
+   * - crossing_tt_hot_highv
+     - tt, 85 C, 1.98 V, nominal passives: at QCODE 15 the output still swings 5.6 mV p-p after the supply ramp at COARSE 0 FCODE 0 (the other three code ends settle); the branch's R_s there reaches -94.9 ohm at the 18.75 uA full scale, where the mode grows (signoff sim ramp --corner tt --at temp=85 --at vdd=1.98 on commit 4bfbaa7, runs/q_reach.txt)
+   * - crossing_ss_hot_highv_high
+     - ss, 85 C, 1.98 V, high passives: at QCODE 15 the output swings 40 to 50 mV p-p after the supply ramp at all four code ends; the branch sits at -46.4 ohm with no Q current and reaches -95 ohm near 13.6 uA, while ss_cold needs about 15.7 uA to null its loss, so no fixed Q full scale holds both (signoff sim ramp --corner ss_cold --at temp=85 --at vdd=1.98 on commit 4bfbaa7, runs/q_reach.txt)
 
 .. generated open end

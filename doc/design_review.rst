@@ -483,3 +483,8 @@ Later findings
      - A bias share rising with temperature, with the I7 loop.
      - rejection_temp_ends; runs/temperature_law.txt. Open after three
        attempts.
+   * - DR-37
+     - Typical devices at 85 C: QCODE 15 undamps the gyrator.
+     - high
+     - Q DAC full scale 18.75 uA, between the ss_cold null and the hot limit.
+     - stability_tt_hot; runs/q_reach.txt. Closed at tt; hot crossings open.

@@ -612,3 +612,47 @@ now. That needs the loop drawn in the core and a bias share that rises with
 temperature and stays zero at 27 C at every resistor corner (a PTAT current
 less a share of a bandgap current, both over one resistor), which the plan
 does not have. The row stands in signoff/pending. This entry is open.
+
+The gyrator rang at QCODE 15 with typical devices at 85 C
+---------------------------------------------------------
+After the 200 ns supply ramp at QCODE 15, OUT kept swinging 32.6, 29.8, 20.7
+and 20.2 mV peak-to-peak at tt, 1.8 V and 85 C (COARSE 0 FCODE 0, COARSE 0
+FCODE 31, COARSE 3 FCODE 0, COARSE 3 FCODE 31), as much as in the window
+before (row stability_tt_hot, ``signoff sim signoff/nandu_notch.toml ramp
+--corner tt`` on commit 3cd3b7e). The ramp bench ran at tt only at 27 C,
+where the same codes settle to 5 nV.
+
+Each Q DAC step pulls Vbias4, and with it n4, down by the same voltage at
+every corner, but the loss it removes grows as M7's drain nears triode, and
+M7's margin with no Q current follows its threshold: 522 mV at ss_cold,
+423 mV at tt, 372 mV at tt and 85 C. On the schematic series branch at
+COARSE 0 FCODE 0, the old full scale of 25.6 uA moved R_s by 38.8 ohm at
+ss_cold, 89.4 ohm at tt, 111.3 ohm at ff_hot and 131.0 ohm at tt and 85 C
+(-8.5 to -139.6 ohm there; ``make q-reach``, runs/q_reach.txt). The full
+scale had been sized by the ss_cold need, and nothing bounded it by what the
+hot corners tolerate. The same ramp with QCODE as a parameter, on a copy of
+the bench, settled at tt and 85 C at every code end up to QCODE 11
+(18.8 uA). QCODE 12 (20.5 uA) still decayed at COARSE 0 FCODE 0, by a factor
+of 0.45 every 100 ns, and QCODE 13 (22.2 uA) swung 16.8 mV there.
+
+Fix: the Q DAC's master has 16 unit fingers instead of 12, so the LSB is
+1.25 uA and QCODE 15 sinks 18.75 uA. The whole configuration on that change
+(commit 4bfbaa7) meets stability_tt_hot at 7 nV and keeps every row that
+held before. The trims moved to QCODE 4 / 13 / 12 at tt / ss_cold / ff_hot,
+with 38.9 / 37.9 / 34.8 dB of rejection. ss_cold nulls its loss at 16.25 uA,
+which leaves 15 % of full scale above it.
+
+The crossing with fast devices, high passives, 1.98 V and 85 C, which swung
+31 mV, now settles (``make crossings`` on commit 4bfbaa7, runs/crossings.txt).
+Left open: the same ramp at QCODE 15 still swings 5.6 mV at tt, 1.98 V,
+85 C (COARSE 0 FCODE 0), 16.3 and 8.9 mV with slow devices and high passives
+at 1.62 V and 85 C (COARSE 0, 45 mV before), and 40 to 50 mV at 1.98 V and
+85 C (``signoff sim ... ramp --corner tt`` and ``--corner ss_cold`` with
+``--at temp=85`` and ``--at vdd=1.98`` on commit 4bfbaa7). Across
+these runs the mode grows once R_s at COARSE 0 FCODE 0 falls below about
+-95 ohm on the branch (runs/q_reach.txt). With slow devices, high passives,
+1.98 V and 85 C the branch sits at -46.4 ohm with no Q current and reaches
+-95 ohm near 13.6 uA, while ss_cold needs about 15.7 uA to null its loss, so
+no fixed full scale covers both. That needs a Q current whose full scale
+follows temperature, supply and the MIM corner, which the plan does not
+have. The crossings stay in signoff/pending.

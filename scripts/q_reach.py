@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Q current reach over temperature and the passives"""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nandu import branch, spice  # noqa: E402
+
+WORK = ROOT / "build" / "q_reach"
+OUTPUT = ROOT / "runs" / "q_reach.txt"
+CELLS = ("nandu_bias", "nandu_fdac", "nandu_qdac", "nandu_bank", "nandu_gyrator")
+CODES = ((0, 0), (3, 0))
+CURRENTS_UA = (0.0, 5.0, 10.0, 15.0, 18.75, 21.0, 25.6)
+MAX_JOBS = 8
+M7 = "@m.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt"
+
+TT = branch.CORNERS[0]
+POINTS = (TT, replace(TT, name="tt_85c", temp=85.0), replace(TT, name="tt_85c_1.98v", temp=85.0, vdd=1.98),
+          branch.CORNERS[1], branch.CORNERS[2], branch.CROSSINGS[0],
+          branch.Point("ss_hot_highv_high", "ss", "high", 1.98, 85.0))
+
+
+def deck(point, coarse, fcode):
+    """The schematic series branch with an ideal sink in place of the Q DAC."""
+    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SystemExit(f"no netlist {', '.join(missing)}; run make netlists")
+    text = branch.branch_deck(branch.header(point, os.environ["PDK_ROOT"]), paths, point.vdd, (coarse, fcode, 0))
+    qdac = next(line for line in text.splitlines() if line.startswith("xqdac "))
+    return text.replace(qdac, "iq vbias4 0 dc 0")
+
+
+def sweep(task):
+    """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair."""
+    point, coarse, fcode = task
+    os.environ["OMP_NUM_THREADS"] = "1"
+    names = [f"{M7}[vds]", f"{M7}[vdsat]"]
+    rows = []
+    with spice.Session(deck(point, coarse, fcode), WORK / f"{point.name}_{coarse}_{fcode}", name="reach") as session:
+        for current in CURRENTS_UA:
+            session.command(f"alter iq dc={current * 1e-6:g}")
+            session.command("op")
+            found = spice.values(session.command("print " + " ".join(names)), names=names)
+            rows.append((current, abs(found[names[0]]) - abs(found[names[1]]), branch.resonance(session)[1]))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="R_s and M7's margin against the Q current")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help=f"worker processes, at most {MAX_JOBS}")
+    arguments = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+
+    # Sweep every point and code pair
+    tasks = [(point, coarse, fcode) for point in POINTS for coarse, fcode in CODES]
+    print(f"{len(tasks)} sweeps on {min(arguments.jobs, MAX_JOBS)} workers", flush=True)
+    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, MAX_JOBS))) as pool:
+        results = dict(zip(tasks, pool.map(sweep, tasks)))
+
+    # Write the table
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    lines = [f"# Written by scripts/q_reach.py on commit {commit}: R_s of the schematic series branch (ohm) and",
+             "# M7's Vds - Vdsat (mV) with an ideal sink of the given current in place of the Q DAC, QCODE",
+             "# bits low, FCODE 0. The Q DAC's full scale is 18.75 uA; it was 25.6 uA before commit 4bfbaa7.",
+             f"{'point':18s} {'coarse':>6s} " + " ".join(f"{f'{current:g} uA':>14s}" for current in CURRENTS_UA)
+             + f" {'reach_ohm':>9s}"]
+    for point in POINTS:
+        for coarse, fcode in CODES:
+            rows = results[point, coarse, fcode]
+            cells = " ".join(f"{rs:+7.1f} {1000 * margin:5.0f}" + " " for _, margin, rs in rows)
+            lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f}")
+    OUTPUT.parent.mkdir(exist_ok=True)
+    OUTPUT.write_text("\n".join(lines) + "\n")
+    print(OUTPUT.read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
