@@ -635,7 +635,7 @@ commit it names, which carries the plain bias block.
 
 .. generated spread begin
 
-From runs/spread.txt, written by make spread from the netlists of commit 0160166, at COARSE 1, FCODE 8, QCODE 3 (chosen by signoff sim trim --corner tt --samples 0). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
+From runs/spread.txt, written by make spread from the netlists of commit 368fa3a, at COARSE 1, FCODE 8, QCODE 4 (chosen by signoff sim trim --corner tt --samples 0). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
 
 .. list-table::
    :header-rows: 1
@@ -652,113 +652,113 @@ From runs/spread.txt, written by make spread from the netlists of commit 0160166
      - nom
      - 1.80
      - 27
-     - 1255.34
+     - 1255.51
      - +0.00
    * - ss_cold
      - ss
      - high
      - 1.62
      - -40
-     - 1269.20
-     - +1.10
+     - 1269.14
+     - +1.09
    * - ff_hot
      - ff
      - low
      - 1.98
      - 85
-     - 1230.73
-     - -1.96
+     - 1230.66
+     - -1.98
    * - ss
      - ss
      - nom
      - 1.80
      - 27
-     - 1222.81
-     - -2.59
+     - 1222.58
+     - -2.62
    * - ff
      - ff
      - nom
      - 1.80
      - 27
-     - 1289.63
-     - +2.73
+     - 1289.56
+     - +2.71
    * - cold
      - tt
      - nom
      - 1.80
      - -40
-     - 1440.93
-     - +14.78
+     - 1440.89
+     - +14.77
    * - hot
      - tt
      - nom
      - 1.80
      - 85
-     - 1108.21
-     - -11.72
+     - 1108.15
+     - -11.74
    * - passives_high
      - tt
      - high
      - 1.80
      - 27
-     - 1183.77
-     - -5.70
+     - 1183.71
+     - -5.72
    * - passives_low
      - tt
      - low
      - 1.80
      - 27
-     - 1335.63
-     - +6.40
+     - 1335.35
+     - +6.36
    * - vdd_1.62
      - tt
      - nom
      - 1.62
      - 27
-     - 1218.43
-     - -2.94
+     - 1218.14
+     - -2.98
    * - vdd_1.98
      - tt
      - nom
      - 1.98
      - 27
-     - 1287.98
-     - +2.60
+     - 1287.70
+     - +2.56
    * - ss_hot_lowv_high
      - ss
      - high
      - 1.62
      - 85
-     - 992.95
-     - -20.90
+     - 992.90
+     - -20.92
    * - ff_cold_highv_low
      - ff
      - low
      - 1.98
      - -40
-     - 1634.67
-     - +30.22
+     - 1634.72
+     - +30.20
    * - ff_hot_lowv_low
      - ff
      - low
      - 1.62
      - 85
-     - 1175.03
-     - -6.40
+     - 1174.95
+     - -6.42
    * - ss_cold_lowv_low
      - ss
      - low
      - 1.62
      - -40
-     - 1442.82
-     - +14.93
+     - 1442.78
+     - +14.92
    * - ff_hot_highv_high
      - ff
      - high
      - 1.98
      - 85
-     - 1080.71
-     - -13.91
+     - 1080.66
+     - -13.93
 
 K = f_s(ff_hot) / f_s(ss_cold) = 0.9697.
 
