@@ -2,8 +2,10 @@
 
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,3 +31,31 @@ def bench_files(bench: str, corner: str, into: Path, schematic: bool = False, jo
     for name in ("header.spice", "cells.spice"):
         shutil.copy(run / name, into / name)
     return into, result.stdout
+
+
+def head_commit() -> str:
+    """The short hash of the checked-out commit, for the header of a record."""
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def cell_netlists(cells):
+    """Paths of the netlists that make netlists writes for cells; a missing one raises SystemExit."""
+    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SystemExit(f"no netlist {', '.join(missing)}; run make netlists")
+    return paths
+
+
+def _single_thread():
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def run_parallel(function, tasks, jobs: int, limit: int = 8):
+    """[function(task) for task in tasks], in up to jobs worker processes (at most limit),
+    each one ngspice thread."""
+    workers = max(1, min(jobs, limit))
+    print(f"{len(tasks)} runs on {workers} workers", flush=True)
+    with ProcessPoolExecutor(max_workers=workers, initializer=_single_thread) as pool:
+        return list(pool.map(function, tasks))

@@ -3,23 +3,20 @@
 
 import argparse
 import os
-import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nandu import branch, spice  # noqa: E402
+from nandu import branch, simfiles, spice  # noqa: E402
 
 WORK = ROOT / "build" / "q_reach"
 OUTPUT = ROOT / "runs" / "q_reach.txt"
 CELLS = ("nandu_bias", "nandu_fdac", "nandu_qdac", "nandu_bank", "nandu_gyrator")
 CODES = ((0, 0), (3, 0))
 CURRENTS_UA = (0.0, 5.0, 10.0, 15.0, 18.75, 21.0, 25.6)
-MAX_JOBS = 8
 M7 = "@m.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt"
 
 TT = branch.CORNERS[0]
@@ -30,10 +27,7 @@ POINTS = (TT, replace(TT, name="tt_85c", temp=85.0), replace(TT, name="tt_85c_1.
 
 def deck(point, coarse, fcode):
     """The schematic series branch with an ideal sink in place of the Q DAC."""
-    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise SystemExit(f"no netlist {', '.join(missing)}; run make netlists")
+    paths = simfiles.cell_netlists(CELLS)
     text = branch.branch_deck(branch.header(point, os.environ["PDK_ROOT"]), paths, point.vdd, (coarse, fcode, 0))
     qdac = next(line for line in text.splitlines() if line.startswith("xqdac "))
     return text.replace(qdac, "iq vbias4 0 dc 0")
@@ -42,7 +36,6 @@ def deck(point, coarse, fcode):
 def sweep(task):
     """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair."""
     point, coarse, fcode = task
-    os.environ["OMP_NUM_THREADS"] = "1"
     names = [f"{M7}[vds]", f"{M7}[vdsat]"]
     rows = []
     with spice.Session(deck(point, coarse, fcode), WORK / f"{point.name}_{coarse}_{fcode}", name="reach") as session:
@@ -56,21 +49,17 @@ def sweep(task):
 
 def main():
     parser = argparse.ArgumentParser(description="R_s and M7's margin against the Q current")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help=f"worker processes, at most {MAX_JOBS}")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="worker processes, at most 8")
     arguments = parser.parse_args()
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT is not set")
 
     # Sweep every point and code pair
     tasks = [(point, coarse, fcode) for point in POINTS for coarse, fcode in CODES]
-    print(f"{len(tasks)} sweeps on {min(arguments.jobs, MAX_JOBS)} workers", flush=True)
-    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, MAX_JOBS))) as pool:
-        results = dict(zip(tasks, pool.map(sweep, tasks)))
+    results = dict(zip(tasks, simfiles.run_parallel(sweep, tasks, arguments.jobs)))
 
     # Write the table
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    lines = [f"# Written by scripts/q_reach.py on commit {commit}: R_s of the schematic series branch (ohm) and",
+    lines = [f"# Written by scripts/q_reach.py on commit {simfiles.head_commit()}: R_s of the schematic series branch (ohm) and",
              "# M7's Vds - Vdsat (mV) with an ideal sink of the given current in place of the Q DAC, QCODE",
              "# bits low, FCODE 0. The Q DAC's full scale is 18.75 uA; it was 25.6 uA before commit 4bfbaa7.",
              f"{'point':18s} {'coarse':>6s} " + " ".join(f"{f'{current:g} uA':>14s}" for current in CURRENTS_UA)

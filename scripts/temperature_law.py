@@ -3,9 +3,7 @@
 
 import argparse
 import os
-import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,13 +12,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gyrator_master  # noqa: E402
-from nandu import branch, spice  # noqa: E402
+from nandu import branch, simfiles, spice  # noqa: E402
 
 WORK = ROOT / "build" / "temperature_law"
 OUTPUT = ROOT / "runs" / "temperature_law.txt"
 CELLS = ("nandu_bias", "nandu_fdac", "nandu_qdac", "nandu_bank", "nandu_gyrator")
 CODES = (1, 8, 3)
-MAX_JOBS = 8
 
 TT = branch.CORNERS[0]
 POINTS = (TT, replace(TT, name="cold", temp=-40.0), replace(TT, name="hot", temp=85.0),
@@ -56,10 +53,7 @@ def slope(law, beta, point):
 
 def deck(point, gyrator, extra_gyr, extra_fdac):
     """The schematic series branch with the probe currents added to IB_GYR and IB_FDAC."""
-    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
-    missing = [str(path) for path in paths if not path.is_file()]
-    if missing:
-        raise SystemExit(f"no netlist {', '.join(missing)}; run make netlists")
+    paths = simfiles.cell_netlists(CELLS)
     paths[-1] = gyrator
     text = branch.branch_deck(branch.header(point, os.environ["PDK_ROOT"]), paths, point.vdd, CODES)
     probes = f"bprobe_gyr vdd ib_gyr i={extra_gyr}\nbprobe_fdac vdd ib_fdac i={extra_fdac}\n"
@@ -69,14 +63,13 @@ def deck(point, gyrator, extra_gyr, extra_fdac):
 def resonance(task):
     """(f_s, R_s) for one (point, gyrator, extra currents, folder) task in its own session."""
     point, gyrator, extra_gyr, extra_fdac, folder = task
-    os.environ["OMP_NUM_THREADS"] = "1"
     with spice.Session(deck(point, gyrator, extra_gyr, extra_fdac), folder, name="branch") as session:
         return branch.resonance(session, 500e6, 2000e6, 1501)
 
 
 def main():
     parser = argparse.ArgumentParser(description="f_s of the series branch against the temperature law of its bias")
-    parser.add_argument("-j", "--jobs", type=int, default=4, help=f"worker processes, at most {MAX_JOBS}")
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="worker processes, at most 8")
     arguments = parser.parse_args()
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT is not set")
@@ -99,14 +92,10 @@ def main():
             expression = slope(law, beta, point)
             tasks.append((point, gyrators[gyrator], expression, expression, WORK / f"law{index}_{point.name}"))
             keys.append(("law", index, point.name))
-    print(f"{len(tasks)} branch runs on {min(arguments.jobs, MAX_JOBS)} workers", flush=True)
-    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, MAX_JOBS))) as pool:
-        results = dict(zip(keys, pool.map(resonance, tasks)))
+    results = dict(zip(keys, simfiles.run_parallel(resonance, tasks, arguments.jobs)))
 
     # Write the tables
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    lines = [f"# Written by scripts/temperature_law.py on commit {commit}: f_s and R_s of the schematic series branch",
+    lines = [f"# Written by scripts/temperature_law.py on commit {simfiles.head_commit()}: f_s and R_s of the schematic series branch",
              f"# at COARSE {CODES[0]}, FCODE {CODES[1]}, QCODE {CODES[2]} (the tt trim codes), bias block and DACs as drawn.",
              "# Probe currents are ideal sources added to IB_GYR and IB_FDAC to find the law the bias needs; they",
              "# are not circuits. Shifts of f_s are from the same case at tt; R_s in ohm.",
