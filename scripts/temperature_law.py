@@ -96,7 +96,7 @@ def main():
 
     # Write the tables
     lines = [f"# Written by scripts/temperature_law.py on commit {simfiles.head_commit()}: f_s and R_s of the schematic series branch",
-             f"# at COARSE {CODES[0]}, FCODE {CODES[1]}, QCODE {CODES[2]} (the tt trim codes), bias block and DACs as drawn.",
+             f"# at COARSE {CODES[0]}, FCODE {CODES[1]}, QCODE {CODES[2]}, bias block and DACs as drawn.",
              "# Probe currents are ideal sources added to IB_GYR and IB_FDAC to find the law the bias needs; they",
              "# are not circuits. Shifts of f_s are from the same case at tt; R_s in ohm.",
              "# One factor at a time, diode master: f_s shift from that temperature's own first row",
