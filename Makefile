@@ -149,7 +149,7 @@ q-reach: netlists
 # The figures and curves of the last sign-off run (make test), recorded under runs/
 # with the commit they came from; the datasheet tables and plots are made from them
 record:
-	$(PYTHON) scripts/record.py
+	$(PYTHON) scripts/record.py $(RECORD_ARGS)
 
 # The datasheet's generated tables, rewritten in place between their markers
 datasheet:

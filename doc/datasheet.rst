@@ -132,7 +132,8 @@ run shows a notch.
 The codes that the trim bench chose in the recorded run are below, with the
 model's rejection at those codes beside the one measured on the whole filter
 with the core extracted, and the number of transistor AC runs the search
-spent.
+spent. Where the model shows no code within 3 % of the image, the search
+gives no codes and its row reads none.
 
 .. generated trim begin
 

@@ -99,11 +99,20 @@ def results(config, open_rows, samples=False):
     out = []
     for row in spec_rows(config):
         mine = [item for item in values if item["row"] == row["name"]]
-        if not mine or bool(row.get("samples")) != samples:
+        if bool(row.get("samples")) != samples or (samples and not mine):
             continue
         unit = row.get("unit", "")
         about = row.get("about", "")
         name = row["name"] + (" (after trim)" if "after trim" in about or "after a search" in about else "")
+        # A row whose bench gave no value anywhere is shown as such
+        if not mine:
+            key = f"{config}:spec:{row['name']}"
+            cells = [name, limit_text(row) + (f" {unit}" if unit else "")]
+            cells += ["no value" if corner in row.get("corners", CORNERS) else "not judged" for corner in CORNERS]
+            cells += [MODEL_ROWS.get(row["name"], SOURCES[config]),
+                      "missed, listed open" if key in open_rows else "missed"]
+            out.append(cells)
+            continue
         if samples:
             out += [[name, item["where"].replace("tt sample ", "tt, sample "),
                      number(float(item["value"]), unit) + f" {unit}",
@@ -125,6 +134,14 @@ def results(config, open_rows, samples=False):
     return header, out
 
 
+def place(folder):
+    """A run folder's name as the tables write it: tt_sample_3 as 'tt, sample 3', tt_temp_85 as 'tt, 85 C'."""
+    found = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)", folder)
+    if found:
+        return f"{found.group(1)}, {float(found.group(2)):g} C"
+    return folder.replace("_sample_", ", sample ")
+
+
 def trim_table():
     """Codes and runs of every trim, from the recorded trim lines."""
     path = RUNS / "signoff_trim.txt"
@@ -134,12 +151,17 @@ def trim_table():
     pattern = re.compile(r"^(\S+): trim: coarse (\d+) fcode (\d+) qcode (\d+), notch ([\d.]+) MHz, rejection ([\d.]+) dB "
                          r"measured, ([\d.]+) dB on the model .*, (\d+) transistor AC runs$")
     rows = []
+    failed = re.compile(r"^(\S+): no codes: (.+)$")
     for line in lines[1:]:
         found = pattern.match(line)
+        if not found and failed.match(line):
+            where, error = failed.match(line).groups()
+            rows.append([place(where), "none", "none", "none", "none", "none", "none", "0"])
+            continue
         if not found:
             raise SystemExit(f"{path}: unparsed line: {line}")
         where, coarse, fcode, qcode, notch, measured, model, runs = found.groups()
-        rows.append([where.replace("_sample_", ", sample "), coarse, fcode, qcode, notch, model, measured, runs])
+        rows.append([place(where), coarse, fcode, qcode, notch, model, measured, runs])
     if not rows:
         raise SystemExit(f"{path} holds no trim lines")
     return lines[0][2:], rows

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Record the last sign-off run"""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -25,6 +26,8 @@ COPIES = [("signoff_nandu_notch.csv", "nandu_notch/spec/values.csv", "every row'
           ("drift_tt.csv", "nandu_notch/spec/drift/tt/drift.csv",
            "rejection and notch after trim at tt with the codes held, supply and temperature stepped")]
 TRIM_LINE = re.compile(r"^trim: coarse .*transistor AC runs$")
+# A search that gives no codes ends its log with the trim error
+NO_CODES = re.compile(r"^nandu\.trim\.TrimError: (.*)$")
 
 
 def commit():
@@ -38,10 +41,16 @@ def commit():
 
 
 def main():
-    run = f"From the signoff run of commit {commit()} (make record)"
+    parser = argparse.ArgumentParser(description="copy the figures and curves of a sign-off run under runs/")
+    parser.add_argument("--build", type=Path, default=BUILD,
+                        help="the build/signoff folder of the run, for a run made in a clean clone")
+    parser.add_argument("--commit", help="the commit that run was made on, when it is not this checkout's")
+    arguments = parser.parse_args()
+    build = arguments.build
+    run = f"From the signoff run of commit {arguments.commit or commit()} (make record)"
     print(f"recording {run[5:]}", flush=True)
     for name, source, what in COPIES:
-        path = BUILD / source
+        path = build / source
         if not path.is_file() or not path.read_text().strip():
             raise SystemExit(f"{path} is missing or empty: run make test first")
         (RUNS / name).write_text(f"# {run}: {what}\n" + path.read_text())
@@ -49,11 +58,16 @@ def main():
 
     # One trim line for each corner and sample
     lines = []
-    for log in sorted((BUILD / "nandu_notch/spec/trim").glob("*/command.log")):
-        found = [line for line in log.read_text().splitlines() if TRIM_LINE.match(line)]
-        if len(found) != 1:
-            raise SystemExit(f"{log} holds {len(found)} trim lines, expected 1")
-        lines.append(f"{log.parent.name}: {found[0]}")
+    for log in sorted((build / "nandu_notch/spec/trim").glob("*/command.log")):
+        text = log.read_text().splitlines()
+        found = [line for line in text if TRIM_LINE.match(line)]
+        failed = [NO_CODES.match(line).group(1) for line in text if NO_CODES.match(line)]
+        if len(found) == 1 and not failed:
+            lines.append(f"{log.parent.name}: {found[0]}")
+        elif len(failed) == 1 and not found:
+            lines.append(f"{log.parent.name}: no codes: {failed[0]}")
+        else:
+            raise SystemExit(f"{log} holds {len(found)} trim lines and {len(failed)} trim errors, expected one of either")
     if not lines:
         raise SystemExit("no trim logs found: run make test first")
     order = {corner: index for index, corner in enumerate(CORNERS)}

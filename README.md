@@ -54,7 +54,7 @@ You need the SKY130 PDK under `PDK_ROOT`, xschem, ngspice (with its shared libra
 
 Other targets record figures for the datasheet and gate nothing: `make map` (every code on the model at each corner), `make headroom` (least Vds - Vdsat at each corner), `make spread` (f_s and R_s of the series branch at the tt trim codes over the corners, their crossings, single factors and mismatch, and the Q DAC reach), `make crossings` (the trim, headroom, servo and ramp benches of the whole filter at each crossing), `make fz-compare CODES="C F Q"` (the notch at the tt trim codes with the core as schematic and as extracted), `make drift` (rejection and notch shift after trim at tt with VDD +/- 10 and 20 mV and +/- 3 C), `make tmax` (both two-tone levels and the compression point again at half their steps), `make levels` (image ratio against tone level), `make bias-supply` (the IREF pin drop and the bias currents at 1.62, 1.8 and 1.98 V at each corner), `make loss-hold` (I7 and I6 over the corners and against VDD, the R_s map at COARSE 0 and 3 and FCODE 0 and 31, and the Q current that nulls R_s with its 30 dB window, on the schematic series branch at the recorded trim codes), `make gyrator-master` (the I7 master loop that was tried against the diode master, with the same loss tables), `make temperature-law` (f_s of the series branch at COARSE 1, FCODE 8, QCODE 3 at both temperature ends and the locked corners, with probe currents that rise with temperature added to the gyrator's and the FDAC's bias, for the diode master and the loop), `make q-reach` (R_s of the series branch and M7's margin against an ideal Q current at the corners, at tt and 85 C and at the slow, hot crossings). Their results are written under `runs/`.
 
-The datasheet is refreshed in three steps after `make test`: `make record` copies the figures and curves of that sign-off run to `runs/` with its commit, `make datasheet` rewrites the datasheet's tables from them, and `make plots` (needs matplotlib, and the klayout module for the layout picture) redraws its curves under `doc/`.
+The datasheet is refreshed in three steps after `make test`: `make record` copies the figures and curves of that sign-off run to `runs/` with its commit (`RECORD_ARGS="--build DIR --commit HASH"` takes them from the build/signoff folder of a clean clone instead), `make datasheet` rewrites the datasheet's tables from them, and `make plots` (needs matplotlib, and the klayout module for the layout picture) redraws its curves under `doc/`.
 
 ## Layout
 
