@@ -137,7 +137,7 @@ gives no codes and its row reads none.
 
 .. generated trim begin
 
-From the signoff run of commit 4a46ede (make record): the trim bench's codes at each corner and sample.
+From the signoff run of commit 1efcb13 (make record): the trim bench's codes at each corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -153,107 +153,123 @@ From the signoff run of commit 4a46ede (make record): the trim bench's codes at 
    * - tt
      - 1
      - 8
-     - 3
-     - 1089.673
-     - 37.6
-     - 38.3
+     - 4
+     - 1089.624
+     - 38.4
+     - 38.9
      - 1
    * - ss_cold
      - 1
      - 6
-     - 10
-     - 1088.809
-     - 36.9
-     - 34.7
-     - 5
+     - 13
+     - 1089.351
+     - 37.7
+     - 37.9
+     - 1
    * - ff_hot
      - 0
      - 14
-     - 9
-     - 1089.510
-     - 34.7
-     - 34.9
+     - 12
+     - 1089.286
+     - 35.0
+     - 34.8
      - 5
    * - tt, sample 1
      - 1
      - 1
-     - 3
-     - 1089.190
-     - 43.9
-     - 46.6
+     - 4
+     - 1089.033
+     - 47.8
+     - 50.0
      - 1
    * - tt, sample 2
      - 2
-     - 25
-     - 1
-     - 1089.179
-     - 38.8
-     - 41.6
-     - 1
+     - 26
+     - 2
+     - 1089.350
+     - 37.9
+     - 40.4
+     - 2
    * - tt, sample 3
      - 2
-     - 16
+     - 15
      - 2
-     - 1089.510
-     - 38.5
-     - 37.8
+     - 1088.940
+     - 46.4
+     - 48.4
      - 1
    * - tt, sample 4
      - 2
-     - 10
+     - 9
      - 2
-     - 1088.675
-     - 45.1
-     - 37.5
-     - 1
+     - 1088.238
+     - 38.1
+     - 38.2
+     - 2
    * - tt, sample 5
      - 1
      - 14
-     - 3
-     - 1089.330
-     - 45.1
+     - 4
+     - 1089.332
+     - 48.8
      - 43.3
      - 1
    * - tt, sample 6
      - 2
-     - 20
+     - 19
      - 1
-     - 1089.565
-     - 39.2
-     - 40.5
+     - 1089.202
+     - 42.8
+     - 41.8
      - 1
    * - tt, sample 7
      - 2
-     - 23
-     - 2
-     - 1088.321
-     - 33.9
-     - 35.2
-     - 2
-   * - tt, sample 8
-     - 2
-     - 30
-     - 1
-     - 1089.464
-     - 44.1
-     - 40.5
+     - 24
      - 3
+     - 1089.070
+     - 44.9
+     - 43.9
+     - 1
+   * - tt, sample 8
+     - 1
+     - 4
+     - 3
+     - 1088.904
+     - 40.1
+     - 49.8
+     - 1
    * - tt, sample 9
      - 1
      - 14
-     - 3
-     - 1088.940
-     - 38.4
-     - 50.9
+     - 4
+     - 1088.978
+     - 47.6
+     - 51.5
      - 1
    * - tt, sample 10
      - 1
-     - 26
-     - 3
-     - 1088.532
-     - 33.2
-     - 40.8
+     - 27
+     - 4
+     - 1089.366
+     - 41.2
+     - 40.1
      - 2
+   * - tt, -40 C
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - 0
+   * - tt, 85 C
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - 0
 
 .. generated trim end
 
@@ -270,7 +286,7 @@ analysis behind them (see `Open items`_).
 
 .. generated results begin
 
-From the signoff run of commit 4a46ede (make record): every row's figures.
+From the signoff run of commit 1efcb13 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -285,23 +301,23 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - Status
    * - function_tt (after trim)
      - at least 30 dB
-     - 0.34
+     - 0.31
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed, listed open
    * - function (after trim)
      - at least 30 dB
-     - 0.34
-     - -0.85
-     - 0.64
+     - 0.31
+     - -0.54
+     - 0.54
      - extracted core, other blocks schematic
      - missed, listed open
    * - rejection (after trim)
      - at least 30 dB
-     - 38.31
-     - 34.73
-     - 34.88
+     - 38.90
+     - 37.89
+     - 34.79
      - extracted core, other blocks schematic
      - met
    * - gain
@@ -314,36 +330,36 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
    * - noise
      - at most 14 dB
      - 12.59
-     - 12.06
-     - 12.74
+     - 12.05
+     - 12.75
      - extracted core, other blocks schematic
      - met
    * - tuning_low
      - at most 1040 MHz
-     - 1033.68
-     - 1002.31
-     - 1056.12
+     - 1033.64
+     - 1002.76
+     - 1057.05
      - extracted core, other blocks schematic
      - missed, listed open
    * - tuning_high
      - at least 1140 MHz
-     - 1148.00
-     - 1173.86
-     - 1107.51
+     - 1147.95
+     - 1174.48
+     - 1107.29
      - extracted core, other blocks schematic
      - missed, listed open
    * - tuning_step
      - at most 3 MHz
-     - 1.83
-     - 1.92
+     - 2.80
+     - 1.91
      - 1.60
      - extracted core, other blocks schematic
      - met
    * - tuning_gap
      - at most 3 MHz
-     - 1.81
-     - 1.92
-     - 32.49
+     - 1.82
+     - 1.91
+     - 32.71
      - extracted core, other blocks schematic
      - missed, listed open
    * - linearity (after trim)
@@ -355,9 +371,9 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - met
    * - stability
      - at most 1 mV
-     - 4.81e-06
-     - 8.85e-05
-     - 9.52e-08
+     - 4.96e-06
+     - 8.36e-05
+     - 9.5e-08
      - extracted core, other blocks schematic
      - met
    * - startup
@@ -376,14 +392,14 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - met
    * - model_agreement
      - at most 1 %
-     - 0.0125
-     - 0.0693
-     - 0.00989
+     - 0.0118
+     - 0.0595
+     - 0.0277
      - model against the extracted core
      - met
    * - depth_stretch (after trim)
      - at least 45 dB
-     - 59.09
+     - 67.19
      - not judged
      - not judged
      - extracted core, other blocks schematic, code pins from ideal sources
@@ -404,7 +420,7 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - met
    * - function_small_tt (after trim)
      - at least 30 dB
-     - 43.93
+     - 43.74
      - not judged
      - not judged
      - extracted core, other blocks schematic, code pins from ideal sources
@@ -425,9 +441,9 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - met
    * - function_small (after trim)
      - at least 30 dB
-     - 43.93
-     - 32.31
-     - 39.37
+     - 43.74
+     - 37.60
+     - 35.56
      - extracted core, other blocks schematic, code pins from ideal sources
      - met
    * - servo_pm
@@ -439,9 +455,9 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - met
    * - servo_peak
      - -60 to 0 dB
-     - 4.53
-     - 4.22
-     - 4.47
+     - 4.54
+     - 4.21
+     - 4.45
      - extracted core, other blocks schematic
      - missed, listed open
    * - servo_closed_peak
@@ -458,23 +474,37 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - 5.00
      - extracted core, other blocks schematic
      - met
+   * - rejection_temp_ends (after trim)
+     - at least 30 dB
+     - no value
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - missed, listed open
+   * - stability_tt_hot
+     - at most 1 mV
+     - 6.98e-06
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
    * - drift (after trim)
      - at least 30 dB
-     - 28.49
+     - 28.63
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed, listed open
    * - drift_20mv_stretch (after trim)
      - at least 30 dB
-     - 24.06
+     - 24.14
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed (stretch)
    * - drift_3c_stretch (after trim)
      - at least 30 dB
-     - 18.91
+     - 18.96
      - not judged
      - not judged
      - extracted core, other blocks schematic
@@ -490,7 +520,7 @@ extracted core.
 
 .. generated mismatch begin
 
-From the signoff run of commit 4a46ede (make record): every row's figures.
+From the signoff run of commit 1efcb13 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -501,43 +531,43 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - Status
    * - rejection_mismatch (after trim)
      - tt, sample 1
-     - 46.59 dB
+     - 50.03 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 2
-     - 41.62 dB
+     - 40.36 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 3
-     - 37.81 dB
+     - 48.41 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 4
-     - 37.50 dB
+     - 38.23 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 5
-     - 43.28 dB
+     - 43.26 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 6
-     - 40.49 dB
+     - 41.80 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 7
-     - 35.19 dB
+     - 43.85 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 8
-     - 40.51 dB
+     - 49.76 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 9
-     - 50.88 dB
+     - 51.47 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 10
-     - 40.76 dB
+     - 40.10 dB
      - met
 
 .. generated mismatch end
@@ -550,7 +580,7 @@ currents, from ``signoff/nandu_core.toml``.
 
 .. generated core begin
 
-From the signoff run of commit 4a46ede (make record): every row's figures.
+From the signoff run of commit 1efcb13 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -565,9 +595,9 @@ From the signoff run of commit 4a46ede (make record): every row's figures.
      - Status
    * - core_rejection (after trim)
      - at least 30 dB
-     - 46.38
-     - 34.49
-     - 35.84
+     - 49.51
+     - 34.54
+     - 34.01
      - extracted core alone
      - met
 
