@@ -817,19 +817,19 @@ From signoff/pending, which CI prints.
    * - Item
      - Best figure and analysis
    * - nandu_notch:spec:function_tt
-     - 0.34 dB at tt with -40 dBm tones after three recorded attempts; the image current alone swings n1 about 0.1 V and detunes the gyrator (43.9 dB at -55 dBm)
+     - 0.31 dB at tt with -40 dBm tones after three recorded attempts; the image current alone swings n1 about 0.1 V and detunes the gyrator (43.7 dB at -55 dBm; CI run of commit 1efcb13)
    * - nandu_notch:spec:function
-     - -40 dBm tones detune the gyrator at every corner, as for function_tt: 0.34 dB at tt, -0.85 dB at ss_cold, 0.64 dB at ff_hot; with -55 dBm tones 43.9, 32.3 and 39.4 dB
+     - -40 dBm tones detune the gyrator at every corner, as for function_tt: 0.31 dB at tt, -0.54 dB at ss_cold, 0.54 dB at ff_hot; with -55 dBm tones 43.7, 37.6 and 35.6 dB (CI run of commit 1efcb13)
    * - nandu_notch:spec:tuning_low
-     - 1056.1 MHz at ff_hot, as tuning_high and tuning_gap after their three recorded attempts: the trim now reaches 34.9 dB there at QCODE 9, where COARSE 2 and 3 lose their notch; on the model map at ff_hot 30 dB at the image needs QCODE 9 (25 dB at QCODE 8) and a notch below 1040 MHz needs QCODE 8 or less, so no QCODE holds both (1033.7 MHz at tt, 1002.3 MHz at ss_cold)
+     - 1057.1 MHz at ff_hot, as tuning_high and tuning_gap after their three recorded attempts: the trim reaches 34.8 dB there at QCODE 12 (15 uA, the Q current of QCODE 9 before the 1.25 uA LSB of commit 4bfbaa7), where COARSE 2 and 3 lose their notch; on the model map at ff_hot a notch below 1040 MHz needs QCODE 11 or less (make map on commit 4ad07f3), so no QCODE holds both (1033.6 MHz at tt, 1002.8 MHz at ss_cold; CI run of commit 1efcb13)
    * - nandu_notch:spec:tuning_high
-     - 1107.5 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 9 COARSE 0 spans 1069 to 1108 MHz, because each COARSE code needs its own QCODE there (about 9 for COARSE 0 down to 5 for COARSE 3) and the loss is not held across the map (1148.0 MHz at tt, 1173.9 MHz at ss_cold)
+     - 1107.3 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 12 COARSE 0 spans 1069 to 1107 MHz, because each COARSE code needs its own Q current there and the loss is not held across the map (1147.9 MHz at tt, 1174.5 MHz at ss_cold; CI run of commit 1efcb13)
    * - nandu_notch:spec:tuning_gap
-     - 32.5 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 9 COARSE 1 keeps its notch only from 1056 to 1067 MHz and COARSE 2 and 3 lose it, over-compensated (1.81 MHz at tt, 1.92 MHz at ss_cold)
+     - 32.7 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 12 COARSE 1 keeps its notch only from 1057 to 1066 MHz and COARSE 2 and 3 lose it, over-compensated (1.82 MHz at tt, 1.91 MHz at ss_cold; CI run of commit 1efcb13)
    * - nandu_notch:spec:servo_peak
      - 4.2 to 4.5 dB from 31 to 36 MHz; the servo's own closed-loop peaking is 0.6 to 0.8 dB (servo_closed_peak, met), and with the servo held the filter's own slope toward the notch gives 3.7 to 3.9 dB, which no servo can remove (servo candidates in runs/servo_candidates.txt)
    * - nandu_notch:spec:drift
-     - 28.5 dB at tt with VDD 10 mV high after three recorded attempts: the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
+     - 28.6 dB at tt with VDD 10 mV high after three recorded attempts (CI run of commit 1efcb13): the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
    * - nandu_notch:spec:rejection_temp_ends
      - no code reaches the image at typical devices after three recorded attempts: on the model map the lowest notch 10 dB deep lies at 1131.8 MHz at -40 C and the highest at 1037.0 MHz at 85 C, so the trim finds no candidate (at fixed codes f_s moves +14.8 % and -11.7 %); probe currents that rise with temperature (ideal, with a wider FDAC) met the row at beta 0.5 (36.3 and 42.3 dB) but moved ss_cold and ff_hot apart (K 0.97 to 1.12): the ss_cold tune map fell to 922 to 1096 MHz and the ff_hot noise figure rose to 14.12 dB; at -40 C 30 dB needs a cold shift below +10.4 % while tuning_high at ss_cold needs one above +11.5 %, so with the diode master no law holds both (runs/temperature_law.txt, doc/failures.rst)
    * - crossing_ss_hot_lowv_high

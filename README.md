@@ -37,7 +37,7 @@ Codes are static CMOS levels. Every recorded run drives the code pins from ideal
 
 The datasheet, `doc/datasheet.rst`, holds every figure at tt, ss_cold and ff_hot and over the ten mismatch samples, the trim codes, the curves, the spread over corners and crossings, and every open item with its best figure. Its tables are written by `make datasheet` from the records of one sign-off run and name that run.
 
-In the clean-clone CI runs of commits d44d45b and 4a46ede, whose figures are the same to the last digit, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.3 / 34.7 / 34.9 dB of rejection at tt / ss_cold / ff_hot and 35.2 to 50.9 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak, drift and rejection_temp_ends (typical devices at -40 and 85 C); `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
+In the clean-clone CI run of commit 1efcb13, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.9 / 37.9 / 34.8 dB of rejection at tt / ss_cold / ff_hot and 38.2 to 51.5 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.0 / 12.8 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak, drift and rejection_temp_ends (typical devices at -40 and 85 C); `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
 
 The bias block is a mirror of the IREF pin with one PMOS master and five cascoded 20 uA outputs: 26 transistors, where the block had 53 and a resistor with its constant-gm generator, and 112.4 uA drawn from VDD at tt instead of 123.3 uA (`runs/bias_plain.txt`, which also holds its sizing table).
 
@@ -113,7 +113,7 @@ The `model` bench fits the model, maps it, runs the trim search, and compares th
 
 Every bench that needs trimmed codes (trim, tune, twotone, linearity, drift, and the core's bench) fits its own model at its corner and sample, and nothing is shared between benches. The model's map is one ngspice batch of 2048 model instances: a sweep from 850 to 1350 MHz at 1 MHz gives each code's notch, and sweeps from 1040 to 1140 MHz at 0.25 MHz and 915 to 980 MHz at 0.5 MHz give its rejection. The candidates are the codes whose notch on the model lies within 3 % of 1089 MHz.
 
-The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the clean-clone CI run of commit d44d45b the search used 1, 5 and 5 transistor runs at tt, ss_cold and ff_hot, and 1, 1, 1, 1, 1, 1, 2, 3, 1 and 2 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.7, 2.2 and 0.2 dB from the measured one at the three corners. Where a corner ends below 35 dB (ss_cold at 34.7 dB and ff_hot at 34.9 dB), all five runs are spent.
+The refinement then runs the whole filter on transistors at the candidate that the model ranks best. Each run is one AC sweep from 945 to 1135 MHz at 0.1 MHz, which holds the 947 MHz gain, the image window on its own points and a notch within 26 MHz of the image. The ratio of the measured notch to the model's scales the model's frequencies near those codes, and the next run goes to the best codes of the corrected model. The search stops when the corrected model's best codes have been measured and a run has reached 35 dB, or after five runs, and keeps the measured codes of the largest rejection that show a notch. It fails when the model shows no code near the image, when a run puts the notch more than 2 % from the model's (the model row allows 1 %), and when no run shows a notch. The trim bench prints the model's rejection at the chosen codes beside the measured one, and the number of transistor runs. In the clean-clone CI run of commit 1efcb13 the search used 1, 1 and 5 transistor runs at tt, ss_cold and ff_hot, and 1, 2, 1, 2, 1, 1, 1, 1, 1 and 2 in mismatch samples 1 to 10; the model's rejection at the chosen codes lay 0.5, 0.2 and 0.2 dB from the measured one at the three corners. Where a corner ends below 35 dB (ff_hot at 34.8 dB), all five runs are spent.
 
 From scratch, Newton does not converge on the filter because of the bias block's self-biased IREF loop, so each session solves its deck once from scratch and then starts every operating point from nodesets on the block's seven loop nodes (`nandu.bench.Filter`). At tt Newton then converges alone at nearly every code, and at ss_cold and ff_hot it still ends in gmin stepping. `scripts/op_paths.py` found the same notch centre, to 0.001 MHz, from scratch and from the loop nodes at every code it ran (`runs/op_paths_*.txt`, commit 38bb6b6, with the ten loop nodes of the earlier bias block); it has not been run again with the plain block. Nodesets on every node are not used, because they moved the AC notch at some codes although the operating point stayed within 11 uV (`doc/failures.rst`).
 
@@ -121,4 +121,4 @@ From scratch, Newton does not converge on the filter because of the bias block's
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and the crossed corners. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
 
-CI took 22 min 52 s on 8 cores in the clean-clone run of commit 4a46ede (27 min 37 s for commit d44d45b, with other benches running beside it). For commit add2b71 it took 23 min 41 s, and for commit e1fd660, whose benches shared one trim search at each corner, 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core'). Each bench fits its own model and runs its own search. In the run of commit 4a46ede the longest were the two-tone benches (11 to 13.5 minutes at the three corners) and the tune maps (128 AC runs of the filter each, 7 minutes at ss_cold and 12 at ff_hot with their trims), each timed from the start to the end of its bench log.
+CI took 7 min 38 s on 8 cores in the clean-clone run of commit 1efcb13, against 22 min 52 s for commit 4a46ede (27 min 37 s for commit d44d45b, with other benches running beside it). For commit add2b71 it took 23 min 41 s, and for commit e1fd660, whose benches shared one trim search at each corner, 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core'). Each bench fits its own model and runs its own search. In the run of commit 1efcb13 the longest were the two-tone benches (4.4 to 4.5 minutes at tt and ff_hot) and the tune maps (128 AC runs of the filter each, 2 minutes at ss_cold and 3.8 at ff_hot with their trims), each timed from its first file to the end of its bench log.
