@@ -151,12 +151,11 @@ def trim_table():
     pattern = re.compile(r"^(\S+): trim: coarse (\d+) fcode (\d+) qcode (\d+), notch ([\d.]+) MHz, rejection ([\d.]+) dB "
                          r"measured, ([\d.]+) dB on the model .*, (\d+) transistor AC runs$")
     rows = []
-    failed = re.compile(r"^(\S+): no codes: (.+)$")
+    failed = re.compile(r"^(\S+): no codes: .+$")
     for line in lines[1:]:
         found = pattern.match(line)
         if not found and failed.match(line):
-            where, error = failed.match(line).groups()
-            rows.append([place(where), "none", "none", "none", "none", "none", "none", "0"])
+            rows.append([place(failed.match(line).group(1)), "none", "none", "none", "none", "none", "none", "0"])
             continue
         if not found:
             raise SystemExit(f"{path}: unparsed line: {line}")
