@@ -237,7 +237,8 @@ Review of the revised plan and feasibility runs
      - tune rows at every corner; K = 0.977 on the schematic branch on
        commit dbb7d6a, 0.970 on commit 0160166 (runs/spread.txt). With low-Vt bank switches the tuning rows are met
        at ss_cold; tuning_high and tuning_gap stay open at ff_hot, and tuning_low
-       with them since the trim there moved to QCODE 9 (see DR-26).
+       with them since the trim there moved to about 15 uA of Q current (see
+       DR-26).
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.
      - medium
@@ -246,8 +247,9 @@ Review of the revised plan and feasibility runs
        every QCODE and tries the neighbouring span near an FCODE end.
      - rejection and tuning_step rows. Rejection was open at ff_hot
        (29.0 dB at QCODE 8), where the FCODE and QCODE steps left no code pair
-       near both nulls; with the plain bias block the trim reaches 34.9 dB
-       there at QCODE 9 (clean-clone CI run of commit d44d45b). Met.
+       near both nulls; with the plain bias block the trim reaches 34.8 dB
+       there at QCODE 12 of the 1.25 uA Q DAC (clean-clone CI run of commit
+       1efcb13). Met.
    * - DR-20
      - At ss and -40 C the first cut's stack did not fit.
      - high
@@ -304,21 +306,23 @@ Review of the landed corners and core
      - high
      - Hold I7 and I6 against the supply, then regrade the Q DAC.
      - rejection, core_rejection and function_small at ff_hot. The three
-       rows are met since the bias block went plain (34.9, 35.8 and 39.4 dB
-       at ff_hot, clean-clone CI run of commit d44d45b). The supply terms are
+       rows are met since the bias block went plain (34.8, 34.0 and 35.6 dB
+       at ff_hot, clean-clone CI run of commit 1efcb13). The supply terms are
        recorded on the schematic branch (runs/loss_hold.txt): I7 moves 158 /
        598 / 117 and I6 226 / 352 / 170 ppm per mV at tt / ss_cold / ff_hot.
-       The master loop of DR-32 holds I7 but was not taken (DR-33), and the
-       Q DAC is not regraded, so the finding stays open.
+       The master loop of DR-32 holds I7 but was not taken (DR-33). The Q
+       DAC's LSB is 1.25 uA since its full scale was bounded for stability
+       (DR-37), still above the window, so the finding stays open.
    * - DR-26
      - At the trimmed QCODE the loss does not hold across the tuning map, so
        tuning_high and tuning_gap fail at ff_hot.
      - high
      - Make the loss follow gm6 and the bank.
      - tuning rows at every corner. Since the bias block went plain the trim
-       at ff_hot lands on QCODE 9, which meets the rejection row there and
-       leaves tuning_low open as well (1056.1 MHz, clean-clone CI run of
-       commit d44d45b). The R_s map and the Q windows are recorded on the
+       at ff_hot lands on about 15 uA of Q current (QCODE 12 of the 1.25 uA Q
+       DAC), which meets the rejection row there and leaves tuning_low open as
+       well (1057.1 MHz, clean-clone CI run of commit 1efcb13). The R_s map
+       and the Q windows are recorded on the
        schematic branch (runs/loss_hold.txt). At the trimmed QCODE, R_s moves
        by up to 6.0 / 2.9 / 4.9 ohm over COARSE 0 and 3 and FCODE 0 and 31.
        The nulling Q current differs by 4 to 6 uA between COARSE 0 and 3 at
