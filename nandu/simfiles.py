@@ -59,3 +59,10 @@ def run_parallel(function, tasks, jobs: int, limit: int = 8):
     print(f"{len(tasks)} runs on {workers} workers", flush=True)
     with ProcessPoolExecutor(max_workers=workers, initializer=_single_thread) as pool:
         return list(pool.map(function, tasks))
+
+
+def write_record(path: Path, lines) -> None:
+    """Write a record's lines under runs/ and print them."""
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(path.read_text(), end="")

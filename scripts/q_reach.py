@@ -9,12 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import loss_hold  # noqa: E402
 from nandu import branch, simfiles, spice  # noqa: E402
 
 WORK = ROOT / "build" / "q_reach"
 OUTPUT = ROOT / "runs" / "q_reach.txt"
-CELLS = ("nandu_bias", "nandu_fdac", "nandu_qdac", "nandu_bank", "nandu_gyrator")
 CODES = ((0, 0), (3, 0))
 CURRENTS_UA = (0.0, 5.0, 10.0, 15.0, 18.75, 21.0, 25.6)
 M7 = "@m.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt"
@@ -25,20 +26,15 @@ POINTS = (TT, replace(TT, name="tt_85c", temp=85.0), replace(TT, name="tt_85c_1.
           branch.Point("ss_hot_highv_high", "ss", "high", 1.98, 85.0))
 
 
-def deck(point, coarse, fcode):
-    """The schematic series branch with an ideal sink in place of the Q DAC."""
-    paths = simfiles.cell_netlists(CELLS)
-    text = branch.branch_deck(branch.header(point, os.environ["PDK_ROOT"]), paths, point.vdd, (coarse, fcode, 0))
-    qdac = next(line for line in text.splitlines() if line.startswith("xqdac "))
-    return text.replace(qdac, "iq vbias4 0 dc 0")
-
-
 def sweep(task):
     """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair."""
     point, coarse, fcode = task
     names = [f"{M7}[vds]", f"{M7}[vdsat]"]
     rows = []
-    with spice.Session(deck(point, coarse, fcode), WORK / f"{point.name}_{coarse}_{fcode}", name="reach") as session:
+    # The branch with an ideal sink in place of the Q DAC
+    deck = loss_hold.deck(point, ideal_q=True)
+    with spice.Session(deck, WORK / f"{point.name}_{coarse}_{fcode}", name="reach") as session:
+        branch.set_codes(session, point.vdd, coarse, fcode, 0)
         for current in CURRENTS_UA:
             session.command(f"alter iq dc={current * 1e-6:g}")
             session.command("op")
@@ -69,9 +65,7 @@ def main():
             rows = results[point, coarse, fcode]
             cells = " ".join(f"{rs:+7.1f} {1000 * margin:5.0f}" + " " for _, margin, rs in rows)
             lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f}")
-    OUTPUT.parent.mkdir(exist_ok=True)
-    OUTPUT.write_text("\n".join(lines) + "\n")
-    print(OUTPUT.read_text(), end="")
+    simfiles.write_record(OUTPUT, lines)
     return 0
 
 

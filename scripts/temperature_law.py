@@ -76,7 +76,7 @@ def main():
 
     # Write the master loop variant of the gyrator beside the drawn one
     WORK.mkdir(parents=True, exist_ok=True)
-    diode = ROOT / "build" / "netlist" / "nandu_gyrator.spice"
+    diode = simfiles.cell_netlists(("nandu_gyrator",))[0]
     loop = WORK / "nandu_gyrator_loop.spice"
     loop.write_text(gyrator_master.with_loop(diode.read_text(), gyrator_master.BRANCH))
     gyrators = {"diode": diode, "loop": loop}
@@ -119,9 +119,7 @@ def main():
         five = [shifts[name] for name in FIVE]
         lines.append(f"{gyrator:7s} {law:3s} {beta:4.1f} " + " ".join(f"{cell:>16s}" for cell in cells)
                      + f" {shifts['ff_hot'] / shifts['ss_cold']:6.3f} {max(five) / min(five):6.3f}")
-    OUTPUT.parent.mkdir(exist_ok=True)
-    OUTPUT.write_text("\n".join(lines) + "\n")
-    print(OUTPUT.read_text(), end="")
+    simfiles.write_record(OUTPUT, lines)
     return 0
 
 
