@@ -43,18 +43,18 @@ set vbias4_op = $&vbias4_op
 set master_op = $&master_op
 
 * ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
-* 80 to 100 ns, so the run lasts 2 us and the windows sit at its end. The decks of
-* the CI run of commit 47a5020 with the largest late swings, run 3 us and written
-* out whole (runs/ramp_settling.txt), swung at most 0.054 uV over the 0.1 us before
-* 2 us, and their nodes lay within 0.0034 mV of their 3 us values there
-tran 0.2n 2u 0 0.2n
-meas tran n1_end find v(xdut.n1) at=1.9u
-meas tran filt_end find v(xdut.filt) at=1.9u
-meas tran vbias3_end find v(xdut.vbias3) at=1.9u
-meas tran vbias4_end find v(xdut.vbias4) at=1.9u
-meas tran master_end find @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] at=2u
-meas tran swing_last pp v(out) from=1.9u to=2u
-meas tran swing_before pp v(out) from=1.8u to=1.9u
+* 80 to 100 ns, so the run lasts 2.4 us and the two 0.2 us windows sit at its end.
+* The step is held to 0.2 ns: on tt, 1.98 V, 85 C at COARSE 0 FCODE 0 on commit
+* 47a20dd, a sustained ring, the last window read 6.66 mV with it, 7.29 mV at
+* 0.1 ns and 5.93 mV at 0.05 ns (1.8, 3.1 and 8.6 minutes a run)
+tran 0.2n 2.4u 0 0.2n
+meas tran n1_end find v(xdut.n1) at=2.3u
+meas tran filt_end find v(xdut.filt) at=2.3u
+meas tran vbias3_end find v(xdut.vbias3) at=2.3u
+meas tran vbias4_end find v(xdut.vbias4) at=2.3u
+meas tran master_end find @m.xdut.xbias.xmpc.msky130_fd_pr__pfet_01v8[id] at=2.4u
+meas tran swing_last pp v(out) from=2.2u to=2.4u
+meas tran swing_before pp v(out) from=2.0u to=2.2u
 
 * start-up of the IREF loop, seen in the current of the PMOS master that every output
 * copies, with the current itself, because an operating point in the zero-current
@@ -78,7 +78,7 @@ if drift < 0.02
     echo "output swing still growing, so osc_mv is withheld"
   end
 else
-  echo "loop not back at its operating point by 1.9 us, so osc_mv is withheld"
+  echo "loop not back at its operating point by 2.3 us, so osc_mv is withheld"
 end
 .endc
 .end

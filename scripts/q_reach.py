@@ -17,13 +17,30 @@ from nandu import branch, simfiles, spice  # noqa: E402
 WORK = ROOT / "build" / "q_reach"
 OUTPUT = ROOT / "runs" / "q_reach.txt"
 CODES = ((0, 0), (3, 0))
-CURRENTS_UA = (0.0, 5.0, 10.0, 15.0, 18.75, 21.0, 25.6)
+CURRENTS_UA = (0.0, 5.0, 10.0, 12.5, 15.0, 18.75, 21.0, 25.6)
+# A supply ramp at QCODE 15 leaves a sustained swing once R_s at COARSE 0 FCODE 0 reaches
+# about -95 ohm (tt, 1.98 V, 85 C: 5.9 mV at -94.9 ohm); the edge keeps 10 ohm from it
+EDGE_OHM = -85.0
 M7 = "@m.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt"
 
 TT = branch.CORNERS[0]
 POINTS = (TT, replace(TT, name="tt_85c", temp=85.0), replace(TT, name="tt_85c_1.98v", temp=85.0, vdd=1.98),
           branch.CORNERS[1], branch.CORNERS[2], branch.CROSSINGS[0],
-          branch.Point("ss_hot_highv_high", "ss", "high", 1.98, 85.0))
+          branch.Point("ss_hot_highv_high", "ss", "high", 1.98, 85.0),
+          # One factor at a time at 85 C and 1.98 V: the process with each passive corner
+          *(branch.Point(f"{process}_hot_highv_{passives}", process, passives, 1.98, 85.0)
+            for process in ("ss", "tt", "ff") for passives in ("low", "nom", "high")
+            if (process, passives) not in (("ss", "high"), ("tt", "nom"), ("ff", "low"))),
+          branch.Point("ss_hot_lowv_nom", "ss", "nom", 1.62, 85.0),
+          branch.Point("tt_cold", "tt", "nom", 1.8, -40.0))
+
+
+def edge(rows):
+    """The Q current (uA) at which R_s first reaches EDGE_OHM, by linear interpolation, or None."""
+    for (i0, _, r0), (i1, _, r1) in zip(rows, rows[1:]):
+        if r0 > EDGE_OHM >= r1:
+            return i0 + (r0 - EDGE_OHM) / (r0 - r1) * (i1 - i0)
+    return 0.0 if rows[0][2] <= EDGE_OHM else None
 
 
 def sweep(task):
@@ -58,13 +75,16 @@ def main():
     lines = [f"# Written by scripts/q_reach.py on commit {simfiles.head_commit()}: R_s of the schematic series branch (ohm) and",
              "# M7's Vds - Vdsat (mV) with an ideal sink of the given current in place of the Q DAC, QCODE",
              "# bits low, FCODE 0. The Q DAC's full scale is 18.75 uA; it was 25.6 uA before commit 4bfbaa7.",
+             f"# edge_uA: the current at which R_s first reaches {EDGE_OHM:g} ohm, 10 ohm short of where the mode grows.",
              f"{'point':18s} {'coarse':>6s} " + " ".join(f"{f'{current:g} uA':>14s}" for current in CURRENTS_UA)
-             + f" {'reach_ohm':>9s}"]
+             + f" {'reach_ohm':>9s} {'edge_uA':>7s}"]
     for point in POINTS:
         for coarse, fcode in CODES:
             rows = results[point, coarse, fcode]
             cells = " ".join(f"{rs:+7.1f} {1000 * margin:5.0f}" + " " for _, margin, rs in rows)
-            lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f}")
+            found = edge(rows)
+            lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f} "
+                         + (f"{found:7.2f}" if found is not None else f"{'beyond':>7s}"))
     simfiles.write_record(OUTPUT, lines)
     return 0
 
