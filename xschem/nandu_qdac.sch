@@ -6,7 +6,7 @@ S {}
 E {}
 T {nandu_qdac} -160 -260 0 0 0.6 0.6 {}
 T {binary current sink from Vbias4: each LSB pulls n4 about 12 mV further below n1} -160 -200 0 0 0.25 0.25 {}
-T {The full scale is Vbe / R, less the Vgs step of MN2 over MN1, mirrored onto 16 unit fingers:
+T {The full scale is Vbe / R, less the Vgs step of MF2 over MF1, mirrored onto 16 unit fingers:
 it falls with temperature and with the high-resistor corner, where the gyrator's loss falls and
 each LSB removes more of it, about 17 uA at tt, 18.5 uA at ss_cold and 13 uA with slow devices,
 high passives and 85 C. Every finger's source sits on its own unit switch, so each sees the same drop.} -160 -170 0 0 0.25 0.25 {}
@@ -248,13 +248,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} -780 -400 0 1 {name=l26 lab=VDD}
-T {1.25 uA into MN1 and the PNP} -760 -390 0 0 0.2 0.2 {}
+T {1.25 uA into MF1 and the PNP} -760 -390 0 0 0.2 0.2 {}
 N -980 -340 -840 -340 {lab=pb}
 N -840 -340 -840 -400 {lab=pb}
 N -840 -400 -820 -400 {lab=pb}
 N -780 -430 -780 -500 {lab=VDD}
 N -780 -370 -780 -230 {lab=g1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -200 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -200 0 0 {name=MF1
 W=5 L=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,8 +265,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} -780 -200 0 1 {name=l27 lab=VSS}
-T {level shift on the emitter; four fingers as MN2,
-so MN2 runs 14 times denser and its Vgs step
+T {level shift on the emitter; four fingers as MF2,
+so MF2 runs 14 times denser and its Vgs step
 (PTAT) steepens the fall of Vbe} -760 -190 0 0 0.2 0.2 {}
 N -820 -200 -820 -260 {lab=g1}
 N -820 -260 -780 -260 {lab=g1}
@@ -281,7 +281,7 @@ N -780 30 -780 200 {lab=VSS}
 N -780 -260 -640 -260 {lab=g1}
 N -640 -260 -640 -200 {lab=g1}
 N -640 -200 -620 -200 {lab=g1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -200 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -200 0 0 {name=MF2
 W=5 L=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} -580 -400 0 1 {name=l31 lab=VDD}
-T {160 / 2: low Vsg, so MN2 keeps 90 mV
+T {160 / 2: low Vsg, so MF2 keeps 90 mV
 over Vdsat at ss, -40 C, 1.62 V} -560 -390 0 0 0.2 0.2 {}
 N -620 -400 -620 -340 {lab=d2}
 N -620 -340 -580 -340 {lab=d2}
