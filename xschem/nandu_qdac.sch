@@ -8,8 +8,9 @@ T {nandu_qdac} -160 -260 0 0 0.6 0.6 {}
 T {binary current sink from Vbias4: each LSB pulls n4 about 12 mV further below n1} -160 -200 0 0 0.25 0.25 {}
 T {The full scale is Vbe / R, less the Vgs step of MF2 over MF1, mirrored onto 16 unit fingers:
 it falls with temperature and with the high-resistor corner, where the gyrator's loss falls and
-each LSB removes more of it, about 17 uA at tt, 18.5 uA at ss_cold and 13 uA with slow devices,
-high passives and 85 C. Every finger's source sits on its own unit switch, so each sees the same drop.} -160 -170 0 0 0.25 0.25 {}
+each LSB removes more of it: 15.6 uA at tt, 16.6 uA at ss_cold, 14.6 uA at ff_hot, 13.0 uA at tt,
+85 C, 1.98 V and 11.8 uA with slow devices, high passives, 85 C, 1.98 V (schematic branch).
+Every finger's source sits on its own unit switch, so each sees the same drop.} -160 -170 0 0 0.25 0.25 {}
 T {IB master: the 20 uA of IB on 16 fingers, 1.25 uA a finger} -1300 260 0 0 0.2 0.2 {}
 C {ipin.sym} -1300 -60 0 0 {name=p2 lab=IB}
 C {iopin.sym} -1300 -500 0 1 {name=p0 lab=VDD}
@@ -295,10 +296,11 @@ C {lab_pin.sym} -580 -200 0 1 {name=l29 lab=VSS}
 T {copies Vbe less its step onto RQ} -560 -190 0 0 0.2 0.2 {}
 N -580 -230 -580 -370 {lab=d2}
 N -580 -170 -580 -30 {lab=r}
-C {sky130_fd_pr/res_high_po.sym} -580 0 0 0 {name=RQ W=0.69 L=74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -580 0 0 0 {name=RQ W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 0 0 0 {name=l30 lab=VSS}
-T {sets the full scale; 0.69 um wide,
-so the poly width corner moves it little} -560 10 0 0 0.2 0.2 {}
+T {sets the full scale: 84 um is the shortest at which slow devices,
+high passives, 85 C and 1.98 V settle at COARSE 0, and the ff_hot
+trim still finds 30 dB; 0.69 um wide, so the poly width corner moves it little} -560 10 0 0 0.2 0.2 {}
 N -580 30 -580 200 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -400 0 0 {name=MPQ
 W=8 L=2 nf=1 mult=20
