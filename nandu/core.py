@@ -18,6 +18,8 @@ NETLISTS = ROOT / "build/netlist"
 PASSES = 3
 BIAS_PINS = ("ib_in", "ib_gyr", "ib_buf")
 MIDDLE_CODES = (0, 16, 8)
+# VBIAS4 lies 0.85 to 0.95 V above VSS over the corners; the first Q DAC run holds its output there
+QDAC_START_VOLTS = 0.9
 CORE_CHILDREN = ("nandu_input", "nandu_bank", "nandu_gyrator")
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_")
 
@@ -135,6 +137,10 @@ def read_dac(text, cell, code_prefix, reference_amps=BIAS_AMPS):
     switches = {d[2]: int(pattern.match(d[3]).group(1)) for d in devices if d[1] == "n" and pattern.match(d[3])}
     if not switches:
         raise CoreError(f"{cell}: no switch is gated by a {code_prefix} pin")
+
+    # A cell whose units hang on a master of its own sets its full scale itself
+    if not any(d[1] == "n" and d[3] == "ib" and d[2] != "ib" for d in devices):
+        raise CoreError(f"{cell}: no unit is gated by IB, so its widths do not give its currents")
 
     # Sort the units into base and bits
     base_width, bit_widths, summing = 0.0, {}, set()
@@ -261,10 +267,15 @@ def netlist(cell):
     return path.read_text()
 
 
-def design_dacs():
-    """The frequency and Q DACs at their width ratios."""
+def design_dacs(corner: Corner):
+    """The frequency DAC at its width ratios and the Q DAC from a run of its cell.
+
+    The Q DAC's master takes the current of its own Vbe / R generator, not IB, so its
+    currents come from a run at this corner, fed BIAS_AMPS with its output held at
+    QDAC_START_VOLTS; stand_ins then runs it again at the core's own VBIAS4.
+    """
     fdac = read_dac(netlist("nandu_fdac"), "nandu_fdac", "FCODE")
-    qdac = read_dac(netlist("nandu_qdac"), "nandu_qdac", "QCODE")
+    qdac, _ = measured_dac(corner, "nandu_qdac", "QCODE", QDAC_START_VOLTS, BIAS_AMPS, sources=False)
     if not fdac.sources or qdac.sources:
         raise CoreError("the frequency DAC must source into VBIAS3 and the Q DAC sink from VBIAS4")
     if len(fdac.amps) != trim.FCODE_MAX + 1 or len(qdac.amps) != trim.QCODE_MAX + 1:
@@ -385,7 +396,7 @@ def bench_core(corner: Corner):
     # The model imports this module for its netlist readers
     from . import model
 
-    design = design_dacs()
+    design = design_dacs(corner)
     plant = Core(corner, *design, buffer=buffer, extra=model.ALONE.source())
     try:
         bias, held, settled = stand_ins(corner, plant)
@@ -399,7 +410,8 @@ def bench_core(corner: Corner):
         say(f"  {plant.fdac.describe('FCODE')} from VDD into VBIAS3, fed {1e6 * bias['ib_fdac']:.3f} uA "
             f"(the widths give {design[0].describe('FCODE')} at {1e6 * BIAS_AMPS:g} uA)")
         say(f"  {plant.qdac.describe('QCODE')} from VBIAS4 to VSS, fed {1e6 * bias['ib_qdac']:.3f} uA "
-            f"(the widths give {design[1].describe('QCODE')} at {1e6 * BIAS_AMPS:g} uA)")
+            f"(the cell gives {design[1].describe('QCODE')} fed {1e6 * BIAS_AMPS:g} uA with its output "
+            f"at {QDAC_START_VOLTS:g} V)")
         shifts = ", ".join(f"{pin.upper()} {1e3 * (settled[pin] - held[pin]):+.1f} mV" for pin in settled)
         say(f"  Pin voltages at FCODE {MIDDLE_CODES[1]}, QCODE {MIDDLE_CODES[2]} moved by {shifts} after the last pass")
 

@@ -117,6 +117,14 @@ def test_dac_reader_refuses_broken_netlists():
         core.read_dac(SOURCING_DAC.replace("W=40", "W='40*2'"), "src_dac", "CODE")
 
 
+def test_dac_reader_refuses_a_cell_with_its_own_master():
+    print("units on a master of the cell's own, as in the Q DAC with its Vbe / R generator, give no currents by width")
+    own = (SINKING_DAC.replace("xunit1 IOUT IB", "xunit1 IOUT qm").replace("xunit0 IOUT IB", "xunit0 IOUT qm")
+           .replace(".ends", f"xown qm qm VSS VSS {NFET} L=1 W=5 nf=1 m=1\n.ends"))
+    with pytest.raises(CoreError, match="no unit is gated by IB"):
+        core.read_dac(own, "sink_dac", "QCODE")
+
+
 def test_core_view_tells_schematic_from_extracted():
     print("a hierarchical core reads as the schematic, a flat one as extracted")
     assert core.core_view(SCHEMATIC_CORE + BUFFER) == "schematic"
