@@ -417,7 +417,9 @@ def bench_linearity(corner: Corner):
     report(p1db_dbm=figure)
 
 
-SWITCH = re.compile(r"\.xms(\d+|m)\.m")
+# DAC unit switches (MS0, MS1, ...) and the masters' always-on switch copies (MSM, and MSQ of the
+# Q DAC's own master), which sit in triode by design
+SWITCH = re.compile(r"\.xms(\d+|m|q)\.m")
 
 
 def transistors(texts, top="nandu_notch", prefix="xdut"):

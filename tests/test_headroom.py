@@ -30,6 +30,8 @@ def test_switches_are_told_apart():
     assert SWITCH.search("m.xdut.xcore.xbank.xms0.msky130_fd_pr__nfet_01v8")
     assert not SWITCH.search("m.xdut.xbuffer.xmsk.msky130_fd_pr__nfet_01v8")
     assert SWITCH.search("m.xdut.xfdac.xmsm.msky130_fd_pr__nfet_01v8")
+    assert SWITCH.search("m.xdut.xqdac.xmsq.msky130_fd_pr__nfet_01v8")
+    assert not SWITCH.search("m.xdut.xqdac.xmpq.msky130_fd_pr__pfet_01v8_lvt")
 
 
 def test_gyrator_devices_in_a_flat_core():
