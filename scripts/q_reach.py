@@ -19,7 +19,7 @@ OUTPUT = ROOT / "runs" / "q_reach.txt"
 CODES = ((0, 0), (3, 0))
 CURRENTS_UA = (0.0, 5.0, 10.0, 12.5, 15.0, 18.75, 21.0, 25.6)
 # A supply ramp at QCODE 15 leaves a sustained swing once R_s at COARSE 0 FCODE 0 reaches
-# about -95 ohm (tt, 1.98 V, 85 C: 5.9 mV at -94.9 ohm); the edge keeps 10 ohm from it
+# about -95 ohm (tt, 1.98 V, 85 C: 5.6 mV at -94.9 ohm on commit b9a3a4d); the edge keeps 10 ohm from it
 EDGE_OHM = -85.0
 M7 = "@m.xgyrator.xm7.msky130_fd_pr__nfet_01v8_lvt"
 
@@ -44,7 +44,8 @@ def edge(rows):
 
 
 def sweep(task):
-    """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair."""
+    """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair, then
+    (full scale in uA, None, R_s) of the Q DAC itself at QCODE 15."""
     point, coarse, fcode = task
     names = [f"{M7}[vds]", f"{M7}[vdsat]"]
     rows = []
@@ -57,6 +58,12 @@ def sweep(task):
             session.command("op")
             found = spice.values(session.command("print " + " ".join(names)), names=names)
             rows.append((current, abs(found[names[0]]) - abs(found[names[1]]), branch.resonance(session)[1]))
+    # The Q DAC itself at QCODE 15: its full scale at this point and the R_s it leaves
+    with spice.Session(loss_hold.deck(point), WORK / f"{point.name}_{coarse}_{fcode}_dac", name="dac") as session:
+        branch.set_codes(session, point.vdd, coarse, fcode, 15)
+        session.command("op")
+        full_scale = abs(spice.values(session.command("print i(vqm)"), names=["i(vqm)"])["i(vqm)"])
+        rows.append((1e6 * full_scale, None, branch.resonance(session)[1]))
     return rows
 
 
@@ -74,17 +81,20 @@ def main():
     # Write the table
     lines = [f"# Written by scripts/q_reach.py on commit {simfiles.head_commit()}: R_s of the schematic series branch (ohm) and",
              "# M7's Vds - Vdsat (mV) with an ideal sink of the given current in place of the Q DAC, QCODE",
-             "# bits low, FCODE 0. The Q DAC's full scale is 18.75 uA; it was 25.6 uA before commit 4bfbaa7.",
+             "# bits low, FCODE 0. dac_uA and dac_ohm: the Q DAC's own full scale (Vbe / R) at QCODE 15 and the",
+             "# R_s it leaves there.",
              f"# edge_uA: the current at which R_s first reaches {EDGE_OHM:g} ohm, 10 ohm short of where the mode grows.",
              f"{'point':18s} {'coarse':>6s} " + " ".join(f"{f'{current:g} uA':>14s}" for current in CURRENTS_UA)
-             + f" {'reach_ohm':>9s} {'edge_uA':>7s}"]
+             + f" {'reach_ohm':>9s} {'edge_uA':>7s} {'dac_uA':>6s} {'dac_ohm':>7s}"]
     for point in POINTS:
         for coarse, fcode in CODES:
             rows = results[point, coarse, fcode]
+            (full_scale, _, rs_full), rows = rows[-1], rows[:-1]
             cells = " ".join(f"{rs:+7.1f} {1000 * margin:5.0f}" + " " for _, margin, rs in rows)
             found = edge(rows)
             lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f} "
-                         + (f"{found:7.2f}" if found is not None else f"{'beyond':>7s}"))
+                         + (f"{found:7.2f}" if found is not None else f"{'beyond':>7s}")
+                         + f" {full_scale:6.2f} {rs_full:+7.1f}")
     simfiles.write_record(OUTPUT, lines)
     return 0
 
