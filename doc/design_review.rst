@@ -490,5 +490,12 @@ Later findings
    * - DR-37
      - Typical devices at 85 C: QCODE 15 undamps the gyrator.
      - high
-     - Q DAC full scale 18.75 uA, between the ss_cold null and the hot limit.
-     - stability_tt_hot; runs/q_reach.txt. Closed at tt; hot crossings open.
+     - Q DAC full scale bounded by the hot limit; now set as in DR-38.
+     - stability_tt_hot; runs/q_reach.txt. Closed.
+   * - DR-38
+     - Hot crossings ring at QCODE 15 at 1.98 V.
+     - high
+     - Q DAC full scale from Vbe / R, falling with temperature and high
+       resistors.
+     - stability_tt_hot_highv, stability_ss_hot. Met; ss_cold and ff_hot
+       trim at QCODE 15, no spare range.

@@ -643,16 +643,62 @@ with 38.9 / 37.9 / 34.8 dB of rejection. ss_cold nulls its loss at 16.25 uA,
 which leaves 15 % of full scale above it.
 
 The crossing with fast devices, high passives, 1.98 V and 85 C, which swung
-31 mV, now settles (``make crossings`` on commit 4bfbaa7, runs/crossings.txt).
-Left open: the same ramp at QCODE 15 still swings 5.6 mV at tt, 1.98 V,
-85 C (COARSE 0 FCODE 0), 16.3 and 8.9 mV with slow devices and high passives
-at 1.62 V and 85 C (COARSE 0, 45 mV before), and 40 to 50 mV at 1.98 V and
-85 C (``signoff sim ... ramp --corner tt`` and ``--corner ss_cold`` with
-``--at temp=85`` and ``--at vdd=1.98`` on commit 4bfbaa7). Across
-these runs the mode grows once R_s at COARSE 0 FCODE 0 falls below about
--95 ohm on the branch (runs/q_reach.txt). With slow devices, high passives,
-1.98 V and 85 C the branch sits at -46.4 ohm with no Q current and reaches
--95 ohm near 13.6 uA, while ss_cold needs about 15.7 uA to null its loss, so
-no fixed full scale covers both. That needs a Q current whose full scale
-follows temperature, supply and the MIM corner, which the plan does not
-have. The crossings stay in signoff/pending.
+31 mV, settled with that full scale (``make crossings`` on commit 4bfbaa7).
+The other hot crossings still rang; the next entry takes them up.
+
+The filter still rang at QCODE 15 at 85 C and 1.98 V
+----------------------------------------------------
+After the supply ramp at QCODE 15, OUT kept swinging 5.60 mV at tt, 1.98 V,
+85 C (COARSE 0 FCODE 0). With slow devices and high passives at 85 C it kept
+16.3 and 8.9 mV at 1.62 V (COARSE 0, FCODE 0 and 31) and 40 to 50 mV at all
+four code ends at 1.98 V, where the loop also left its operating point (rows
+stability_tt_hot_highv and stability_ss_hot, recorded failing on commit
+b9a3a4d). The ramp deck then ran 2.0 us; it now runs 2.4 us and compares the
+last two 0.2 us windows, as those rows were specified.
+
+Cause: the Q DAC's full scale was a fixed 18.75 uA, while the loss it removes
+moves with the corner. On the schematic series branch at COARSE 0 FCODE 0,
+85 C and 1.98 V, with no Q current, R_s goes from -3.6 ohm with low passives
+to -46.4 ohm with high passives (slow devices) and from +23.3 to -18.6 ohm
+(fast devices); the process moves it by about 25 ohm and the supply, from
+1.62 to 1.98 V, by 25 to 30 ohm (``make q-reach``, runs/q_reach.txt). On
+copies of the netlist the MIM corner sets most of the passive part: c_q 11 %
+larger moves R_s by -14.8 ohm at tt, 1.98 V, 85 C, the bank's c_n 11 % larger
+by -0.1 ohm. The resistor corner scales what each LSB removes, since each
+LSB lowers Vbias4 across R4. So the current at which R_s reaches -85 ohm,
+10 ohm short of where the ring starts, runs from 11.5 uA (slow, high
+passives, 1.98 V) to 25.1 uA (ff_hot), while ss_cold needs about 16 uA at
+-40 C and ff_hot about 15 uA to null their loss.
+
+Attempt 1 (commit debc0c6): the Q DAC makes its own full scale, Vbe of a PNP
+less the Vgs step of two LVT followers at a 14:1 density ratio, across a
+high_po resistor, mirrored onto its 16-finger master. It falls with
+temperature (Vbe falls and the Vgs step rises) and with the high-resistor
+corner, and moves 5 % from 1.62 to 1.98 V. At 74 um (17.4 / 18.5 / 16.2 uA at tt /
+ss_cold / ff_hot, 13.1 uA with slow devices, high passives, 85 C, 1.98 V)
+every code end settled at tt, 85 C at 1.8 and 1.98 V and with slow devices
+and high passives at 85 C and 1.62 V. At 1.98 V COARSE 0 still rang,
+18.7 mV at FCODE 0 and 12.6 mV at FCODE 31. The trim found 37.1 / 39.4 /
+45.6 dB at QCODE 5 / 13 / 14.
+
+Attempt 2 (commit 6872186): the same generator with RQ at 84 um, from a
+sweep on copies of the netlist: at 80, 82, 84, 86 and 88 um the ramp at
+COARSE 0 FCODE 0 with slow devices, high passives, 85 C and 1.98 V left 7.5,
+1.09, 0.028, 0.001 and 0.00003 mV, and the ff_hot trim found 41.8, 38.7,
+32.6, 30.5 and 28.0 dB, each at QCODE 15. 84 um gives 15.6 / 16.6 / 14.6 uA
+at tt / ss_cold / ff_hot and 11.8 uA at that crossing, where the branch
+then stops at -86.0 ohm. In the CI run of commit 6872186 on a clean clone
+both rows were met, every row of nandu_notch that held before still held,
+and tuning_low at ff_hot was met too (1030.3 MHz). The core bench failed
+in that run, because its DAC reader took the Q DAC's currents from unit
+widths on IB; it now runs the cell (commit dddf0f5).
+
+What it costs: the law follows temperature and the resistor corner, not the
+MIM corner or the process, which it cannot sense. So its ratio between
+ff_hot and the slow, high-passive crossing is 1.24, where 1.36 would let
+both keep spare range. ss_cold and ff_hot now trim at QCODE 15 (40.7 and
+32.6 dB, against 37.9 and 34.8 dB before), with no code above the null, and
+the -55 dBm tones give 31.3 and 31.9 dB there, against 37.6 and 35.6 dB;
+the plan's 25 % of spare Q range is not met at those corners. The 20 uA that
+the bias block still feeds into IB now only biases the PNP branch through
+one of its 16 fingers.

@@ -13,8 +13,10 @@ RFIN --Cin--> nandu_input ---- filt -------------------------------> nandu_buffe
                                     c_q and a MOS capacitor MV from n1 to n4
                                     M5 master  <- Vbias3 <- nandu_fdac <- FCODE[4:0]
                                     M8 gate    <- Vbias4 = replica of n1 + Vgs8, less the sink of nandu_qdac <- QCODE[3:0]
+                                                  (full scale from its own Vbe / R generator)
 
 IREF (10.5 uA) -> nandu_bias: IREF mirror -> 20 uA each to the input stage, gyrator, buffer and both DACs
+                  (in the Q DAC it biases only the PNP of the Vbe / R generator)
 ```
 
 The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice`). The whole filter with bias, DACs and buffer is `spice/nandu_notch.spice`. Every leaf cell is an xschem schematic under `xschem/`, with the reason for each device size written beside it.
@@ -26,10 +28,10 @@ The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | RFIN | input | From the LNA through 50 ohm, AC-coupled inside |
 | OUT | output | To the mixer input (1 kohm in parallel with 250 fF), DC-coupled |
-| IREF | input | 10.5 uA into the pin, constant over temperature (the recorded runs use 10 uA in parallel with 1 Mohm from VDD). The pin sits 0.44 to 0.56 V below VDD at every supply. Every row was run at this one current only, and 10 uA into the pin (5 % low) fails the rejection row at ff_hot and the tuning rows at tt |
+| IREF | input | 10.5 uA into the pin, constant over temperature (the recorded runs use 10 uA in parallel with 1 Mohm from VDD). The pin sits 0.44 to 0.56 V below VDD at every supply. Every row was run at this one current only. 10 uA into the pin (5 % low) failed the rejection row at ff_hot and the tuning rows at tt on commit edc3041, when the Q DAC's full scale still followed IREF; that check was not run again since |
 | COARSE[1:0] | input | Notch capacitor bank, 0 gives the highest span |
 | FCODE[4:0] | input | Frequency DAC, 0 gives the lowest notch |
-| QCODE[3:0] | input | Q trim, 15 gives the highest Q |
+| QCODE[3:0] | input | Q trim, 15 gives the highest Q. The full scale is set inside by Vbe / R and falls with temperature and the high-resistor corner: 15.6 / 16.6 / 14.6 uA at tt / ss_cold / ff_hot on the schematic branch (`runs/q_reach.txt`) |
 
 Codes are static CMOS levels. Every recorded run drives the code pins from ideal voltage sources. There is no logic, clock or enable.
 
