@@ -31,6 +31,7 @@ Block diagram
                                         M8 gate   <- Vbias4 <- Q DAC         <- QCODE[3:0]
 
     IREF (10.5 uA) -> bias block -> 20 uA each to the input stage, gyrator, buffer and both DACs
+                                    (the Q DAC's full scale comes from its own Vbe / R generator)
 
 The input stage turns the RFIN voltage into a current into filt. The branch of
 c_n and the active inductor shorts filt at its series resonance, f_z =
@@ -70,7 +71,8 @@ Pins
      - Frequency DAC, 0 gives the lowest notch
    * - QCODE[3:0]
      - input
-     - Q trim, 15 gives the highest Q
+     - Q trim, 15 gives the highest Q. The full scale is set inside by
+       Vbe / R: 15.6 / 16.6 / 14.6 uA at tt / ss_cold / ff_hot (runs/q_reach.txt)
 
 Codes are static CMOS levels at VSS or VDD. There is no logic, clock or enable.
 
@@ -89,9 +91,10 @@ Operating conditions
    * - Reference
      - 10.5 uA into IREF from a source that can hold the pin 0.6 V below VDD.
        The recorded runs feed the pin from 10 uA in parallel with 1 Mohm, both
-       from VDD. Every row was run at this one current only, and a current 5 %
-       low (10 uA into the pin) fails the rejection row at ff_hot and the
-       tuning rows at tt
+       from VDD. Every row was run at this one current only. A current 5 %
+       low (10 uA into the pin) failed the rejection row at ff_hot and the
+       tuning rows at tt on commit edc3041, when the Q DAC's full scale still
+       followed IREF; that check was not run again since
    * - Code pins
      - Static levels at VSS or VDD. The recorded runs drive every code pin
        from an ideal voltage source
@@ -137,7 +140,7 @@ gives no codes and its row reads none.
 
 .. generated trim begin
 
-From the signoff run of commit 1efcb13 (make record): the trim bench's codes at each corner and sample.
+From the signoff run of commit ce2a6b5 (make record): the trim bench's codes at each corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -153,107 +156,107 @@ From the signoff run of commit 1efcb13 (make record): the trim bench's codes at 
    * - tt
      - 1
      - 8
-     - 4
-     - 1089.624
-     - 38.4
-     - 38.9
+     - 5
+     - 1089.615
+     - 38.5
+     - 39.0
      - 1
    * - ss_cold
      - 1
-     - 6
-     - 13
-     - 1089.351
-     - 37.7
-     - 37.9
+     - 5
+     - 15
+     - 1088.507
+     - 43.5
+     - 40.7
      - 1
    * - ff_hot
      - 0
-     - 14
      - 12
-     - 1089.286
-     - 35.0
-     - 34.8
+     - 15
+     - 1089.554
+     - 32.0
+     - 32.6
      - 5
    * - tt, sample 1
+     - 2
+     - 28
+     - 4
+     - 1089.012
+     - 44.4
+     - 45.9
+     - 1
+   * - tt, sample 2
      - 1
      - 1
      - 4
-     - 1089.033
-     - 47.8
-     - 50.0
-     - 1
-   * - tt, sample 2
-     - 2
-     - 26
-     - 2
-     - 1089.350
-     - 37.9
-     - 40.4
+     - 1089.216
+     - 43.1
+     - 44.1
      - 2
    * - tt, sample 3
      - 2
      - 15
-     - 2
-     - 1088.940
-     - 46.4
-     - 48.4
+     - 3
+     - 1088.327
+     - 39.0
+     - 38.3
      - 1
    * - tt, sample 4
      - 2
-     - 9
-     - 2
-     - 1088.238
-     - 38.1
-     - 38.2
-     - 2
+     - 10
+     - 3
+     - 1089.336
+     - 39.8
+     - 43.1
+     - 1
    * - tt, sample 5
      - 1
      - 14
-     - 4
-     - 1089.332
-     - 48.8
-     - 43.3
+     - 5
+     - 1089.065
+     - 51.6
+     - 46.2
      - 1
    * - tt, sample 6
      - 2
-     - 19
-     - 1
-     - 1089.202
-     - 42.8
-     - 41.8
+     - 20
+     - 2
+     - 1089.295
+     - 41.2
+     - 43.7
      - 1
    * - tt, sample 7
      - 2
      - 24
-     - 3
-     - 1089.070
-     - 44.9
-     - 43.9
+     - 4
+     - 1088.651
+     - 44.1
+     - 43.7
      - 1
    * - tt, sample 8
-     - 1
-     - 4
-     - 3
-     - 1088.904
-     - 40.1
-     - 49.8
+     - 2
+     - 30
+     - 2
+     - 1088.844
+     - 46.0
+     - 46.9
      - 1
    * - tt, sample 9
      - 1
      - 14
-     - 4
-     - 1088.978
-     - 47.6
+     - 5
+     - 1088.996
+     - 46.5
      - 51.5
      - 1
    * - tt, sample 10
      - 1
      - 27
-     - 4
-     - 1089.366
-     - 41.2
-     - 40.1
-     - 2
+     - 5
+     - 1089.428
+     - 41.5
+     - 39.9
+     - 1
    * - tt, -40 C
      - none
      - none
@@ -286,7 +289,7 @@ analysis behind them (see `Open items`_).
 
 .. generated results begin
 
-From the signoff run of commit 1efcb13 (make record): every row's figures.
+From the signoff run of commit ce2a6b5 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -301,57 +304,57 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - Status
    * - function_tt (after trim)
      - at least 30 dB
-     - 0.31
+     - 0.30
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed, listed open
    * - function (after trim)
      - at least 30 dB
-     - 0.31
-     - -0.54
-     - 0.54
+     - 0.30
+     - -0.63
+     - 1.11
      - extracted core, other blocks schematic
      - missed, listed open
    * - rejection (after trim)
      - at least 30 dB
-     - 38.90
-     - 37.89
-     - 34.79
+     - 39.01
+     - 40.73
+     - 32.61
      - extracted core, other blocks schematic
      - met
    * - gain
      - at least 2 dB
      - 3.20
-     - 2.26
-     - 3.53
+     - 2.23
+     - 3.50
      - extracted core, other blocks schematic
      - met
    * - noise
      - at most 14 dB
      - 12.59
-     - 12.05
-     - 12.75
+     - 12.08
+     - 12.74
      - extracted core, other blocks schematic
      - met
    * - tuning_low
      - at most 1040 MHz
-     - 1033.64
-     - 1002.76
-     - 1057.05
+     - 1033.63
+     - 1003.32
+     - 1030.27
      - extracted core, other blocks schematic
-     - missed, listed open
+     - met
    * - tuning_high
      - at least 1140 MHz
-     - 1147.95
-     - 1174.48
-     - 1107.29
+     - 1147.94
+     - 1175.37
+     - 1110.03
      - extracted core, other blocks schematic
      - missed, listed open
    * - tuning_step
      - at most 3 MHz
      - 2.80
-     - 1.91
+     - 1.94
      - 1.60
      - extracted core, other blocks schematic
      - met
@@ -359,7 +362,7 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - at most 3 MHz
      - 1.82
      - 1.91
-     - 32.71
+     - 29.97
      - extracted core, other blocks schematic
      - missed, listed open
    * - linearity (after trim)
@@ -371,9 +374,9 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - met
    * - stability
      - at most 1 mV
-     - 4.96e-06
-     - 8.36e-05
-     - 9.5e-08
+     - 5.63e-07
+     - 6.33e-06
+     - 2.29e-08
      - extracted core, other blocks schematic
      - met
    * - startup
@@ -392,14 +395,14 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - met
    * - model_agreement
      - at most 1 %
-     - 0.0118
-     - 0.0595
-     - 0.0277
+     - 0.0112
+     - 0.0607
+     - 0.032
      - model against the extracted core
      - met
    * - depth_stretch (after trim)
      - at least 45 dB
-     - 67.19
+     - 69.98
      - not judged
      - not judged
      - extracted core, other blocks schematic, code pins from ideal sources
@@ -420,7 +423,7 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - met
    * - function_small_tt (after trim)
      - at least 30 dB
-     - 43.74
+     - 43.69
      - not judged
      - not judged
      - extracted core, other blocks schematic, code pins from ideal sources
@@ -441,9 +444,9 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - met
    * - function_small (after trim)
      - at least 30 dB
-     - 43.74
-     - 37.60
-     - 35.56
+     - 43.69
+     - 31.29
+     - 31.87
      - extracted core, other blocks schematic, code pins from ideal sources
      - met
    * - servo_pm
@@ -457,7 +460,7 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - -60 to 0 dB
      - 4.54
      - 4.21
-     - 4.45
+     - 4.43
      - extracted core, other blocks schematic
      - missed, listed open
    * - servo_closed_peak
@@ -483,28 +486,42 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - missed, listed open
    * - stability_tt_hot
      - at most 1 mV
-     - 6.98e-06
+     - 1.52e-06
      - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
+   * - stability_tt_hot_highv
+     - at most 1 mV
+     - 1.98e-06
+     - not judged
+     - not judged
+     - extracted core, other blocks schematic
+     - met
+   * - stability_ss_hot
+     - at most 1 mV
+     - not judged
+     - 0.0278
      - not judged
      - extracted core, other blocks schematic
      - met
    * - drift (after trim)
      - at least 30 dB
-     - 28.63
+     - 28.68
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed, listed open
    * - drift_20mv_stretch (after trim)
      - at least 30 dB
-     - 24.14
+     - 24.18
      - not judged
      - not judged
      - extracted core, other blocks schematic
      - missed (stretch)
    * - drift_3c_stretch (after trim)
      - at least 30 dB
-     - 18.96
+     - 19.05
      - not judged
      - not judged
      - extracted core, other blocks schematic
@@ -520,7 +537,7 @@ extracted core.
 
 .. generated mismatch begin
 
-From the signoff run of commit 1efcb13 (make record): every row's figures.
+From the signoff run of commit ce2a6b5 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -531,43 +548,43 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - Status
    * - rejection_mismatch (after trim)
      - tt, sample 1
-     - 50.03 dB
+     - 45.89 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 2
-     - 40.36 dB
+     - 44.12 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 3
-     - 48.41 dB
+     - 38.29 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 4
-     - 38.23 dB
+     - 43.09 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 5
-     - 43.26 dB
+     - 46.19 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 6
-     - 41.80 dB
+     - 43.66 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 7
-     - 43.85 dB
+     - 43.68 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 8
-     - 49.76 dB
+     - 46.91 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 9
-     - 51.47 dB
+     - 51.49 dB
      - met
    * - rejection_mismatch (after trim)
      - tt, sample 10
-     - 40.10 dB
+     - 39.87 dB
      - met
 
 .. generated mismatch end
@@ -580,7 +597,7 @@ currents, from ``signoff/nandu_core.toml``.
 
 .. generated core begin
 
-From the signoff run of commit 1efcb13 (make record): every row's figures.
+From the signoff run of commit ce2a6b5 (make record): every row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -595,9 +612,9 @@ From the signoff run of commit 1efcb13 (make record): every row's figures.
      - Status
    * - core_rejection (after trim)
      - at least 30 dB
-     - 49.51
-     - 34.54
-     - 34.01
+     - 50.84
+     - 41.43
+     - 36.22
      - extracted core alone
      - met
 
@@ -666,7 +683,7 @@ commit it names, which carries the plain bias block.
 
 .. generated spread begin
 
-From runs/spread.txt, written by make spread from the netlists of commit 368fa3a, at COARSE 1, FCODE 8, QCODE 4 (chosen by signoff sim trim --corner tt --samples 0). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
+From runs/spread.txt, written by make spread from the netlists of commit 4dbea1c, at COARSE 1, FCODE 8, QCODE 5 (chosen by signoff sim trim --corner tt --samples 0). The series branch of the bank and the gyrator on their schematics, with the bias and the DACs, seen from filt.
 
 .. list-table::
    :header-rows: 1
@@ -683,29 +700,29 @@ From runs/spread.txt, written by make spread from the netlists of commit 368fa3a
      - nom
      - 1.80
      - 27
-     - 1255.51
+     - 1255.49
      - +0.00
    * - ss_cold
      - ss
      - high
      - 1.62
      - -40
-     - 1269.14
-     - +1.09
+     - 1268.96
+     - +1.07
    * - ff_hot
      - ff
      - low
      - 1.98
      - 85
-     - 1230.66
-     - -1.98
+     - 1231.49
+     - -1.91
    * - ss
      - ss
      - nom
      - 1.80
      - 27
-     - 1222.58
-     - -2.62
+     - 1222.75
+     - -2.61
    * - ff
      - ff
      - nom
@@ -718,80 +735,80 @@ From runs/spread.txt, written by make spread from the netlists of commit 368fa3a
      - nom
      - 1.80
      - -40
-     - 1440.89
-     - +14.77
+     - 1439.73
+     - +14.68
    * - hot
      - tt
      - nom
      - 1.80
      - 85
-     - 1108.15
-     - -11.74
+     - 1110.27
+     - -11.57
    * - passives_high
      - tt
      - high
      - 1.80
      - 27
-     - 1183.71
-     - -5.72
+     - 1184.56
+     - -5.65
    * - passives_low
      - tt
      - low
      - 1.80
      - 27
-     - 1335.35
-     - +6.36
+     - 1333.95
+     - +6.25
    * - vdd_1.62
      - tt
      - nom
      - 1.62
      - 27
-     - 1218.14
-     - -2.98
+     - 1218.60
+     - -2.94
    * - vdd_1.98
      - tt
      - nom
      - 1.98
      - 27
-     - 1287.70
+     - 1287.69
      - +2.56
    * - ss_hot_lowv_high
      - ss
      - high
      - 1.62
      - 85
-     - 992.90
-     - -20.92
+     - 995.49
+     - -20.71
    * - ff_cold_highv_low
      - ff
      - low
      - 1.98
      - -40
-     - 1634.72
-     - +30.20
+     - 1631.04
+     - +29.91
    * - ff_hot_lowv_low
      - ff
      - low
      - 1.62
      - 85
-     - 1174.95
-     - -6.42
+     - 1176.51
+     - -6.29
    * - ss_cold_lowv_low
      - ss
      - low
      - 1.62
      - -40
-     - 1442.78
-     - +14.92
+     - 1440.98
+     - +14.77
    * - ff_hot_highv_high
      - ff
      - high
      - 1.98
      - 85
-     - 1080.66
-     - -13.93
+     - 1083.17
+     - -13.72
 
-K = f_s(ff_hot) / f_s(ss_cold) = 0.9697.
+K = f_s(ff_hot) / f_s(ss_cold) = 0.9705.
 
 .. generated spread end
 
@@ -817,34 +834,28 @@ From signoff/pending, which CI prints.
    * - Item
      - Best figure and analysis
    * - nandu_notch:spec:function_tt
-     - 0.31 dB at tt with -40 dBm tones after three recorded attempts; the image current alone swings n1 about 0.1 V and detunes the gyrator (43.7 dB at -55 dBm; CI run of commit 1efcb13)
+     - 0.30 dB at tt with -40 dBm tones after three recorded attempts; the image current alone swings n1 about 0.1 V and detunes the gyrator (43.7 dB at -55 dBm; CI run of commit 6872186)
    * - nandu_notch:spec:function
-     - -40 dBm tones detune the gyrator at every corner, as for function_tt: 0.31 dB at tt, -0.54 dB at ss_cold, 0.54 dB at ff_hot; with -55 dBm tones 43.7, 37.6 and 35.6 dB (CI run of commit 1efcb13)
-   * - nandu_notch:spec:tuning_low
-     - 1057.1 MHz at ff_hot, as tuning_high and tuning_gap after their three recorded attempts: the trim reaches 34.8 dB there at QCODE 12 (15 uA, the Q current of QCODE 9 before the 1.25 uA LSB of commit 4bfbaa7), where COARSE 2 and 3 lose their notch; on the model map at ff_hot a notch below 1040 MHz needs QCODE 11 or less (make map on commit 4ad07f3), so no QCODE holds both (1033.6 MHz at tt, 1002.8 MHz at ss_cold; CI run of commit 1efcb13)
+     - -40 dBm tones detune the gyrator at every corner, as for function_tt: 0.30 dB at tt, -0.63 dB at ss_cold, 1.11 dB at ff_hot; with -55 dBm tones 43.7, 31.3 and 31.9 dB (CI run of commit 6872186)
    * - nandu_notch:spec:tuning_high
-     - 1107.3 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 12 COARSE 0 spans 1069 to 1107 MHz, because each COARSE code needs its own Q current there and the loss is not held across the map (1147.9 MHz at tt, 1174.5 MHz at ss_cold; CI run of commit 1efcb13)
+     - 1110.0 MHz at ff_hot after three recorded attempts: the trim lands on QCODE 15, the top of the Vbe / R Q DAC (14.6 uA there), where COARSE 0 spans 1071.9 to 1110.0 MHz; each COARSE code needs its own Q current there and the loss is not held across the map (1147.9 MHz at tt, 1175.4 MHz at ss_cold; CI run of commit 6872186)
    * - nandu_notch:spec:tuning_gap
-     - 32.7 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 12 COARSE 1 keeps its notch only from 1057 to 1066 MHz and COARSE 2 and 3 lose it, over-compensated (1.82 MHz at tt, 1.91 MHz at ss_cold; CI run of commit 1efcb13)
+     - 30.0 MHz at ff_hot after three recorded attempts: at the trimmed QCODE 15 COARSE 1 keeps its notch from 1043.2 to 1069.1 MHz, COARSE 2 only from 1030.3 to 1031.2 MHz and COARSE 3 loses it, over-compensated; tuning_low is met there at 1030.3 MHz (1.82 MHz at tt, 1.91 MHz at ss_cold; CI run of commit 6872186)
    * - nandu_notch:spec:servo_peak
      - 4.2 to 4.5 dB from 31 to 36 MHz; the servo's own closed-loop peaking is 0.6 to 0.8 dB (servo_closed_peak, met), and with the servo held the filter's own slope toward the notch gives 3.7 to 3.9 dB, which no servo can remove (servo candidates in runs/servo_candidates.txt)
    * - nandu_notch:spec:drift
-     - 28.6 dB at tt with VDD 10 mV high after three recorded attempts (CI run of commit 1efcb13): the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
+     - 28.7 dB at tt with VDD 10 mV high after three recorded attempts (CI run of commit 6872186): the FDAC of unit fingers, which the tuning_step row needs, lost the supply compensation that the old master's narrow switch gave, and its output follows VDD through the summing node (0.163 MHz per mV); longer fingers cost the ss_cold gain and two cascodes lacked headroom at 1.62 V; a loop that holds M10R's drain at n3 cut the notch's supply term on the schematic from 0.221 to 0.084 MHz per mV but moved K from 0.954 to 0.878: on the whole filter the ff_hot notches then end below the trim target and ss_cold loses 0.93 dB of gain at 947 MHz for the same notch, so it was not taken (make gyrator-master, runs/gyrator_master.txt); a Q DAC step of 1.18 uA instead of 1.73 uA left it at 27.9 dB, since the supply term sets it
    * - nandu_notch:spec:rejection_temp_ends
      - no code reaches the image at typical devices after three recorded attempts: on the model map the lowest notch 10 dB deep lies at 1131.8 MHz at -40 C and the highest at 1037.0 MHz at 85 C, so the trim finds no candidate (at fixed codes f_s moves +14.8 % and -11.7 %); probe currents that rise with temperature (ideal, with a wider FDAC) met the row at beta 0.5 (36.3 and 42.3 dB) but moved ss_cold and ff_hot apart (K 0.97 to 1.12): the ss_cold tune map fell to 922 to 1096 MHz and the ff_hot noise figure rose to 14.12 dB; at -40 C 30 dB needs a cold shift below +10.4 % while tuning_high at ss_cold needs one above +11.5 %, so with the diode master no law holds both (runs/temperature_law.txt, doc/failures.rst)
    * - crossing_ss_hot_lowv_high
-     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit 0160166); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; at QCODE 15 the output still swings 16.3 mV p-p 1.9 us after the supply ramp (45 mV with the 25.6 uA Q DAC before commit 4bfbaa7); the bias block's ncas source MPN sits 134 mV into triode (make crossings on commit 4bfbaa7; the trim and headroom figures as on 39fff4e and 0160166)
+     - ss, 85 C, 1.62 V, high passives: f_s 20.9 % below tt at the tt trim codes (schematic branch, make spread on commit 0160166); the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 134 mV into triode (make crossings on commits 4bfbaa7 and 2ab62bd; the trim and headroom figures as on 39fff4e and 0160166); the supply ramp at QCODE 15 settles there with the Vbe / R Q DAC (row stability_ss_hot)
    * - crossing_ff_cold_highv_low
-     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures; on commit 8801000 the lowest span reached only down to 1254 MHz)
+     - ff, -40 C, 1.98 V, low passives: f_s 30.2 % above tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166, 4bfbaa7 and 2ab62bd, the same figures; on commit 8801000 the lowest span reached only down to 1254 MHz)
    * - crossing_ss_cold_lowv_low
-     - ss, -40 C, 1.62 V, low passives: f_s 14.9 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures)
+     - ss, -40 C, 1.62 V, low passives: f_s 14.9 % above tt and R_s +50 ohm at the tt trim codes, beyond the span and the Q DAC reach; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none (make crossings on commits 39fff4e, 0160166, 4bfbaa7 and 2ab62bd, the same figures)
    * - crossing_ff_hot_highv_high
-     - ff, 85 C, 1.98 V, high passives: f_s 13.9 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the least gyrator Vds - Vdsat is -11 mV; at QCODE 15 the supply ramp settles since the Q DAC's full scale is 18.75 uA (31 mV p-p before) (make crossings on commit 4bfbaa7; the trim and headroom figures as on 39fff4e and 0160166)
+     - ff, 85 C, 1.98 V, high passives: f_s 13.9 % below tt at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the least gyrator Vds - Vdsat is -11 mV; the supply ramp at QCODE 15 settles (make crossings on commits 4bfbaa7 and 2ab62bd; the trim and headroom figures as on 39fff4e and 0160166)
    * - crossing_ff_hot_lowv_low
-     - ff, 85 C, 1.62 V, low passives: f_s 6.4 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commits 39fff4e, 0160166 and 4bfbaa7, the same figures)
-   * - crossing_tt_hot_highv
-     - tt, 85 C, 1.98 V, nominal passives: at QCODE 15 the output still swings 5.6 mV p-p after the supply ramp at COARSE 0 FCODE 0 (the other three code ends settle); the branch's R_s there reaches -94.9 ohm at the 18.75 uA full scale, where the mode grows (signoff sim ramp --corner tt --at temp=85 --at vdd=1.98 on commit 4bfbaa7, runs/q_reach.txt)
-   * - crossing_ss_hot_highv_high
-     - ss, 85 C, 1.98 V, high passives: at QCODE 15 the output swings 40 to 50 mV p-p after the supply ramp at all four code ends; the branch sits at -46.4 ohm with no Q current and reaches -95 ohm near 13.6 uA, while ss_cold needs about 15.7 uA to null its loss, so no fixed Q full scale holds both (signoff sim ramp --corner ss_cold --at temp=85 --at vdd=1.98 on commit 4bfbaa7, runs/q_reach.txt)
+     - ff, 85 C, 1.62 V, low passives: f_s 6.4 % below tt and R_s +28 ohm at the tt trim codes; the model shows no code with a notch within 3 % of 1089 MHz, so trim finds none; the bias block's ncas source MPN sits 59 mV into triode (make crossings on commits 39fff4e, 0160166, 4bfbaa7 and 2ab62bd, the same figures)
 
 .. generated open end

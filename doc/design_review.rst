@@ -236,9 +236,8 @@ Review of the revised plan and feasibility runs
        whose threshold raises f_s where the MIM lowers it.
      - tune rows at every corner; K = 0.977 on the schematic branch on
        commit dbb7d6a, 0.970 on commit 0160166 (runs/spread.txt). With low-Vt bank switches the tuning rows are met
-       at ss_cold; tuning_high and tuning_gap stay open at ff_hot, and tuning_low
-       with them since the trim there moved to about 15 uA of Q current (see
-       DR-26).
+       at ss_cold; tuning_high and tuning_gap stay open at ff_hot, where the
+       trim lands on QCODE 15 (see DR-26); tuning_low is met there.
    * - DR-19
      - The trim's frequency offset and residual loss add at the lowest Z.
      - medium
@@ -247,9 +246,8 @@ Review of the revised plan and feasibility runs
        every QCODE and tries the neighbouring span near an FCODE end.
      - rejection and tuning_step rows. Rejection was open at ff_hot
        (29.0 dB at QCODE 8), where the FCODE and QCODE steps left no code pair
-       near both nulls; with the plain bias block the trim reaches 34.8 dB
-       there at QCODE 12 of the 1.25 uA Q DAC (clean-clone CI run of commit
-       1efcb13). Met.
+       near both nulls; with the Vbe / R Q DAC the trim reaches 32.6 dB
+       there at QCODE 15 (clean-clone CI run of commit ce2a6b5). Met.
    * - DR-20
      - At ss and -40 C the first cut's stack did not fit.
      - high
@@ -306,22 +304,23 @@ Review of the landed corners and core
      - high
      - Hold I7 and I6 against the supply, then regrade the Q DAC.
      - rejection, core_rejection and function_small at ff_hot. The three
-       rows are met since the bias block went plain (34.8, 34.0 and 35.6 dB
-       at ff_hot, clean-clone CI run of commit 1efcb13). The supply terms are
+       rows are met (32.6, 36.2 and 31.9 dB at ff_hot, clean-clone CI run
+       of commit ce2a6b5). The supply terms are
        recorded on the schematic branch (runs/loss_hold.txt): I7 moves 158 /
        598 / 117 and I6 226 / 352 / 170 ppm per mV at tt / ss_cold / ff_hot.
        The master loop of DR-32 holds I7 but was not taken (DR-33). The Q
-       DAC's LSB is 1.25 uA since its full scale was bounded for stability
-       (DR-37), still above the window, so the finding stays open.
+       DAC's LSB at ff_hot is 0.97 uA since its full scale follows Vbe / R
+       (DR-38): below the 1.25 uA window but above half of it, the plan's
+       bound, so the finding stays open.
    * - DR-26
      - At the trimmed QCODE the loss does not hold across the tuning map, so
        tuning_high and tuning_gap fail at ff_hot.
      - high
      - Make the loss follow gm6 and the bank.
-     - tuning rows at every corner. Since the bias block went plain the trim
-       at ff_hot lands on about 15 uA of Q current (QCODE 12 of the 1.25 uA Q
-       DAC), which meets the rejection row there and leaves tuning_low open as
-       well (1057.1 MHz, clean-clone CI run of commit 1efcb13). The R_s map
+     - tuning rows at every corner. With the Vbe / R Q DAC the trim at
+       ff_hot lands on QCODE 15 (14.6 uA), which meets the rejection row and
+       tuning_low there (1030.3 MHz, clean-clone CI run of commit ce2a6b5).
+       The R_s map
        and the Q windows are recorded on the
        schematic branch (runs/loss_hold.txt). At the trimmed QCODE, R_s moves
        by up to 6.0 / 2.9 / 4.9 ohm over COARSE 0 and 3 and FCODE 0 and 31.

@@ -39,7 +39,7 @@ Codes are static CMOS levels. Every recorded run drives the code pins from ideal
 
 The datasheet, `doc/datasheet.rst`, holds every figure at tt, ss_cold and ff_hot and over the ten mismatch samples, the trim codes, the curves, the spread over corners and crossings, and every open item with its best figure. Its tables are written by `make datasheet` from the records of one sign-off run and name that run.
 
-In the clean-clone CI run of commit 1efcb13, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 38.9 / 37.9 / 34.8 dB of rejection at tt / ss_cold / ff_hot and 38.2 to 51.5 dB over the ten samples, with 3.20 / 2.26 / 3.53 dB of gain and a 12.6 / 12.0 / 12.8 dB noise figure at 947 MHz. The open rows are the -40 dBm two-tone rows, the tuning rows at ff_hot, servo_peak, drift and rejection_temp_ends (typical devices at -40 and 85 C); `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
+In the clean-clone CI run of commit ce2a6b5, with the drawn core extracted and the bias block, the DACs and the buffer as schematics, the filter trims to 39.0 / 40.7 / 32.6 dB of rejection at tt / ss_cold / ff_hot and 38.3 to 51.5 dB over the ten samples, with 3.20 / 2.23 / 3.50 dB of gain and a 12.6 / 12.1 / 12.7 dB noise figure at 947 MHz. ss_cold and ff_hot trim at QCODE 15, the top of the Q DAC, so the plan's 25 % of spare Q range is not met there (doc/failures.rst). The supply ramp at QCODE 15 settles at every locked corner, at tt and 85 C at 1.8 and 1.98 V, with slow devices and high passives at 85 C at 1.62 and 1.98 V, and at the five crossings of `make crossings`. The open rows are the -40 dBm two-tone rows, tuning_high and tuning_gap at ff_hot, servo_peak, drift and rejection_temp_ends (typical devices at -40 and 85 C); `signoff/pending` gives the analysis of each. The core's own configuration, `signoff/nandu_core.toml`, ends SIGNOFF PASS.
 
 The bias block is a mirror of the IREF pin with one PMOS master and five cascoded 20 uA outputs: 26 transistors, where the block had 53 and a resistor with its constant-gm generator, and 112.4 uA drawn from VDD at tt instead of 123.3 uA (`runs/bias_plain.txt`, which also holds its sizing table).
 
@@ -123,4 +123,4 @@ From scratch, Newton does not converge on the filter because of the bias block's
 
 `signoff/pending` lists every row that is not met yet, with its best figure, and the crossed corners. `doc/failures.rst` gives the cause of each miss and the attempts recorded against it, and `doc/design_review.rst` maps every review finding to its test or run.
 
-CI took 7 min 38 s on 8 cores in the clean-clone run of commit 1efcb13, against 22 min 52 s for commit 4a46ede (27 min 37 s for commit d44d45b, with other benches running beside it). For commit add2b71 it took 23 min 41 s, and for commit e1fd660, whose benches shared one trim search at each corner, 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core'). Each bench fits its own model and runs its own search. In the run of commit 1efcb13 the longest were the two-tone benches (4.4 to 4.5 minutes at tt and ff_hot) and the tune maps (128 AC runs of the filter each, 2 minutes at ss_cold and 3.8 at ff_hot with their trims), each timed from its first file to the end of its bench log.
+CI took 21 min 42 s on 8 cores in the clean-clone run of commit ce2a6b5 (156 min of processor time, of which the 28 supply ramps of the four stability rows, each now run for 2.4 us, took 81 min), and 7 min 38 s for commit 1efcb13, with 16 ramps of 2 us, against 22 min 52 s for commit 4a46ede (27 min 37 s for commit d44d45b, with other benches running beside it). For commit add2b71 it took 23 min 41 s, and for commit e1fd660, whose benches shared one trim search at each corner, 19 minutes in the clean-clone run of the design review (section 'Review of the landed corners and core'). Each bench fits its own model and runs its own search. In the run of commit 1efcb13 the longest were the two-tone benches (4.4 to 4.5 minutes at tt and ff_hot) and the tune maps (128 AC runs of the filter each, 2 minutes at ss_cold and 3.8 at ff_hot with their trims), each timed from its first file to the end of its bench log.
