@@ -92,9 +92,9 @@ Operating conditions
      - 10.5 uA into IREF from a source that can hold the pin 0.6 V below VDD.
        The recorded runs feed the pin from 10 uA in parallel with 1 Mohm, both
        from VDD. Every row was run at this one current only. A current 5 %
-       low (10 uA into the pin) failed the rejection row at ff_hot and the
-       tuning rows at tt on commit edc3041, when the Q DAC's full scale still
-       followed IREF; that check was not run again since
+       low (10 uA into the pin) fails the rejection row at ff_hot (7.8 dB)
+       and the tuning rows at tt (1034.8 to 1127.8 MHz, 12.2 MHz gap): one
+       run of each outside CI on commit a1b472c
    * - Code pins
      - Static levels at VSS or VDD. The recorded runs drive every code pin
        from an ideal voltage source

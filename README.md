@@ -28,7 +28,7 @@ The input stage, the bank and the gyrator form the core (`spice/nandu_core.spice
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | RFIN | input | From the LNA through 50 ohm, AC-coupled inside |
 | OUT | output | To the mixer input (1 kohm in parallel with 250 fF), DC-coupled |
-| IREF | input | 10.5 uA into the pin, constant over temperature (the recorded runs use 10 uA in parallel with 1 Mohm from VDD). The pin sits 0.44 to 0.56 V below VDD at every supply. Every row was run at this one current only. 10 uA into the pin (5 % low) failed the rejection row at ff_hot and the tuning rows at tt on commit edc3041, when the Q DAC's full scale still followed IREF; that check was not run again since |
+| IREF | input | 10.5 uA into the pin, constant over temperature (the recorded runs use 10 uA in parallel with 1 Mohm from VDD). The pin sits 0.44 to 0.56 V below VDD at every supply. Every row was run at this one current only. 10 uA into the pin (5 % low) fails the rejection row at ff_hot (7.8 dB, notch at 1071.7 MHz with FCODE and QCODE at their tops) and the tuning rows at tt (1034.8 to 1127.8 MHz, 12.2 MHz gap): one run of each outside CI on commit a1b472c, with the 1 Mohm taken out of the bench |
 | COARSE[1:0] | input | Notch capacitor bank, 0 gives the highest span |
 | FCODE[4:0] | input | Frequency DAC, 0 gives the lowest notch |
 | QCODE[3:0] | input | Q trim, 15 gives the highest Q. The full scale is set inside by Vbe / R and falls with temperature and the high-resistor corner: 15.6 / 16.6 / 14.6 uA at tt / ss_cold / ff_hot on the schematic branch (`runs/q_reach.txt`) |
