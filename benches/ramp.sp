@@ -45,8 +45,8 @@ set master_op = $&master_op
 * ramp and settle; at QCODE 15 the notch's poles ring with a time constant of
 * 80 to 100 ns, so the run lasts 2.4 us and the two 0.2 us windows sit at its end.
 * The step is held to 0.2 ns: on tt, 1.98 V, 85 C at COARSE 0 FCODE 0 on commit
-* 47a20dd, a sustained ring, the last window read 6.66 mV with it, 7.29 mV at
-* 0.1 ns and 5.93 mV at 0.05 ns (1.8, 3.1 and 8.6 minutes a run)
+* 47a20dd, a sustained ring, the last window read 5.60 and 6.66 mV in two runs
+* with it, 7.29 mV at 0.1 ns and 5.93 mV at 0.05 ns (1.8, 3.1 and 8.6 minutes a run)
 tran 0.2n 2.4u 0 0.2n
 meas tran n1_end find v(xdut.n1) at=2.3u
 meas tran filt_end find v(xdut.filt) at=2.3u
