@@ -691,7 +691,9 @@ then stops at -86.0 ohm. In the CI run of commit 6872186 on a clean clone
 both rows were met, every row of nandu_notch that held before still held,
 and tuning_low at ff_hot was met too (1030.3 MHz). The core bench failed
 in that run, because its DAC reader took the Q DAC's currents from unit
-widths on IB; it now runs the cell (commit dddf0f5).
+widths on IB; it now runs the cell (commit dddf0f5). The clean-clone CI run
+of commit ce2a6b5 gave the same figures for nandu_notch, and nandu_core
+ended SIGNOFF PASS.
 
 What it costs: the law follows temperature and the resistor corner, not the
 MIM corner or the process, which it cannot sense. So its ratio between
