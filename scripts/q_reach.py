@@ -44,8 +44,8 @@ def edge(rows):
 
 
 def sweep(task):
-    """[(current, M7 margin, R_s)] over CURRENTS_UA at one point and code pair, then
-    (full scale in uA, None, R_s) of the Q DAC itself at QCODE 15."""
+    """([(current, M7 margin, R_s)] over CURRENTS_UA, (full scale in uA, R_s) of the Q DAC
+    itself at QCODE 15) at one point and code pair."""
     point, coarse, fcode = task
     names = [f"{M7}[vds]", f"{M7}[vdsat]"]
     rows = []
@@ -63,8 +63,8 @@ def sweep(task):
         branch.set_codes(session, point.vdd, coarse, fcode, 15)
         session.command("op")
         full_scale = abs(spice.values(session.command("print i(vqm)"), names=["i(vqm)"])["i(vqm)"])
-        rows.append((1e6 * full_scale, None, branch.resonance(session)[1]))
-    return rows
+        dac = (1e6 * full_scale, branch.resonance(session)[1])
+    return rows, dac
 
 
 def main():
@@ -88,8 +88,7 @@ def main():
              + f" {'reach_ohm':>9s} {'edge_uA':>7s} {'dac_uA':>6s} {'dac_ohm':>7s}"]
     for point in POINTS:
         for coarse, fcode in CODES:
-            rows = results[point, coarse, fcode]
-            (full_scale, _, rs_full), rows = rows[-1], rows[:-1]
+            rows, (full_scale, rs_full) = results[point, coarse, fcode]
             cells = " ".join(f"{rs:+7.1f} {1000 * margin:5.0f}" + " " for _, margin, rs in rows)
             found = edge(rows)
             lines.append(f"{point.name:18s} {coarse:6d} {cells} {rows[0][2] - rows[-1][2]:9.1f} "
